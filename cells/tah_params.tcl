@@ -1,0 +1,17 @@
+# Sizing of the track-and-hold (Deskim requirements, Anchor and Milestone 2).
+# One dict, read by the layout (cells/tah_layout.tcl) and the hand relations
+# (hand/relations.tcl). The schematic cells/tah.spice carries the same numbers;
+# LVS (netgen, with sizes) is what holds the two together.
+#   wu    width of one switch unit, um (M1 = 2 units as 2 fingers, MD = 1 unit)
+#   l     channel length of M1 and MD, um (kit minimum for g5v0d10v5 is 0.5)
+#   wi    inverter NMOS MI1 width, um (MI2 is 2*wi)
+#   li    inverter channel length, um
+#   chw, chl  hold capacitor cap_mim_m3_1 drawn width and length, um
+set tah_params [dict create \
+    wu  4.0 \
+    l   0.5 \
+    wi  1.0 \
+    li  0.5 \
+    chw 28.0 \
+    chl 28.0 \
+]

@@ -1,0 +1,403 @@
+# Deskim figure checker library: reads figure files (docs/conventions.md), makes one
+# value per specification row and corner, and judges it against the row's limits.
+# Verdicts: PASS, FAIL (a figure out of its limit, or a bandwidth level with no
+# -3 dB crossing), ERROR (no figure: missing file, unparsed line, missing level,
+# a bench that ran at the wrong supply or temperature).
+
+namespace eval deskim::fig {
+    # Two levels are the same level when they differ by less than this (fractions of VDD).
+    variable level_tol 5e-4
+    # A bench ran at its corner when v(vdd) is within vdd_tol volts and the read-back
+    # temperature within temp_tol degC of the corner table.
+    variable vdd_tol 1e-3
+    variable temp_tol 0.5
+    variable figure_names {ron ped leak chold bw ron_ac ped_twin leak_slope bw_step}
+    variable meta_names {vdd temp}
+}
+
+proc deskim::fig::isnum {s} {
+    return [expr {[string is double -strict $s] && ![string match -nocase *nan* $s]
+                  && ![string match -nocase *inf* $s]}]
+}
+
+# Parse the text of one figure file. Returns a dict:
+#   figs   {name {level value level value ...}}   (value may be the word nocross for bw)
+#   meta   {name value}
+#   errors {message ...}
+proc deskim::fig::parse {text} {
+    variable figure_names
+    variable meta_names
+    set figs [dict create]
+    set meta [dict create]
+    set errors {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} len]} {
+            lappend errors "line $n: unparsed: $line"
+            continue
+        }
+        set kind [lindex $line 0]
+        if {$kind eq "FIG" && $len == 4} {
+            lassign $line - name level value
+            if {$name ni $figure_names} {
+                lappend errors "line $n: unknown figure '$name'"
+                continue
+            }
+            if {![isnum $value] && !($name in {bw bw_step} && $value eq "nocross")} {
+                lappend errors "line $n: value '$value' of $name is not a number"
+                continue
+            }
+            dict lappend figs $name $level $value
+        } elseif {$kind eq "META" && $len == 3} {
+            lassign $line - name value
+            if {$name ni $meta_names || ![isnum $value]} {
+                lappend errors "line $n: unparsed: $line"
+                continue
+            }
+            dict set meta $name $value
+        } else {
+            lappend errors "line $n: unparsed: $line"
+        }
+    }
+    return [dict create figs $figs meta $meta errors $errors]
+}
+
+proc deskim::fig::read_file {path} {
+    if {![file readable $path]} {
+        return [dict create figs {} meta {} errors [list "missing file $path"]]
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {[string trim $text] eq ""} {
+        return [dict create figs {} meta {} errors [list "empty file $path"]]
+    }
+    return [parse $text]
+}
+
+proc deskim::fig::same_level {a b} {
+    variable level_tol
+    if {[isnum $a] && [isnum $b]} {
+        return [expr {abs($a - $b) < $level_tol}]
+    }
+    return [expr {$a eq $b}]
+}
+
+# Values of figure `name` at the wanted levels, in the order of `levels`.
+# Returns {ok {v ...}} or {error message}.
+proc deskim::fig::values_at {figs name levels} {
+    if {![dict exists $figs $name]} {
+        return [list error "no $name figure"]
+    }
+    set pairs [dict get $figs $name]
+    set out {}
+    foreach want $levels {
+        set found {}
+        foreach {lv v} $pairs {
+            if {[same_level $lv $want]} {
+                lappend found $v
+            }
+        }
+        if {[llength $found] == 0} {
+            return [list error "$name: level $want missing"]
+        }
+        if {[llength $found] > 1} {
+            return [list error "$name: level $want given [llength $found] times"]
+        }
+        lappend out [lindex $found 0]
+    }
+    return [list ok $out]
+}
+
+# The leakage levels of a row: {in {a b} out {l1 l2 ...}} -> i<a>o<l1> ...
+proc deskim::fig::leak_levels {spec_levels} {
+    set out {}
+    foreach i [dict get $spec_levels in] {
+        foreach o [dict get $spec_levels out] {
+            lappend out [list $i $o]
+        }
+    }
+    return $out
+}
+
+# Leakage values: the level tokens are i<in>o<out>; match both parts numerically.
+proc deskim::fig::leak_values {figs spec_levels} {
+    if {![dict exists $figs leak]} {
+        return [list error "no leak figure"]
+    }
+    set pairs [dict get $figs leak]
+    set out {}
+    foreach want [leak_levels $spec_levels] {
+        lassign $want wi wo
+        set found {}
+        foreach {tok v} $pairs {
+            if {![regexp {^i([-0-9.eE+]+)o([-0-9.eE+]+)$} $tok -> ti to]} {
+                return [list error "leak: level token '$tok' unparsed"]
+            }
+            if {[same_level $ti $wi] && [same_level $to $wo]} {
+                lappend found $v
+            }
+        }
+        if {[llength $found] != 1} {
+            return [list error "leak: level i${wi}o${wo} found [llength $found] times"]
+        }
+        lappend out [lindex $found 0]
+    }
+    return [list ok $out]
+}
+
+# The worst value of a list, as the row's agg asks. All inputs are numbers here.
+proc deskim::fig::aggregate {agg vals levels} {
+    switch -- [lindex $agg 0] {
+        max {
+            set w [lindex $vals 0]
+            foreach v $vals { if {$v > $w} { set w $v } }
+            return $w
+        }
+        min {
+            set w [lindex $vals 0]
+            foreach v $vals { if {$v < $w} { set w $v } }
+            return $w
+        }
+        maxabs {
+            set w [lindex $vals 0]
+            foreach v $vals { if {abs($v) > abs($w)} { set w $v } }
+            return $w
+        }
+        at {
+            set want [lindex $agg 1]
+            foreach v $vals lv $levels {
+                if {[same_level $lv $want]} { return $v }
+            }
+            error "level $want not among the row's levels"
+        }
+        default {
+            error "unknown aggregation '$agg'"
+        }
+    }
+}
+
+# One row's value at one corner from a parsed figure file.
+# Returns a dict: status (ok | nocross | error), value, detail.
+proc deskim::fig::row_value {row parsed} {
+    if {[llength [dict get $parsed errors]] > 0} {
+        return [dict create status error value {} detail [join [dict get $parsed errors] "; "]]
+    }
+    set figs [dict get $parsed figs]
+    set figure [dict get $row figure]
+    set agg [dict get $row agg]
+    set levels [dict get $row levels]
+    switch -- $figure {
+        leak - droop {
+            lassign [leak_values $figs $levels] st vals
+            if {$st ne "ok"} {
+                return [dict create status error value {} detail $vals]
+            }
+            set worst [aggregate maxabs $vals {}]
+            if {$figure eq "leak"} {
+                return [dict create status ok value [expr {abs($worst)}] detail ""]
+            }
+            lassign [values_at $figs chold {-}] st c
+            if {$st ne "ok"} {
+                return [dict create status error value {} detail $c]
+            }
+            set c [lindex $c 0]
+            if {$c <= 0} {
+                return [dict create status error value {} detail "chold $c is not positive"]
+            }
+            return [dict create status ok value [expr {abs($worst) / $c}] detail ""]
+        }
+        default {
+            lassign [values_at $figs $figure $levels] st vals
+            if {$st ne "ok"} {
+                return [dict create status error value {} detail $vals]
+            }
+            set missing {}
+            foreach v $vals lv $levels {
+                if {$v eq "nocross"} { lappend missing $lv }
+            }
+            if {[llength $missing] > 0} {
+                return [dict create status nocross value nocross \
+                    detail "no -3 dB crossing at level(s) [join $missing ,]"]
+            }
+            set w [aggregate $agg $vals $levels]
+            if {[lindex $agg 0] eq "maxabs"} {
+                set w [expr {abs($w)}]
+            }
+            return [dict create status ok value $w detail ""]
+        }
+    }
+}
+
+# Judge a value against a row's limits. Returns {verdict margin}; margin is the
+# smallest distance to a limit as a fraction of that limit's magnitude
+# (negative: out of limit).
+proc deskim::fig::judge {row value} {
+    set margins {}
+    if {[dict exists $row max]} {
+        set lim [dict get $row max]
+        lappend margins [expr {($lim - $value) / abs($lim)}]
+    }
+    if {[dict exists $row min]} {
+        set lim [dict get $row min]
+        lappend margins [expr {($value - $lim) / abs($lim)}]
+    }
+    if {[llength $margins] == 0} {
+        error "row has no limit"
+    }
+    set m [tcl::mathfunc::min {*}$margins]
+    return [list [expr {$m >= 0 ? "PASS" : "FAIL"}] $m]
+}
+
+# Check that a figure file ran at its corner's supply and temperature.
+# Returns "" when it did, or a message.
+proc deskim::fig::check_conditions {parsed corner_row} {
+    variable vdd_tol
+    variable temp_tol
+    set meta [dict get $parsed meta]
+    set msgs {}
+    foreach {key tol} [list vdd $vdd_tol temp $temp_tol] {
+        if {![dict exists $meta $key]} {
+            lappend msgs "no META $key"
+            continue
+        }
+        set got [dict get $meta $key]
+        set want [dict get $corner_row $key]
+        if {abs($got - $want) > $tol} {
+            lappend msgs "ran at $key $got, corner asks $want"
+        }
+    }
+    return [join $msgs "; "]
+}
+
+# Evaluate every built row over the corners and netlists. `loader` is a command
+# prefix called with {netlist corner} that returns a parsed figure file.
+# Returns a list of result dicts: row corner netlist status value verdict margin detail.
+proc deskim::fig::evaluate {rows corners netlists loader} {
+    set results {}
+    foreach netlist $netlists {
+        foreach {cname crow} $corners {
+            if {![dict get $crow run]} continue
+            set parsed [{*}$loader $netlist $cname]
+            set cond [check_conditions $parsed $crow]
+            if {$cond ne ""} {
+                dict lappend parsed errors $cond
+            }
+            foreach {rname row} $rows {
+                if {![dict get $row built]} continue
+                set r [dict create row $rname corner $cname netlist $netlist]
+                set rv [row_value $row $parsed]
+                dict set r detail [dict get $rv detail]
+                switch -- [dict get $rv status] {
+                    error {
+                        dict set r verdict ERROR
+                        dict set r value {}
+                        dict set r margin {}
+                    }
+                    nocross {
+                        dict set r verdict FAIL
+                        dict set r value nocross
+                        dict set r margin {}
+                    }
+                    ok {
+                        lassign [judge $row [dict get $rv value]] verdict margin
+                        dict set r verdict $verdict
+                        dict set r value [dict get $rv value]
+                        dict set r margin $margin
+                    }
+                }
+                lappend results $r
+            }
+        }
+    }
+    return $results
+}
+
+# Engineering notation with the row's unit.
+proc deskim::fig::eng {value unit} {
+    if {![isnum $value]} { return $value }
+    if {$value == 0} { return "0 $unit" }
+    set a [expr {abs($value)}]
+    foreach {p s} {1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
+        if {$a >= $p * 0.9995} {
+            return [format "%.4g %s%s" [expr {$value / $p}] $s $unit]
+        }
+    }
+    return [format "%.4g %s" $value $unit]
+}
+
+proc deskim::fig::limit_text {row} {
+    set u [dict get $row unit]
+    set parts {}
+    if {[dict exists $row min]} { lappend parts ">= [eng [dict get $row min] $u]" }
+    if {[dict exists $row max]} { lappend parts "<= [eng [dict get $row max] $u]" }
+    return [join $parts ", "]
+}
+
+proc deskim::fig::table {rows results} {
+    set lines {}
+    set fmt "%-11s %-9s %-11s %-10s %-16s %-26s %-9s %s"
+    lappend lines [format $fmt row kind corner netlist value limit margin verdict]
+    foreach r $results {
+        set row [dict get $rows [dict get $r row]]
+        set m [dict get $r margin]
+        set mt [expr {$m eq "" ? "-" : [format "%+.1f%%" [expr {100.0 * $m}]]}]
+        set v [dict get $r value]
+        set vt [expr {$v eq "" ? "-" : [eng $v [dict get $row unit]]}]
+        set line [format $fmt [dict get $r row] [dict get $row kind] [dict get $r corner] \
+            [dict get $r netlist] $vt [limit_text $row] $mt [dict get $r verdict]]
+        if {[dict get $r detail] ne ""} {
+            append line "  ([dict get $r detail])"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# The decisive (worst) result of a row over all its results: an ERROR first,
+# then the FAIL or PASS with the least margin. Returns {} when the row has none.
+proc deskim::fig::worst_of_row {rname results} {
+    set worst {}
+    set wkey {}
+    foreach r $results {
+        if {[dict get $r row] ne $rname} continue
+        switch -- [dict get $r verdict] {
+            ERROR { set key [list 0 0] }
+            default {
+                set m [dict get $r margin]
+                # nocross has no margin: it is a failed figure, worse than any number
+                set key [list 1 [expr {$m eq "" ? -1e300 : $m}]]
+            }
+        }
+        if {$worst eq "" || [lindex $key 0] < [lindex $wkey 0] ||
+            ([lindex $key 0] == [lindex $wkey 0] && [lindex $key 1] < [lindex $wkey 1])} {
+            set worst $r
+            set wkey $key
+        }
+    }
+    return $worst
+}
+
+# The CI verdict of a set of results: a list of reasons to fail (empty: pass).
+# ERROR always fails; FAIL fails when the row is binding and recorded as met.
+proc deskim::fig::gate {rows results met} {
+    set reasons {}
+    foreach r $results {
+        set rname [dict get $r row]
+        set kind [dict get [dict get $rows $rname] kind]
+        switch -- [dict get $r verdict] {
+            ERROR {
+                lappend reasons "$rname [dict get $r corner] [dict get $r netlist]: ERROR ([dict get $r detail])"
+            }
+            FAIL {
+                if {$kind eq "binding" && $rname in $met} {
+                    lappend reasons "$rname [dict get $r corner] [dict get $r netlist]: FAIL on a row once met"
+                }
+            }
+        }
+    }
+    return $reasons
+}

@@ -21,7 +21,7 @@ set levels7 {0 0.0667 0.1333 0.2 0.2667 0.3333 0.4}
 set rows [list \
     ron_worst [list kind binding text "on-resistance, worst over the range" \
         figure ron agg max max 1500.0 unit ohm bench ron levels $levels7 corners all built 1] \
-    ped_worst [list kind binding text "pedestal, worst of the seven levels, in magnitude" \
+    ped_worst [list kind binding text "pedestal, worst of the seven levels" \
         figure ped agg maxabs max 500e-6 unit V bench pedestal levels $levels7 corners all built 1] \
     ped_mid [list kind binding text "pedestal, mid-range" \
         figure ped agg {at 0.2} min -500e-6 max 500e-6 unit V bench pedestal levels $levels7 corners all built 1] \

@@ -8,6 +8,7 @@ source [file join $::root checks figlib.tcl]
 
 proc slurp {path} {
     set f [open $path r]
+    fconfigure $f -encoding utf-8
     set t [read $f]
     close $f
     return $t
@@ -15,13 +16,14 @@ proc slurp {path} {
 proc spit {path text} {
     file mkdir [file dirname $path]
     set f [open $path w]
+    fconfigure $f -encoding utf-8
     puts -nonewline $f $text
     close $f
 }
 
-# A fresh empty folder under build/tests for one test case.
+# A fresh empty folder under build/cases for one test case.
 proc case_dir {name} {
-    set d [file join $::build tests $name]
+    set d [file join $::build cases $name]
     file delete -force $d
     file mkdir $d
     return $d

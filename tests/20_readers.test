@@ -1,0 +1,111 @@
+# Self-tests of the sign-off report readers (checks/signoff.tcl, checks/gate.tcl) on
+# reports in tests/cases/signoff: made by the kit's KLayout deck and by netgen with
+# the kit's setup on small layouts and netlists of the project (make_rdb.sh,
+# make_lvs.sh there), and Magic report texts written for these tests.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::root checks signoff.tcl]
+set ::sc [file join $::cases signoff]
+
+proc verdict {kind args} {
+    dict get [deskim::signoff::$kind {*}$args] verdict
+}
+# A copy of a case file cut after `n` characters (a garbled report).
+proc cut_copy {name n} {
+    set d [case_dir readers-cut-$name]
+    set t [slurp [file join $::sc $name]]
+    spit [file join $d $name] [string range $t 0 [expr {$n - 1}]]
+    return [file join $d $name]
+}
+
+test readers-1.1 {Magic: total 0 in drc(full) passes} -body {
+    verdict magic_drc [file join $::sc magic_clean.rpt]
+} -result PASS
+test readers-1.2 {Magic: errors fail, and their rules are listed} -body {
+    set r [deskim::signoff::magic_drc [file join $::sc magic_fail.rpt]]
+    list [dict get $r verdict] [dict get $r count] [lindex [dict get $r messages] 1]
+} -result {FAIL 3 {3: Metal1 spacing < 0.14um (met1.2)}}
+test readers-1.3 {Magic: a check in drc(fast) is not sign-off (ERROR)} -body {
+    verdict magic_drc [file join $::sc magic_fast.rpt]
+} -result ERROR
+test readers-1.4 {Magic: two totals, a garbled total, no total, missing and empty report are ERROR} -body {
+    set d [case_dir readers-magic-empty]
+    spit [file join $d empty.rpt] ""
+    list [verdict magic_drc [file join $::sc magic_twototals.rpt]] \
+         [verdict magic_drc [file join $::sc magic_garbled.rpt]] \
+         [verdict magic_drc [file join $::sc magic_nototal.rpt]] \
+         [verdict magic_drc [file join $::sc nothere.rpt]] \
+         [verdict magic_drc [file join $d empty.rpt]]
+} -result {ERROR ERROR ERROR ERROR ERROR}
+
+test readers-2.1 {KLayout: clean layout, all three rule groups checked: PASS} -body {
+    verdict klayout_drc [file join $::sc clean.rdb.xml]
+} -result PASS
+test readers-2.2 {KLayout: a metal1 spacing 5 nm under m1.2 is a FAIL naming the rule} -body {
+    set r [deskim::signoff::klayout_drc [file join $::sc m1space.rdb.xml]]
+    list [dict get $r verdict] [dict get $r count] [lindex [dict get $r messages] 1]
+} -result {FAIL 1 {m1.2: 1}}
+test readers-2.3 {KLayout: the deck run without its group switches checked nothing: ERROR, not 0} -body {
+    verdict klayout_drc [file join $::sc nogroups.rdb.xml]
+} -result ERROR
+test readers-2.4 {KLayout: front-end group only (back end and off-grid not checked): ERROR} -body {
+    verdict klayout_drc [file join $::sc feolonly.rdb.xml]
+} -result ERROR
+test readers-2.5 {KLayout: a report cut short, a missing report: ERROR} -body {
+    list [verdict klayout_drc [cut_copy clean.rdb.xml 20000]] \
+         [verdict klayout_drc [cut_copy m1space.rdb.xml 37000]] \
+         [verdict klayout_drc [file join $::sc nothere.rdb.xml]]
+} -result {ERROR ERROR ERROR}
+
+test readers-3.1 {LVS: same circuit passes} -body {
+    verdict lvs_json [file join $::sc lvs_pass.json] top
+} -result PASS
+test readers-3.2 {LVS: a W past tolerance "matches uniquely" in netgen's words, and FAILs here on its property entry} -body {
+    verdict lvs_json [file join $::sc lvs_prop.json] top
+} -result FAIL
+test readers-3.3 {LVS: a gate on another net fails} -body {
+    verdict lvs_json [file join $::sc lvs_net.json] top
+} -result FAIL
+test readers-3.4 {LVS: garbled, cut, missing JSON and a report without the top cell are ERROR} -body {
+    set d [case_dir readers-lvs]
+    spit [file join $d garbled.json] "\[\{\"name\": \[\"top\", \"top\"\], \"devices\": "
+    list [verdict lvs_json [file join $d garbled.json] top] \
+         [verdict lvs_json [cut_copy lvs_pass.json 200] top] \
+         [verdict lvs_json [file join $::sc nothere.json] top] \
+         [verdict lvs_json [file join $::sc lvs_pass.json] othertop]
+} -result {ERROR ERROR ERROR ERROR}
+test readers-3.5 {LVS: a report with a key removed is ERROR} -body {
+    set d [case_dir readers-lvs-key]
+    set t [slurp [file join $::sc lvs_pass.json]]
+    set t [replace_once $t {"badelements"} {"badthings"}]
+    spit [file join $d nokey.json] $t
+    verdict lvs_json [file join $d nokey.json] top
+} -result ERROR
+test readers-3.6 {LVS: a device of an own cell in the top circuit (a black box) fails} -body {
+    set d [case_dir readers-lvs-bb]
+    set t [slurp [file join $::sc lvs_pass.json]]
+    regsub -all {"sky130_fd_pr__nfet_g5v0d10v5", 2} $t {"tah_switch", 2} t
+    spit [file join $d bb.json] $t
+    verdict lvs_json [file join $d bb.json] top
+} -result FAIL
+
+test readers-4.1 {port order: same order passes, two ports swapped fails} -body {
+    set d [case_dir readers-ports]
+    spit [file join $d a.spice] ".subckt tah in out clk vdd vss\n.ends\n"
+    spit [file join $d b.spice] ".subckt tah in out clk\n+ vdd vss\n.ends\n"
+    spit [file join $d c.spice] ".subckt tah out in clk vdd vss\n.ends\n"
+    list [verdict port_order [file join $d a.spice] [file join $d b.spice] tah] \
+         [verdict port_order [file join $d a.spice] [file join $d c.spice] tah] \
+         [verdict port_order [file join $d a.spice] [file join $d nothere.spice] tah] \
+         [verdict port_order [file join $d a.spice] [file join $d b.spice] other]
+} -result {PASS FAIL ERROR ERROR}
+
+test readers-5.1 {gate.tcl exits 1 on FAIL and ERROR, 0 on PASS} -body {
+    set g [file join $::root checks gate.tcl]
+    list [catch {exec tclsh $g klayout-drc [file join $::sc clean.rdb.xml]}] \
+         [catch {exec tclsh $g klayout-drc [file join $::sc m1space.rdb.xml]}] \
+         [catch {exec tclsh $g klayout-drc [file join $::sc nogroups.rdb.xml]}] \
+         [catch {exec tclsh $g magic-drc [file join $::sc magic_fail.rpt]}] \
+         [catch {exec tclsh $g lvs [file join $::sc lvs_prop.json] top}]
+} -result {0 1 1 1 1}
+
+cleanupTests

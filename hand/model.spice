@@ -2,7 +2,7 @@
 * at the sizing of cells/tah_params.tcl.
 *
 * This file is a template. hand/relations.tcl (proc deskim::hand::render_bench) replaces
-* the @NAME@ tokens and writes the deck to build/hand/model_<corner>.spice:
+* the tokens written @...@ and writes the deck to build/hand/model_<corner>.spice:
 *   @PDK_ROOT@  @CORNER@ (model section of the combined library)  @TEMP@ (degC)  @VDD@ (V)
 *   @W1@ @NF1@  M1: two switch units as one device of two fingers (W = 2 wu, total)
 *   @W2@ @NF2@  MD: one switch unit (W = wu)

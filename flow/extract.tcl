@@ -1,0 +1,85 @@
+# Deskim flow: flattened R+C extraction of `tah` for simulation.
+# Run from the repository root after flow/layout.tcl:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/extract.tcl
+# Writes build/extract/tah_rc.spice: subckt tah, ports in out clk vdd vss,
+# devices as in LVS plus parasitic capacitors (cthresh 0) and the wire
+# resistances found by extresist; intermediate .ext/.sim/.nodes/.res.ext
+# files stay in build/extract.  Also writes build/extract/summary.txt.
+
+set root [pwd]
+set out  [file join $root build extract]
+set status 0
+if {[catch {
+    set mag [file join $root build layout tah.mag]
+    if {![file exists $mag]} { error "no $mag: run flow/layout.tcl first" }
+    file mkdir $out
+    foreach f [glob -nocomplain -directory $out *.ext *.sim *.nodes *.res.ext tah_rc.spice] {
+        file delete $f
+    }
+    cd [file join $root build layout]
+    load tah
+    cd $out
+    # flatten into a fresh cell, then give it the name tah again (the
+    # subckt name) so the netlist is flat whatever the hierarchy
+    flatten tah_flat
+    load tah_flat
+    cellname delete tah
+    cellname rename tah_flat tah
+    select top cell
+    extract path $out
+    extract do resistance
+    extract do capacitance
+    extract do coupling
+    extract all
+    # resistance network from the .sim/.nodes files
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    # ext2spice lvs resets the thresholds: set them after it
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist on
+    ext2spice -o [file join $out tah_rc.spice]
+    cd $root
+
+    # ---- summary: extracted MiM against drawn, parasitics on out ----
+    source [file join $root cells tah_params.tcl]
+    set f [open [file join $out tah_rc.spice]]; set net [read $f]; close $f
+    set mw ""; set ml ""
+    regexp -line {sky130_fd_pr__cap_mim_m3_1\s.*\ml=([0-9.eE+-]+)} $net -> ml
+    regexp -line {sky130_fd_pr__cap_mim_m3_1\s.*\mw=([0-9.eE+-]+)} $net -> mw
+    # typical MiM density from the kit (area and perimeter terms)
+    set ca ""; set cp ""
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech ngspice r+c res_typical__cap_typical__lin.spice]
+    if {[file exists $rc]} {
+        set g [open $rc]; set t [read $g]; close $g
+        regexp {camimc\s*=\s*([0-9.eE+-]+)} $t -> ca
+        regexp {cpmimc\s*=\s*([0-9.eE+-]+)} $t -> cp
+    }
+    # parasitic capacitors between out (out, out.*) and vss (vss, vss.*)
+    set cov 0.0; set ctot 0.0
+    foreach line [split $net \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(f?)} $line -> a b v u]} continue
+        set v [expr {$u eq "f" ? $v * 1e-15 : $v}]
+        set a [lindex [split $a .] 0]; set b [lindex [split $b .] 0]
+        if {[lsort [list $a $b]] eq {out vss}} { set cov [expr {$cov + $v}] }
+        if {"out" in [list $a $b]} { set ctot [expr {$ctot + $v}] }
+    }
+    set s [open [file join $out summary.txt] w]
+    puts $s "mim drawn w=[dict get $tah_params chw] l=[dict get $tah_params chl] um"
+    puts $s "mim extracted w=$mw l=$ml um"
+    if {$ca ne "" && $mw ne ""} {
+        set cmod [expr {$ca * $mw * $ml + $cp * 2 * ($mw + $ml)}]
+        puts $s [format "mim model tt C = camimc*w*l + cpmimc*2(w+l) = %.1f fF (camimc %s F/um2, cpmimc %s F/um)" [expr {$cmod * 1e15}] $ca $cp]
+    }
+    puts $s [format "parasitic C out-vss = %.2f fF (includes metal4-over-metal3 overlap of the MiM plates)" [expr {$cov * 1e15}]]
+    puts $s [format "parasitic C on out, all = %.2f fF" [expr {$ctot * 1e15}]]
+    close $s
+} err opts]} {
+    puts stderr "flow/extract.tcl: ERROR: $err\n[dict get $opts -errorinfo]"
+    set status 1
+}
+if {$status} { exit 1 }
+quit -noprompt

@@ -9,19 +9,25 @@
 *   bw       : X b<k>  clk=vdd, in = level + AC 1; -3 dB of v(out)/v(in)
 *   ped      : X p<k>  clk falls VDD->0 in 100 ps at 5 ns; v(out)-v(in) at 20 ns
 *   ped_twin : X t<k>  twin of X p<k> on the same input, clock never falls;
-*                      v(out)-v(out of twin) at the end of the run (25 ns)
+*                      v(out)-v(out of twin) at 20 ns
 *   bw_step  : X s<k>  clk=vdd, in steps +10 mV at 2 ns; tau = time to 63.2 %
 *   leak_slope: X h<j> clk=0, out precharged by an ideal switch that opens at
 *                      1 ns, then a long hold: I = chold * dV/dt
 * Level k = k/15 of VDD, k = 0..6 (0 .. 0.4 VDD).
+* Differences (pedestal, step, hold drift) are taken on `let` difference vectors
+* (meas does not accept v(a,b)), so meas never subtracts a typed 6-digit number.
+* Values kept across analyses go through `set` variables: a vector dies with its plot.
+* On an extracted netlist with mOhm resistors on `out`, the DC leak is resolved only to
+* ~3e-13 A (branch-current round-off); leak_slope there also reads ~1e-13 A at -40 degC
+* where the schematic gives ~1e-14 A: below ~1e-12 A treat both as numerical floor.
 .lib @LIB@ @PROCESS@
 .include @NETLIST@
 .param vsup=@VDD@
 .temp @TEMP@
 * gmin lowered from the default 1e-12 S, which would shunt pA leakage.
 * Count-limited iteration options keep a stuck run from going on for ever.
-.option gmin=@GMIN@ reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-17
-.option itl1=500 itl2=200 itl4=100 method=gear
+.option gmin=@GMIN@ reltol=1e-5 vntol=1e-7
+.option itl1=500 itl2=200 itl4=100
 
 .param lv0={vsup*0/15}
 .param lv1={vsup*1/15}
@@ -342,12 +348,15 @@ echo FIG leak i0.4o0.4 $&leak13
 if abs(leak13) > leakmax
  let leakmax = abs(leak13)
 end
+* keep the worst leak for the long hold below (vectors die with their plot)
+set leakmaxv = "$&leakmax"
 *================ AC: ron_ac, chold, bw ================
 ac dec 40 1e5 1e10
 let nf = length(frequency)-1
 let f0 = real(frequency[0])
 let cho = imag(-i(voc)[0])/(2*pi*f0)
 echo FIG chold - $&cho
+set chov = "$&cho"
 let ronac0 = 1/real(1/v(oa0)[0])
 echo FIG ron_ac 0 $&ronac0
 let ronac1 = 1/real(1/v(oa1)[0])
@@ -413,7 +422,6 @@ else
 end
 *================ transient: ped, ped_twin, bw_step ================
 tran 10p 25n
-let nt = length(time)-1
 let dp0 = v(op0)-v(ip0)
 meas tran ped0 find dp0 at=20n
 echo FIG ped 0 $&ped0
@@ -435,19 +443,26 @@ echo FIG ped 0.3333 $&ped5
 let dp6 = v(op6)-v(ip6)
 meas tran ped6 find dp6 at=20n
 echo FIG ped 0.4 $&ped6
-let pt0 = v(op0)[nt]-v(ot0)[nt]
+let dt0 = v(op0)-v(ot0)
+meas tran pt0 find dt0 at=20n
 echo FIG ped_twin 0 $&pt0
-let pt1 = v(op1)[nt]-v(ot1)[nt]
+let dt1 = v(op1)-v(ot1)
+meas tran pt1 find dt1 at=20n
 echo FIG ped_twin 0.0667 $&pt1
-let pt2 = v(op2)[nt]-v(ot2)[nt]
+let dt2 = v(op2)-v(ot2)
+meas tran pt2 find dt2 at=20n
 echo FIG ped_twin 0.1333 $&pt2
-let pt3 = v(op3)[nt]-v(ot3)[nt]
+let dt3 = v(op3)-v(ot3)
+meas tran pt3 find dt3 at=20n
 echo FIG ped_twin 0.2 $&pt3
-let pt4 = v(op4)[nt]-v(ot4)[nt]
+let dt4 = v(op4)-v(ot4)
+meas tran pt4 find dt4 at=20n
 echo FIG ped_twin 0.2667 $&pt4
-let pt5 = v(op5)[nt]-v(ot5)[nt]
+let dt5 = v(op5)-v(ot5)
+meas tran pt5 find dt5 at=20n
 echo FIG ped_twin 0.3333 $&pt5
-let pt6 = v(op6)[nt]-v(ot6)[nt]
+let dt6 = v(op6)-v(ot6)
+meas tran pt6 find dt6 at=20n
 echo FIG ped_twin 0.4 $&pt6
 let ds0 = v(os0)-v(rs0)
 meas tran t63s0 when ds0=0.00632121 rise=1
@@ -479,85 +494,92 @@ let bws6 = 1/(2*pi*(t63s6-2.0005e-9))
 echo FIG bw_step 0.4 $&bws6
 *================ long hold: leak_slope ================
 * hold long enough that the worst copy moves about 2 mV (1 us .. 200 ms)
-let thold = 2e-3*cho/leakmax
+let thold = 2e-3*$chov/$leakmaxv
 if thold < 1e-6
  let thold = 1e-6
 end
 if thold > 0.2
  let thold = 0.2
 end
+* slope between 10 % and 99 % of the hold (the run ends at thold)
 let tls = thold/400
 let t0h = thold/10
+let t1h = thold*0.99
+set t0hv = "$&t0h"
+set t1hv = "$&t1h"
 tran $&tls $&thold
+let tha = $t0hv
+let thb = $t1hv
+let chl = $chov
 let dh0 = v(oh0)-v(ph0)
-meas tran dha0 find dh0 at=$&t0h
-meas tran dhb0 find dh0 at=$&thold
-let ls0 = cho*(dhb0-dha0)/(thold-t0h)
+meas tran dha0 find dh0 at=$t0hv
+meas tran dhb0 find dh0 at=$t1hv
+let ls0 = chl*(dhb0-dha0)/(thb-tha)
 echo FIG leak_slope i0o0 $&ls0
 let dh1 = v(oh1)-v(ph1)
-meas tran dha1 find dh1 at=$&t0h
-meas tran dhb1 find dh1 at=$&thold
-let ls1 = cho*(dhb1-dha1)/(thold-t0h)
+meas tran dha1 find dh1 at=$t0hv
+meas tran dhb1 find dh1 at=$t1hv
+let ls1 = chl*(dhb1-dha1)/(thb-tha)
 echo FIG leak_slope i0o0.0667 $&ls1
 let dh2 = v(oh2)-v(ph2)
-meas tran dha2 find dh2 at=$&t0h
-meas tran dhb2 find dh2 at=$&thold
-let ls2 = cho*(dhb2-dha2)/(thold-t0h)
+meas tran dha2 find dh2 at=$t0hv
+meas tran dhb2 find dh2 at=$t1hv
+let ls2 = chl*(dhb2-dha2)/(thb-tha)
 echo FIG leak_slope i0o0.1333 $&ls2
 let dh3 = v(oh3)-v(ph3)
-meas tran dha3 find dh3 at=$&t0h
-meas tran dhb3 find dh3 at=$&thold
-let ls3 = cho*(dhb3-dha3)/(thold-t0h)
+meas tran dha3 find dh3 at=$t0hv
+meas tran dhb3 find dh3 at=$t1hv
+let ls3 = chl*(dhb3-dha3)/(thb-tha)
 echo FIG leak_slope i0o0.2 $&ls3
 let dh4 = v(oh4)-v(ph4)
-meas tran dha4 find dh4 at=$&t0h
-meas tran dhb4 find dh4 at=$&thold
-let ls4 = cho*(dhb4-dha4)/(thold-t0h)
+meas tran dha4 find dh4 at=$t0hv
+meas tran dhb4 find dh4 at=$t1hv
+let ls4 = chl*(dhb4-dha4)/(thb-tha)
 echo FIG leak_slope i0o0.2667 $&ls4
 let dh5 = v(oh5)-v(ph5)
-meas tran dha5 find dh5 at=$&t0h
-meas tran dhb5 find dh5 at=$&thold
-let ls5 = cho*(dhb5-dha5)/(thold-t0h)
+meas tran dha5 find dh5 at=$t0hv
+meas tran dhb5 find dh5 at=$t1hv
+let ls5 = chl*(dhb5-dha5)/(thb-tha)
 echo FIG leak_slope i0o0.3333 $&ls5
 let dh6 = v(oh6)-v(ph6)
-meas tran dha6 find dh6 at=$&t0h
-meas tran dhb6 find dh6 at=$&thold
-let ls6 = cho*(dhb6-dha6)/(thold-t0h)
+meas tran dha6 find dh6 at=$t0hv
+meas tran dhb6 find dh6 at=$t1hv
+let ls6 = chl*(dhb6-dha6)/(thb-tha)
 echo FIG leak_slope i0o0.4 $&ls6
 let dh7 = v(oh7)-v(ph7)
-meas tran dha7 find dh7 at=$&t0h
-meas tran dhb7 find dh7 at=$&thold
-let ls7 = cho*(dhb7-dha7)/(thold-t0h)
+meas tran dha7 find dh7 at=$t0hv
+meas tran dhb7 find dh7 at=$t1hv
+let ls7 = chl*(dhb7-dha7)/(thb-tha)
 echo FIG leak_slope i0.4o0 $&ls7
 let dh8 = v(oh8)-v(ph8)
-meas tran dha8 find dh8 at=$&t0h
-meas tran dhb8 find dh8 at=$&thold
-let ls8 = cho*(dhb8-dha8)/(thold-t0h)
+meas tran dha8 find dh8 at=$t0hv
+meas tran dhb8 find dh8 at=$t1hv
+let ls8 = chl*(dhb8-dha8)/(thb-tha)
 echo FIG leak_slope i0.4o0.0667 $&ls8
 let dh9 = v(oh9)-v(ph9)
-meas tran dha9 find dh9 at=$&t0h
-meas tran dhb9 find dh9 at=$&thold
-let ls9 = cho*(dhb9-dha9)/(thold-t0h)
+meas tran dha9 find dh9 at=$t0hv
+meas tran dhb9 find dh9 at=$t1hv
+let ls9 = chl*(dhb9-dha9)/(thb-tha)
 echo FIG leak_slope i0.4o0.1333 $&ls9
 let dh10 = v(oh10)-v(ph10)
-meas tran dha10 find dh10 at=$&t0h
-meas tran dhb10 find dh10 at=$&thold
-let ls10 = cho*(dhb10-dha10)/(thold-t0h)
+meas tran dha10 find dh10 at=$t0hv
+meas tran dhb10 find dh10 at=$t1hv
+let ls10 = chl*(dhb10-dha10)/(thb-tha)
 echo FIG leak_slope i0.4o0.2 $&ls10
 let dh11 = v(oh11)-v(ph11)
-meas tran dha11 find dh11 at=$&t0h
-meas tran dhb11 find dh11 at=$&thold
-let ls11 = cho*(dhb11-dha11)/(thold-t0h)
+meas tran dha11 find dh11 at=$t0hv
+meas tran dhb11 find dh11 at=$t1hv
+let ls11 = chl*(dhb11-dha11)/(thb-tha)
 echo FIG leak_slope i0.4o0.2667 $&ls11
 let dh12 = v(oh12)-v(ph12)
-meas tran dha12 find dh12 at=$&t0h
-meas tran dhb12 find dh12 at=$&thold
-let ls12 = cho*(dhb12-dha12)/(thold-t0h)
+meas tran dha12 find dh12 at=$t0hv
+meas tran dhb12 find dh12 at=$t1hv
+let ls12 = chl*(dhb12-dha12)/(thb-tha)
 echo FIG leak_slope i0.4o0.3333 $&ls12
 let dh13 = v(oh13)-v(ph13)
-meas tran dha13 find dh13 at=$&t0h
-meas tran dhb13 find dh13 at=$&thold
-let ls13 = cho*(dhb13-dha13)/(thold-t0h)
+meas tran dha13 find dh13 at=$t0hv
+meas tran dhb13 find dh13 at=$t1hv
+let ls13 = chl*(dhb13-dha13)/(thb-tha)
 echo FIG leak_slope i0.4o0.4 $&ls13
 echo BENCH done
 .endc

@@ -2,10 +2,16 @@
 * half-size dummy MD shorted across the hold node, inverter MI1/MI2 making clkb,
 * hold capacitor C_H (cap_mim_m3_1). Ports: in out clk vdd vss.
 * Sizes must equal cells/tah_params.tcl (LVS with sizes holds layout to this file).
+* Sizing: docs/sizing.md (wu 3.2, l 0.5, wi 1.0, li 0.5, C_H 29.8 x 29.8 um).
+* ad/as/pd/ps (um^2, um; full perimeter, the model has permod=1) are estimates of
+* the drawn diffusion for the simulations only (netgen ignores them): every source
+* or drain region 0.6 um long beyond the gate (contact included) and as wide as
+* its finger; M1 has out on the shared middle region, in on the two outer ones.
+* nrd/nrs stay at the kit's default (0.14/W with the model's fitted rsh).
 .subckt tah in out clk vdd vss
-XM1  in  clk  out vss       sky130_fd_pr__nfet_g5v0d10v5 W=8.0 L=0.5 nf=2
-XMD  out clkb out vss      sky130_fd_pr__nfet_g5v0d10v5 W=4.0 L=0.5 nf=1
-XMI1 clkb clk vss vss      sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=0.5 nf=1
-XMI2 clkb clk vdd vdd      sky130_fd_pr__pfet_g5v0d10v5 W=2.0 L=0.5 nf=1
-XCH  out vss               sky130_fd_pr__cap_mim_m3_1   W=28.0 L=28.0
+XM1  in  clk  out vss       sky130_fd_pr__nfet_g5v0d10v5 W=6.4 L=0.5 nf=2 ad=3.84 pd=15.2 as=1.92 ps=7.6
+XMD  out clkb out vss      sky130_fd_pr__nfet_g5v0d10v5 W=3.2 L=0.5 nf=1 ad=1.92 pd=7.6 as=1.92 ps=7.6
+XMI1 clkb clk vss vss      sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=0.5 nf=1 ad=0.6 pd=3.2 as=0.6 ps=3.2
+XMI2 clkb clk vdd vdd      sky130_fd_pr__pfet_g5v0d10v5 W=2.0 L=0.5 nf=1 ad=1.2 pd=5.2 as=1.2 ps=5.2
+XCH  out vss               sky130_fd_pr__cap_mim_m3_1   W=29.8 L=29.8
 .ends tah

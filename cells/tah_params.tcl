@@ -7,11 +7,12 @@
 #   wi    inverter NMOS MI1 width, um (MI2 is 2*wi)
 #   li    inverter channel length, um
 #   chw, chl  hold capacitor cap_mim_m3_1 drawn width and length, um
+# Values chosen by the corner sweep in docs/sizing.md.
 set tah_params [dict create \
-    wu  4.0 \
+    wu  3.2 \
     l   0.5 \
     wi  1.0 \
     li  0.5 \
-    chw 28.0 \
-    chl 28.0 \
+    chw 29.8 \
+    chl 29.8 \
 ]

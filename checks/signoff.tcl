@@ -144,6 +144,7 @@ proc deskim::signoff::lvs_json {path top} {
         return [result ERROR [list "$path is not valid JSON: $data"]]
     }
     set msgs {}
+    set used {}
     set found 0
     foreach circ $data {
         if {![dict exists $circ name]} continue
@@ -173,10 +174,20 @@ proc deskim::signoff::lvs_json {path top} {
             lappend msgs "$n1: pins differ: {$p1} vs {$p2}"
         }
         foreach d [concat $d1 $d2] {
-            set dev [lindex $d 0]
-            if {![string match sky130_fd_pr__* $dev]} {
-                lappend msgs "$n1: device '$dev' is not a kit device (a black box of an own cell?)"
-            }
+            lappend used [list $n1 [lindex $d 0]]
+        }
+    }
+    # A device that is not the kit's must be an own cell compared in this report
+    # (netgen compares subcircuits first, then uses them as devices); anything else
+    # is a black box.
+    set compared {}
+    foreach circ $data {
+        if {[dict exists $circ name]} { lappend compared {*}[dict get $circ name] }
+    }
+    foreach u [lsort -unique $used] {
+        lassign $u n1 dev
+        if {![string match sky130_fd_pr__* $dev] && $dev ni $compared} {
+            lappend msgs "$n1: device '$dev' is neither a kit device nor a compared cell (a black box)"
         }
     }
     if {!$found} {

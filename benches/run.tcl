@@ -1,0 +1,203 @@
+# Run the track-and-hold benches at one corner on one netlist.
+#
+#   tclsh benches/run.tcl -netlist <path> -name <schematic|extracted> -corner <corner>
+#                         [-vdd <V>] [-temp <degC>] [-process <tt|ss|ff>]
+#                         [-timeout <s>] [-gmin <S>] [-build <dir>]
+#
+# The corner row (process, vdd, temp) is read from spec/corners.tcl; -vdd/-temp/-process
+# may be given instead (for a corner not in the table), and must agree with the table
+# when both are there. One ngspice process runs every bench (benches/tah_bench.spice:
+# op, ac, two transients), so the kit's models load once.
+#
+# Writes build/figures/<name>/<corner>.fig (docs/conventions.md). Everything of the
+# run (deck, .spiceinit, ngspice stdout/stderr, the run's own log) is kept under
+# build/sim/<name>/<corner>/. Exit status is non-zero, and no .fig is left behind, when
+# ngspice fails, times out, or any expected figure is missing or not a number.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+proc die {msg} {
+    puts stderr "run.tcl: $msg"
+    exit 1
+}
+
+# ---- arguments ----
+array set opt {-netlist {} -name {} -corner {} -vdd {} -temp {} -process {} -timeout 900 -gmin 1e-15 -build {}}
+if {[llength $argv] % 2} { die "odd argument list: $argv" }
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { die "unknown option $k" }
+    set opt($k) $v
+}
+foreach k {-netlist -name -corner} {
+    if {$opt($k) eq ""} { die "$k is required" }
+}
+if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-name)]} { die "bad -name '$opt(-name)'" }
+if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-corner)]} { die "bad -corner '$opt(-corner)'" }
+
+set netlist [file normalize $opt(-netlist)]
+if {![file readable $netlist]} { die "netlist $netlist not readable" }
+
+# ---- the corner row ----
+set row {}
+set ctab [file join $root spec corners.tcl]
+if {[file readable $ctab]} {
+    set ci [interp create -safe]
+    set f [open $ctab r]; set txt [read $f]; close $f
+    if {[catch {$ci eval $txt} err]} { die "spec/corners.tcl: $err" }
+    if {[$ci eval {info exists corners}]} {
+        set corners [$ci eval {set corners}]
+        if {[dict exists $corners $opt(-corner)]} {
+            set row [dict get $corners $opt(-corner)]
+        }
+    }
+    interp delete $ci
+}
+foreach k {process vdd temp} {
+    set given $opt(-$k)
+    if {[dict exists $row $k]} {
+        set tv [dict get $row $k]
+        if {$given ne "" && $given != $tv && $given ne $tv} {
+            die "-$k $given disagrees with spec/corners.tcl ($opt(-corner): $k $tv)"
+        }
+        set $k $tv
+    } elseif {$given ne ""} {
+        set $k $given
+    } else {
+        die "corner $opt(-corner) is not in spec/corners.tcl: give -$k"
+    }
+}
+if {$process ni {tt ss ff sf fs}} { die "process '$process' unknown" }
+if {![string is double -strict $vdd] || $vdd <= 0} { die "bad vdd '$vdd'" }
+if {![string is double -strict $temp]} { die "bad temp '$temp'" }
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
+set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file readable $lib]} { die "kit library $lib not readable" }
+
+# ---- the run folder ----
+# -build: another build folder (sizing sweeps keep their runs out of build/)
+set build [expr {$opt(-build) eq "" ? [file join $root build] : [file normalize $opt(-build)]}]
+set simdir [file join $build sim $opt(-name) $opt(-corner)]
+set figdir [file join $build figures $opt(-name)]
+set fig [file join $figdir $opt(-corner).fig]
+file mkdir $simdir $figdir
+file delete -force $fig
+foreach old {bench.spice stdout.txt stderr.txt run.log} {
+    file delete -force [file join $simdir $old]
+}
+
+set f [open [file join $here tah_bench.spice] r]; set tpl [read $f]; close $f
+set deck [string map [list @NETLIST@ $netlist @LIB@ $lib @PROCESS@ $process \
+    @VDD@ $vdd @TEMP@ $temp @GMIN@ $opt(-gmin)] $tpl]
+if {[regexp {@[A-Z]+@} $deck m]} { die "placeholder $m left in the deck" }
+set f [open [file join $simdir bench.spice] w]; puts -nonewline $f $deck; close $f
+# ngspice reads .spiceinit from the working folder before the deck: the kit's spinit
+# settings (BSIM compatibility for nf vs W, no model check) and one thread.
+set f [open [file join $simdir .spiceinit] w]
+puts $f "* written by benches/run.tcl (mirrors \$PDK_ROOT/sky130A/libs.tech/ngspice/spinit)"
+puts $f "set ngbehavior=hsa"
+puts $f "set ng_nomodcheck"
+puts $f "set num_threads=1"
+close $f
+
+set log [open [file join $simdir run.log] w]
+proc logp {s} { global log; puts $log $s; flush $log }
+logp "netlist $netlist"
+logp "name $opt(-name) corner $opt(-corner) process $process vdd $vdd temp $temp gmin $opt(-gmin)"
+logp "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
+
+# ---- run ngspice (overall time-out on the process) ----
+set t0 [clock milliseconds]
+set cwd [pwd]
+cd $simdir
+set rc [catch {
+    exec timeout -k 10 $opt(-timeout) ngspice -b bench.spice >stdout.txt 2>stderr.txt
+} err opts]
+cd $cwd
+set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+logp "ngspice [format %.1f $secs] s"
+set status "ngspice ran"
+if {$rc} {
+    set ec [lindex [dict get $opts -errorcode] end]
+    if {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} {
+        if {$ec == 124 || $ec == 137} {
+            set status "time-out after $opt(-timeout) s"
+        } else {
+            set status "ngspice exit status $ec"
+        }
+    } else {
+        set status "ngspice failed: $err"
+    }
+}
+
+# ---- collect and check the figure lines ----
+set f [open [file join $simdir stdout.txt] r]; set out [read $f]; close $f
+set lines {}
+set seen [dict create]
+set problems {}
+set done 0
+foreach line [split $out \n] {
+    set line [string trim $line]
+    if {$line eq "BENCH done"} { set done 1; continue }
+    if {![regexp {^(FIG|META) } $line]} continue
+    if {[catch {llength $line} n]} { lappend problems "unparsed: $line"; continue }
+    if {[lindex $line 0] eq "FIG"} {
+        if {$n != 4} { lappend problems "figure line without a value: $line"; continue }
+        lassign $line - name level value
+        set ok [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+                      && ![string match -nocase *inf* $value]}]
+        if {!$ok && !($name eq "bw" && $value eq "nocross")} {
+            lappend problems "not a number: $line"; continue
+        }
+        dict set seen "$name $level" 1
+    } else {
+        if {$n != 3} { lappend problems "meta line without a value: $line"; continue }
+        lassign $line - name value
+        if {![string is double -strict $value]} { lappend problems "not a number: $line"; continue }
+        dict set seen "META $name" $value
+    }
+    lappend lines $line
+}
+if {!$done} { lappend problems "the deck did not reach its end (no 'BENCH done')" }
+
+set L {0 0.0667 0.1333 0.2 0.2667 0.3333 0.4}
+set want {}
+foreach name {ron ron_ac ped ped_twin bw bw_step} {
+    foreach l $L { lappend want "$name $l" }
+}
+foreach name {leak leak_slope} {
+    foreach i {0 0.4} { foreach l $L { lappend want "$name i${i}o$l" } }
+}
+lappend want "chold -" "META vdd" "META temp"
+foreach w $want {
+    if {![dict exists $seen $w]} { lappend problems "missing: $w" }
+}
+if {[dict exists $seen "META vdd"] && abs([dict get $seen "META vdd"] - $vdd) > 1e-3} {
+    lappend problems "META vdd [dict get $seen {META vdd}] is not the corner's $vdd"
+}
+if {[dict exists $seen "META temp"] && abs([dict get $seen "META temp"] - $temp) > 0.5} {
+    lappend problems "META temp [dict get $seen {META temp}] is not the corner's $temp"
+}
+
+if {$rc || [llength $problems]} {
+    logp "FAILED: $status"
+    foreach p $problems { logp "  $p" }
+    close $log
+    puts stderr "run.tcl: $opt(-name) $opt(-corner): FAILED ($status); see $simdir"
+    foreach p [lrange $problems 0 9] { puts stderr "  $p" }
+    exit 1
+}
+
+set tmp $fig.tmp
+set f [open $tmp w]
+puts $f "# Deskim track-and-hold figures: netlist $opt(-name) ($netlist)"
+puts $f "# corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S"
+puts $f "# benches/tah_bench.spice via benches/run.tcl; ngspice [format %.1f $secs] s; run folder $simdir"
+foreach line $lines { puts $f $line }
+close $f
+file rename -force $tmp $fig
+logp "wrote $fig"
+close $log
+puts "run.tcl: $opt(-name) $opt(-corner): [llength $lines] figure lines in [format %.1f $secs] s -> $fig"
+exit 0

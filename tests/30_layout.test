@@ -1,0 +1,147 @@
+# The layout gates on the real track-and-hold, and on damaged copies of its sources
+# (tests/cases/damage/*.tcl, each a deliberate test bug applied to a copy under
+# build/cases/, never to the project). Each copy is built and checked by the
+# project's own flow scripts: Magic layout, Magic DRC in drc(full), the kit's
+# KLayout deck with feol/beol/offgrid, netgen LVS through the positional wrapper.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::root checks signoff.tcl]
+
+set ::magic [list magic -dnull -noconsole -rcfile \
+    [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
+
+# A copy of the sources the flow reads, with one damage applied.
+proc damaged_copy {name} {
+    set d [case_dir layout/$name]
+    foreach sub {tech primitives cells flow checks spec} {
+        file copy [file join $::root $sub] [file join $d $sub]
+    }
+    set ::copy $d
+    source [file join $::cases damage $name.tcl]
+    return $d
+}
+# Used by the damage scripts: replace one exact text, once, in a file of the copy.
+proc damage {rel old new} {
+    set path [file join $::copy $rel]
+    spit $path [replace_once [slurp $path] $old $new]
+}
+# Run a command in a folder; returns its exit status (output kept in a log).
+proc run_in {dir log args} {
+    set rc [catch {exec {*}$args > [file join $dir $log] 2>@1} msg opts]
+    if {$rc == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    return -1
+}
+# Build and check a copy; returns a dict: layout drc_magic drc_klayout lvs
+# (PASS | FAIL | ERROR; layout is PASS when the GDS was written).
+proc check_copy {d {steps {drc lvs}}} {
+    set old [pwd]
+    cd $d
+    set r [dict create]
+    file mkdir build/layout build/drc
+    run_in $d layout.out {*}$::magic flow/layout.tcl
+    dict set r layout [expr {[file size [file join $d build layout tah.gds]] > 0 ? "PASS" : "ERROR"}]
+    if {"drc" in $steps} {
+        run_in $d drc_magic.out {*}$::magic flow/drc_magic.tcl
+        dict set r drc_magic [dict get [deskim::signoff::magic_drc build/drc/magic.rpt] verdict]
+        run_in $d drc_klayout.out sh flow/drc_klayout.sh
+        dict set r drc_klayout [dict get [deskim::signoff::klayout_drc build/drc/klayout.lyrdb] verdict]
+    }
+    if {"lvs" in $steps} {
+        set rc [run_in $d lvs.out sh flow/lvs.sh]
+        set j [dict get [deskim::signoff::lvs_json build/lvs/tah.json tah_pos] verdict]
+        set o [dict get [deskim::signoff::port_order build/lvs/tah_lvs.spice cells/tah.spice tah] verdict]
+        # the flow's exit status and the two readers must agree
+        dict set r lvs [expr {$j eq "PASS" && $o eq "PASS" ? ($rc == 0 ? "PASS" : "ERROR") : ($rc != 0 ? "FAIL" : "ERROR")}]
+    }
+    cd $old
+    return $r
+}
+
+# ---- the real layout, from the main job's reports (make all) ----
+test layout-1.1 {Magic DRC in drc(full) of the track-and-hold: 0 errors} -body {
+    dict get [deskim::signoff::magic_drc [file join $::build drc magic.rpt]] verdict
+} -result PASS
+test layout-1.2 {KLayout DRC (kit deck, feol beol offgrid on) of the track-and-hold: 0 violations, groups checked} -body {
+    dict get [deskim::signoff::klayout_drc [file join $::build drc klayout.lyrdb]] verdict
+} -result PASS
+test layout-1.3 {LVS of the track-and-hold (netgen JSON, through the positional wrapper)} -body {
+    dict get [deskim::signoff::lvs_json [file join $::build lvs tah.json] tah_pos] verdict
+} -result PASS
+test layout-1.4 {port order of the extracted and the schematic subcircuit} -body {
+    dict get [deskim::signoff::port_order [file join $::build lvs tah_lvs.spice] \
+        [file join $::root cells tah.spice] tah] verdict
+} -result PASS
+test layout-1.5 {the extracted devices and their sizes are those of cells/tah_params.tcl} -body {
+    source [file join $::root cells tah_params.tcl]
+    set net [slurp [file join $::build lvs tah_lvs.spice]]
+    set ws [lsort -real [lmap {- w} [regexp -all -line -inline {sky130_fd_pr__nfet_g5v0d10v5 .*w=([0-9.]+)} $net] {set w}]]
+    set wp [lmap {- w} [regexp -all -line -inline {sky130_fd_pr__pfet_g5v0d10v5 .*w=([0-9.]+)} $net] {set w}]
+    regexp -line {sky130_fd_pr__cap_mim_m3_1 .*l=([0-9.]+) w=([0-9.]+)} $net -> cl cw
+    set wu [dict get $tah_params wu]
+    set wi [dict get $tah_params wi]
+    set want [lsort -real [list $wi $wu $wu $wu]]
+    set same [expr {[llength $ws] == 4}]
+    foreach a $ws b $want { if {$b eq "" || abs($a - $b) > 1e-6} { set same 0 } }
+    list $same \
+         [expr {abs([lindex $wp 0] - 2 * $wi) < 1e-6}] \
+         [expr {abs($cw - [dict get $tah_params chw]) < 1e-6 && abs($cl - [dict get $tah_params chl]) < 1e-6}]
+} -result {1 1 1}
+
+# ---- DRC: a spacing cut just under a rule; missing and garbled input ----
+test layout-2.1 {metal1 spacing cut 5 nm under met1.2: Magic and KLayout both fail} -body {
+    set r [check_copy [damaged_copy drc_met1_space] drc]
+    list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout]
+} -result {PASS FAIL FAIL}
+test layout-2.2 {KLayout DRC of a missing GDS, and of a GDS cut in half: the flow fails, no pass} -body {
+    set d [case_dir layout/gds_garbled]
+    set gds [file join $::build layout tah.gds]
+    set f [open $gds rb]; set bytes [read $f]; close $f
+    set f [open [file join $d cut.gds] wb]
+    puts -nonewline $f [string range $bytes 0 [expr {[string length $bytes] / 2}]]
+    close $f
+    set rc1 [run_in $d k1.out sh [file join $::root flow drc_klayout.sh] [file join $d nothere.gds] [file join $d k1.lyrdb]]
+    set rc2 [run_in $d k2.out sh [file join $::root flow drc_klayout.sh] [file join $d cut.gds] [file join $d k2.lyrdb]]
+    list [expr {$rc1 != 0}] [expr {$rc2 != 0}] \
+         [dict get [deskim::signoff::klayout_drc [file join $d k1.lyrdb]] verdict] \
+         [dict get [deskim::signoff::klayout_drc [file join $d k2.lyrdb]] verdict]
+} -result {1 1 ERROR ERROR}
+test layout-2.3 {Magic DRC with no layout to load: no report, ERROR} -body {
+    set d [case_dir layout/nomag]
+    foreach sub {tech primitives cells flow checks spec} { file copy [file join $::root $sub] [file join $d $sub] }
+    set old [pwd]; cd $d
+    set rc [run_in $d drc.out {*}$::magic flow/drc_magic.tcl]
+    cd $old
+    list [expr {$rc != 0}] [dict get [deskim::signoff::magic_drc [file join $d build drc magic.rpt]] verdict]
+} -result {1 ERROR}
+
+# ---- LVS: sizes just past and just inside netgen's 1 % tolerance, ports swapped,
+# a short and an open; DRC of the same copy stays clean ----
+set lvscases {
+    lvs_w_up_past     FAIL
+    lvs_w_up_inside   PASS
+    lvs_w_down_past   FAIL
+    lvs_w_down_inside PASS
+    lvs_l_up_past     FAIL
+    lvs_l_up_inside   PASS
+    lvs_l_down_past   FAIL
+    lvs_l_down_inside PASS
+    lvs_port_swap     FAIL
+    lvs_short         FAIL
+    lvs_open          FAIL
+}
+set i 0
+foreach {name want} $lvscases {
+    incr i
+    test layout-3.$i "$name: LVS $want, Magic and KLayout DRC of the same copy clean" -body {
+        set r [check_copy [damaged_copy $name]]
+        list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout] [dict get $r lvs]
+    } -result [list PASS PASS PASS $want]
+}
+test layout-3.20 {LVS with the extracted netlist missing: the flow fails and the reader says ERROR} -body {
+    set d [case_dir layout/lvs_nonetlist]
+    set rc [run_in $d lvs.out sh -c "cd [file join $d] && mkdir -p cells && touch cells/tah.spice && sh [file join $::root flow lvs.sh]"]
+    list [expr {$rc != 0}] [dict get [deskim::signoff::lvs_json [file join $d build lvs tah.json] tah_pos] verdict]
+} -result {1 ERROR}
+
+cleanupTests

@@ -13,6 +13,21 @@ namespace eval deskim::fig {
     variable temp_tol 0.5
     variable figure_names {ron ped leak chold bw ron_ac ped_twin leak_slope bw_step}
     variable meta_names {vdd temp}
+    # Each figure against the same figure from a second, differently built simulation
+    # (benches/tah_bench.spice): ron from DC current against ron_ac from the AC
+    # impedance; bw from the AC -3 dB point against bw_step from the time constant of
+    # a 10 mV step; ped against ped_twin, a twin circuit whose clock never falls; leak
+    # from DC current against leak_slope, C*dV/dt of a long hold. Two values agree when
+    # |a - b| <= rel * |a| + abs. These tolerances are the project's own (not limits of
+    # the specification): tight enough that a factor of 2, a swapped sign or a swapped
+    # level fails; abs is the numerical floor of the second method (leak_slope on an
+    # extracted netlist resolves ~3e-13 A; the pedestal pair ~0.1 uV).
+    variable pairs {
+        ron  {second ron_ac     rel 0.05 abs 0}
+        bw   {second bw_step    rel 0.10 abs 0}
+        ped  {second ped_twin   rel 0.05 abs 2e-6}
+        leak {second leak_slope rel 0.20 abs 1e-12}
+    }
 }
 
 proc deskim::fig::isnum {s} {
@@ -232,6 +247,54 @@ proc deskim::fig::row_value {row parsed} {
     }
 }
 
+# One agreement check of figure `first` at one corner. Returns a result dict like
+# evaluate's: verdict PASS | FAIL | ERROR, value = worst |a-b| / (rel*|a| + abs).
+proc deskim::fig::agreement {first levels parsed} {
+    variable pairs
+    set pr [dict get $pairs $first]
+    set second [dict get $pr second]
+    set rel [dict get $pr rel]
+    set abs [dict get $pr abs]
+    if {[llength [dict get $parsed errors]] > 0} {
+        return [dict create verdict ERROR value {} margin {} detail [join [dict get $parsed errors] "; "]]
+    }
+    set figs [dict get $parsed figs]
+    if {$first eq "leak"} {
+        set labels [lmap lv [leak_levels $levels] {format i%so%s {*}$lv}]
+        lassign [leak_values $figs $levels] s1 a
+        if {$s1 eq "ok"} {
+            dict set figs leak [dict get $figs $second]
+            lassign [leak_values $figs $levels] s2 b
+        }
+    } else {
+        set labels $levels
+        lassign [values_at $figs $first $levels] s1 a
+        if {$s1 eq "ok"} { lassign [values_at $figs $second $levels] s2 b }
+    }
+    if {$s1 ne "ok"} { return [dict create verdict ERROR value {} margin {} detail $a] }
+    if {$s2 ne "ok"} { return [dict create verdict ERROR value {} margin {} detail "$second: $b"] }
+    set worst 0.0
+    set where {}
+    foreach x $a y $b lv $labels {
+        if {$x eq "nocross" || $y eq "nocross"} {
+            if {$x ne $y} {
+                return [dict create verdict FAIL value {} margin {} \
+                    detail "$first $x, $second $y at level $lv"]
+            }
+            continue
+        }
+        set tol [expr {$rel * abs($x) + $abs}]
+        set r [expr {$tol > 0 ? abs($x - $y) / $tol : (abs($x - $y) > 0 ? 1e300 : 0)}]
+        if {$r > $worst || $where eq ""} {
+            set worst $r
+            set where "level $lv: $first $x, $second $y"
+        }
+    }
+    set verdict [expr {$worst <= 1.0 ? "PASS" : "FAIL"}]
+    return [dict create verdict $verdict value $worst margin [expr {1.0 - $worst}] \
+        detail [expr {$verdict eq "PASS" ? "" : $where}]]
+}
+
 # Judge a value against a row's limits. Returns {verdict margin}; margin is the
 # smallest distance to a limit as a fraction of that limit's magnitude
 # (negative: out of limit).
@@ -311,6 +374,19 @@ proc deskim::fig::evaluate {rows corners netlists loader} {
                 }
                 lappend results $r
             }
+            # the independent check of each figure, on the levels of its first row
+            foreach first [dict keys $::deskim::fig::pairs] {
+                set levels {}
+                foreach {rname row} $rows {
+                    if {[dict get $row figure] eq $first} { set levels [dict get $row levels]; break }
+                }
+                if {$levels eq ""} continue
+                set r [agreement $first $levels $parsed]
+                dict set r row "agree_$first"
+                dict set r corner $cname
+                dict set r netlist $netlist
+                lappend results $r
+            }
         }
     }
     return $results
@@ -342,13 +418,22 @@ proc deskim::fig::table {rows results} {
     set fmt "%-11s %-9s %-11s %-10s %-16s %-26s %-9s %s"
     lappend lines [format $fmt row kind corner netlist value limit margin verdict]
     foreach r $results {
-        set row [dict get $rows [dict get $r row]]
         set m [dict get $r margin]
         set mt [expr {$m eq "" ? "-" : [format "%+.1f%%" [expr {100.0 * $m}]]}]
         set v [dict get $r value]
-        set vt [expr {$v eq "" ? "-" : [eng $v [dict get $row unit]]}]
-        set line [format $fmt [dict get $r row] [dict get $row kind] [dict get $r corner] \
-            [dict get $r netlist] $vt [limit_text $row] $mt [dict get $r verdict]]
+        if {[dict exists $rows [dict get $r row]]} {
+            set row [dict get $rows [dict get $r row]]
+            set vt [expr {$v eq "" ? "-" : [eng $v [dict get $row unit]]}]
+            set kind [dict get $row kind]
+            set lt [limit_text $row]
+        } else {
+            # an agreement check: value is the worst |a-b| over its tolerance
+            set vt [expr {$v eq "" ? "-" : [format "%.3g tol" $v]}]
+            set kind check
+            set lt "<= 1 tol"
+        }
+        set line [format $fmt [dict get $r row] $kind [dict get $r corner] \
+            [dict get $r netlist] $vt $lt $mt [dict get $r verdict]]
         if {[dict get $r detail] ne ""} {
             append line "  ([dict get $r detail])"
         }
@@ -387,6 +472,13 @@ proc deskim::fig::gate {rows results met} {
     set reasons {}
     foreach r $results {
         set rname [dict get $r row]
+        if {![dict exists $rows $rname]} {
+            # an agreement check: a figure its second simulation does not confirm is not a figure
+            if {[dict get $r verdict] ne "PASS"} {
+                lappend reasons "$rname [dict get $r corner] [dict get $r netlist]: [dict get $r verdict] ([dict get $r detail])"
+            }
+            continue
+        }
         set kind [dict get [dict get $rows $rname] kind]
         switch -- [dict get $r verdict] {
             ERROR {

@@ -205,9 +205,10 @@ test checker-4.6 {the worst leakage over levels, in both orders of the file's li
 } -result {7e-9 7e-9}
 
 # The gate: ERROR always fails; FAIL fails on a binding row recorded as met;
-# a stretch row never fails.
+# a stretch row never fails. (The second figure is damaged alike, so that only the
+# row under test moves and its agreement check still passes.)
 test checker-5.1 {gate: FAIL on a binding row recorded as met fails} -body {
-    set d [make_figdir gate1 {{FIG ron 0.4 1100} {FIG ron 0.4 1501.5}}]
+    set d [make_figdir gate1 {{FIG ron 0.4 1100} {FIG ron 0.4 1501.5} {FIG ron_ac 0.4 1100} {FIG ron_ac 0.4 1501.5}}]
     set res [deskim::fig::evaluate $::rows $::corners {schematic} [list load_fig $d]]
     list [llength [deskim::fig::gate $::rows $res {ron_worst}]] [llength [deskim::fig::gate $::rows $res {}]]
 } -result {1 0}
@@ -217,7 +218,7 @@ test checker-5.2 {gate: ERROR fails with an empty met list} -body {
     expr {[llength [deskim::fig::gate $::rows $res {}]] > 0}
 } -result 1
 test checker-5.3 {gate: a stretch row never fails, even if listed} -body {
-    set d [make_figdir gate3 {{FIG bw 0.4 130e6} {FIG bw 0.4 100e6}}]
+    set d [make_figdir gate3 {{FIG bw 0.4 130e6} {FIG bw 0.4 100e6} {FIG bw_step 0.4 130e6} {FIG bw_step 0.4 100e6}}]
     set res [deskim::fig::evaluate $::rows $::corners {schematic} [list load_fig $d]]
     llength [deskim::fig::gate $::rows $res {bw_stretch}]
 } -result 0
@@ -227,7 +228,7 @@ test checker-6.1 {figures.tcl exits 0 on good files and prints PASS rows} -body 
     set d [make_figdir cli1 {}]
     set out [exec tclsh [file join $::root checks figures.tcl] -figdir $d -netlists schematic \
         -out [file join $d report]]
-    list [regexp {figures: 63 of 63 PASS} $out] [regexp {gate passed} $out]
+    list [regexp {figures: 99 of 99 PASS} $out] [regexp {gate passed} $out]
 } -result {1 1}
 test checker-6.2 {figures.tcl exits 1 on a missing figure} -body {
     set d [make_figdir cli2 {{FIG ron 0.2 850} {}}]
@@ -236,7 +237,7 @@ test checker-6.2 {figures.tcl exits 1 on a missing figure} -body {
     list $rc [regexp {GATE FAILED} $out]
 } -result {1 1}
 test checker-6.3 {figures.tcl exits 1 with a met row missed, 0 without it} -body {
-    set d [make_figdir cli3 {{FIG bw 0.4 130e6} {FIG bw 0.4 59e6}}]
+    set d [make_figdir cli3 {{FIG bw 0.4 130e6} {FIG bw 0.4 59e6} {FIG bw_step 0.4 130e6} {FIG bw_step 0.4 59e6}}]
     spit [file join $d met.tcl] "set met {bw_worst}\n"
     spit [file join $d nomet.tcl] "set met {}\n"
     set rc1 [catch {exec tclsh [file join $::root checks figures.tcl] -figdir $d -netlists schematic \
@@ -254,5 +255,53 @@ test checker-6.4 {unmet.tcl lists a failed row with its figure and exits 1 with 
     list [regexp {UNMET +binding row bw_worst .*FAIL, worst 59 MHz at ss_3v0_125 schematic} $out] \
          [regexp {NOT RUN +netlist extracted} $out] $rc
 } -result {1 1 1}
+
+# The independent check of each figure: a factor of 2, a swapped sign or swapped
+# levels in the second simulation fail its agreement check at that corner only;
+# a difference just inside the tolerance passes; a missing second figure is ERROR.
+set agreecases {
+    agree_ron  {FIG ron_ac 0.4 1100}      {FIG ron_ac 0.4 2200}         FAIL
+    agree_ron  {FIG ron_ac 0.4 1100}      {FIG ron_ac 0.4 550}          FAIL
+    agree_ron  {FIG ron_ac 0.4 1100}      {FIG ron_ac 0.4 1154}         PASS
+    agree_ron  {FIG ron_ac 0.4 1100}      {FIG ron_ac 0.4 1156}         FAIL
+    agree_bw   {FIG bw_step 0 200e6}      {FIG bw_step 0 100e6}         FAIL
+    agree_bw   {FIG bw_step 0 200e6}      {FIG bw_step 0 219e6}         PASS
+    agree_bw   {FIG bw_step 0 200e6}      {FIG bw_step 0 221e6}         FAIL
+    agree_bw   {FIG bw_step 0.2 170e6}    {FIG bw_step 0.2 nocross}     FAIL
+    agree_ped  {FIG ped_twin 0.4 120e-6}  {FIG ped_twin 0.4 -120e-6}    FAIL
+    agree_ped  {FIG ped_twin 0.4 120e-6}  {FIG ped_twin 0.4 60e-6}      FAIL
+    agree_ped  {FIG ped_twin 0.4 120e-6}  {FIG ped_twin 0.4 127.9e-6}   PASS
+    agree_ped  {FIG ped_twin 0.4 120e-6}  {FIG ped_twin 0.4 128.1e-6}   FAIL
+    agree_leak {FIG leak_slope i0.4o0 8e-12} {FIG leak_slope i0.4o0 -8e-12} FAIL
+    agree_leak {FIG leak_slope i0.4o0 8e-12} {FIG leak_slope i0.4o0 16e-12} FAIL
+    agree_leak {FIG leak_slope i0.4o0 8e-12} {FIG leak_slope i0.4o0 10.5e-12} PASS
+    agree_leak {FIG leak_slope i0.4o0 8e-12} {FIG leak_slope i0.4o0 10.7e-12} FAIL
+    agree_ron  {FIG ron_ac 0.2 850}       {}                            ERROR
+    agree_leak {FIG leak_slope i0o0.2 -4e-12} {}                        ERROR
+}
+set i 0
+foreach {rname old new want} $agreecases {
+    incr i
+    test checker-7.$i "$rname: second figure '$new' against '$old': $want at one corner" -body {
+        verdicts [make_figdir agree$i [list $old $new]] $rname
+    } -result [expect $want]
+}
+test checker-7.30 {the two sides swapped over the levels (bw_step listed in reverse level order) fail} -body {
+    set d [make_figdir agreeswap {}]
+    set f [file join $d schematic $::victim.fig]
+    set t [slurp $f]
+    set vals {200e6 190e6 180e6 170e6 160e6 150e6 130e6}
+    set rev [lreverse $vals]
+    foreach lv $::levels7 v $vals r $rev {
+        set t [replace_once $t "FIG bw_step $lv $v\n" "FIG bw_step $lv $r\n"]
+    }
+    spit $f $t
+    verdicts $d agree_bw
+} -result [expect FAIL]
+test checker-7.31 {a failed agreement check fails the gate, with an empty met list} -body {
+    set d [make_figdir agreegate {{FIG ron_ac 0.4 1100} {FIG ron_ac 0.4 2200}}]
+    set res [deskim::fig::evaluate $::rows $::corners {schematic} [list load_fig $d]]
+    llength [deskim::fig::gate $::rows $res {}]
+} -result 1
 
 cleanupTests

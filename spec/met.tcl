@@ -1,4 +1,6 @@
 # Binding rows of spec/tah_spec.tcl that have been met at every corner run, on the
 # schematic and the extracted netlist. Once a row is listed here, CI fails when it
 # misses. A row is added here by the commit whose figure table shows it met.
-set met {}
+#   ron_worst, leak_worst, droop, bw_worst: met in the run of `make all` of 2026-12-17
+#   (all nine corners, schematic and extracted; build/report/figures.txt of that run).
+set met {ron_worst leak_worst droop bw_worst}

@@ -1,0 +1,86 @@
+# The figures of the track-and-hold from the main job (make all: benches on the
+# schematic and on the extracted netlist at every corner run), and the bench runner's
+# own failures: a run that cannot give a figure must fail, never leave a figure file.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::root spec corners.tcl]
+source [file join $::root spec tah_spec.tcl]
+
+test figures-1.1 {every corner run has a figure file on both netlists, with no unparsed line} -body {
+    set bad {}
+    foreach netlist {schematic extracted} {
+        foreach {cname crow} $::corners {
+            if {![dict get $crow run]} continue
+            set p [deskim::fig::read_file [file join $::build figures $netlist $cname.fig]]
+            if {[llength [dict get $p errors]] > 0} { lappend bad "$netlist $cname: [dict get $p errors]" }
+        }
+    }
+    set bad
+} -result {}
+test figures-1.2 {each bench ran at its corner's supply and temperature (read back from the running deck)} -body {
+    set bad {}
+    foreach netlist {schematic extracted} {
+        foreach {cname crow} $::corners {
+            if {![dict get $crow run]} continue
+            set p [deskim::fig::read_file [file join $::build figures $netlist $cname.fig]]
+            set m [deskim::fig::check_conditions $p $crow]
+            if {$m ne ""} { lappend bad "$netlist $cname: $m" }
+        }
+    }
+    set bad
+} -result {}
+test figures-1.3 {the figure gate passes on the main job's figures (no ERROR, each second simulation agrees, no row once met is missed)} -body {
+    set rc [catch {exec tclsh [file join $::root checks figures.tcl] -out [file join $::build cases figures-gate]} out]
+    list $rc [lindex [split [string trim $out] \n] end]
+} -result {0 {figures: gate passed (ERROR-free; every row recorded as met still met)}}
+test figures-1.4 {the list of unmet figures is made and names every entry of spec/todo.tcl} -body {
+    source [file join $::root spec todo.tcl]
+    set out [exec tclsh [file join $::root checks unmet.tcl]]
+    set missing {}
+    foreach item $todo {
+        if {[string first [lindex $item 1] $out] < 0} { lappend missing [lindex $item 1] }
+    }
+    list [regexp {^List of unmet figures \(([0-9]+) entries} $out -> n] $missing
+} -result {1 {}}
+test figures-1.5 {the specification's rows each appear in the figure table of both netlists at every corner run} -body {
+    set t [slurp [file join $::build report figures.txt]]
+    set bad {}
+    foreach {rname row} $::rows {
+        if {![dict get $row built]} continue
+        foreach netlist {schematic extracted} {
+            foreach {cname crow} $::corners {
+                if {![dict get $crow run]} continue
+                if {![regexp -line "^$rname +\\S+ +$cname +$netlist " $t]} { lappend bad "$rname $cname $netlist" }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# The runner: a run that cannot give a figure fails and leaves no figure file.
+proc run_bench {case args} {
+    set d [case_dir runner/$case]
+    set rc [catch {exec tclsh [file join $::root benches run.tcl] -name $case -corner tt_3v3_27 \
+        -build $d {*}$args} out]
+    list $rc [file exists [file join $d figures $case tt_3v3_27.fig]]
+}
+test figures-2.1 {runner: a missing netlist fails, no figure file} -body {
+    run_bench nonetlist -netlist [file join $::build cases nothere.spice]
+} -result {1 0}
+test figures-2.2 {runner: a netlist that ngspice cannot read (garbled) fails, no figure file} -body {
+    set d [case_dir runner/garbled-src]
+    spit [file join $d tah.spice] ".subckt tah in out clk vdd vss\nXM1 in clk out vss sky130_fd_pr__nfet_g5v0d10v5 W=\n"
+    run_bench garbled -netlist [file join $d tah.spice]
+} -result {1 0}
+test figures-2.3 {runner: a supply that disagrees with the corner table fails before running} -body {
+    run_bench wrongvdd -netlist [file join $::root cells tah.spice] -vdd 3.0
+} -result {1 0}
+test figures-2.4 {runner: a run stopped by its time-out fails, no figure file} -body {
+    run_bench timeout -netlist [file join $::root cells tah.spice] -timeout 2
+} -result {1 0}
+test figures-2.5 {runner: a corner missing from the table without its process, supply and temperature fails} -body {
+    set rc [catch {exec tclsh [file join $::root benches run.tcl] -name nocorner -corner nokit_3v3_27 \
+        -netlist [file join $::root cells tah.spice] -build [case_dir runner/nocorner]} out]
+    set rc
+} -result 1
+
+cleanupTests

@@ -13,7 +13,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 LAYOUT_SRC := tech/rules.tcl $(wildcard primitives/*.tcl) cells/tah_layout.tcl cells/tah_params.tcl flow/layout.tcl
 CORNERS    := $(shell tclsh flow/corners.tcl)
 
-.PHONY: all layout drc lvs extract figures report test clean
+.PHONY: all layout drc lvs extract figures report hand test clean
 all: report
 
 layout: $(B)/layout/tah.gds
@@ -49,6 +49,11 @@ report: drc lvs
 	-$(MAKE) -k -j$(JOBS) figures
 	-tclsh checks/figures.tcl
 	tclsh checks/unmet.tcl
+
+# The hand relations beside the bench figures at tt: rewrites docs/hand-vs-sim.md.
+hand: $(B)/figures/schematic/tt_3v3_27.fig
+	tclsh hand/relations.tcl
+	tclsh hand/report.tcl
 
 test:
 	-$(MAKE) -k all

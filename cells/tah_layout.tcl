@@ -3,21 +3,28 @@
 #
 # Floorplan (x right, y up; every coordinate derived from rules/params):
 #
-#   +-----------------+      +-- p-tap guard ring (li; metal1 left/right) --+
-#   |                 |  m4  |  in (metal1, up through the ring top)         |
-#   |   C_H  MiM cap  |======|  [clk li strap]                      clk      |
-#   |  metal3 bottom  | land |  out|clkb|out|clk|in|clk|out  (switch)  trunk |
-#   |  (vss) / metal4 | via2 |  [clkb pad]                          metal1   |
-#   |   top (out)     | via3 |  clkb| MI1 |vss                        |      |
-#   |                 |      +-----------------------------------------|----+
-#   |                 |tab(vss)   nwell:  clkb| MI2 |vdd               |
-#   +-----------------+                   n-tap (vdd)                 clk pin
+#   +-----------------+      +-- p-tap guard ring (li; metal1 left) --+
+#   |                 |  m4  |  in (metal1, up through the ring top)    |
+#   |   C_H  MiM cap  |======|  [clk li strap] ==== jog ================|==+ clk
+#   |  metal3 bottom  | land |  out|clkb|out|clk|in|clk|out  (switch)  v|  | trunk
+#   |  (vss) / metal4 | via2 |  [clkb pad]  ============ vss shield ===s|  | metal1
+#   |   top (out)     | via3 |  [MI1 gate] ============= jog ===========|==+ (outside
+#   |                 |      |  clkb| MI1 |vss                         |  |  the ring)
+#   |                 |      +-----------------------------------------+  |
+#   |                 |tab(vss)   nwell:  clkb| MI2 |vdd  ==== jog =======+
+#   +-----------------+                   n-tap (vdd)                clk pin
 #
 # out: the three out columns -> via1 -> metal2 bar -> via2/via3 landing over
 # the ring's left side -> metal4 strip (capm.11 long) -> top plate.
-# vss: ring (li all round, metal1 on the left and right sides); the MiM
-# bottom plate reaches the ring's left metal1 through a metal3 tab with a
-# via2/via1 stack.  NMOS bodies are the substrate, tied by the ring.
+# vss: ring (li all round, metal1 on the left side, and on the right side
+# in segments between the clk jogs that cross it); the MiM bottom plate
+# reaches the ring's left metal1 through a metal3 tab with a via2/via1
+# stack.  NMOS bodies are the substrate, tied by the ring.
+# clk is kept off out: the trunk runs outside the ring, so the ring's right
+# metal1 (vss) stands between it and the out column col3, and a vss metal1
+# arm from that side runs between the switch's column feet and the MI1 gate
+# jog.  The net clkb carries a plain label (no port): Magic's R+C extraction
+# (extresist) drops the coupling capacitors of an unnamed net.
 # Ports are made in the order in out clk vdd vss.
 
 set _tah_here [file dirname [file normalize [info script]]]
@@ -72,35 +79,63 @@ namespace eval deskim {
         # ---- inverter NMOS MI1 below the switch, gate contact on top ----
         set gapv [max [expr {[dict get $nd gstack] * 2 + [rule poly.2]}] \
                       [expr {[dict get $nd lstack] * 2 + [rule li.3]}] \
-                      [expr {[dict get $nd mstack] * 2 + [rule met1.2]}]]
+                      [expr {[dict get $nd mstack] * 2 + [rule met1.2]}] \
+                      [expr {[dict get $nd mstack] + 2 * [rule met1.2] + $wm1 - ([rule licon.5c] - [rule met1.5])}]]
         set mi1y [expr {0 - $gapv - $wi}]
         set mi1 [mos -type n -w $wi -l $li -nf 1 -x $ix -y $mi1y -gc t]
         set mi1pad [gatepad $mi1 0]
 
-        # ---- clk trunk (metal1) right of everything inside the ring ----
-        set rmost [lindex [bbox {*}[dict get $sm m1] [dict get $sw clk_m1] \
-                                {*}[dict get $mi1 m1] $mi1pad] 2]
-        set tx1 [expr {$rmost + [rule met1.2]}]
-        set tx2 [expr {$tx1 + $wm1}]
         set clkpad [dict get $sw clk_m1]
-        set jog1 [rect metal1 [lindex $clkpad 0] [lindex $clkpad 1] $tx2 [lindex $clkpad 3]]
-        set jog2 [rect metal1 [lindex $mi1pad 0] [lindex $mi1pad 1] $tx2 [lindex $mi1pad 3]]
 
         # ---- clkb: gate0 pad down to MI1's first column ----
         set a1 [lindex [dict get $mi1 m1] 0]
         set clkbpad [dict get $sw clkb_m1]
         set clkb1 [rect metal1 [lindex $a1 0] [lindex $a1 3] [lindex $a1 2] [lindex $clkbpad 1]]
+        box [q [lindex $clkb1 0]]um [q [lindex $clkb1 1]]um [q [lindex $clkb1 2]]um [q [lindex $clkb1 3]]um
+        label clkb c metal1
 
         # ---- p-tap guard ring around switch + MI1 ----
-        set content [bbox [dict get $sw bbox] [dict get $mi1 bbox] $jog1 $jog2 $clkb1 \
-                          [list $tx1 [lindex $jog2 1] $tx2 [lindex $jog1 3]]]
+        # (metal1 on the left side only: the right side's metal1 is drawn
+        # below, in segments between the clk jogs)
+        set content [bbox [dict get $sw bbox] [dict get $mi1 bbox] $mi1pad $clkb1]
         set tap [expr {$c + 2 * [rule licon.7]}]
         set margin [max [rule difftap.15b] [rule poly.5] \
                         [expr {[rule li.3] - [rule licon.7]}] \
                         [expr {[rule met1.2] - ($tap - $wm1) / 2.0}]]
-        set ring [pring -inner [grow $content $margin] -m1sides {l r}]
+        set ring [pring -inner [grow $content $margin] -m1sides {l}]
         lassign [dict get $ring outer] ox1 oy1 ox2 oy2
         set rli [dict get $ring li]
+
+        # ---- clk trunk (metal1) outside the ring's right side ----
+        # jogs from the clk pad (top) and MI1's gate pad cross the ring's
+        # right side over its li, where that side has no metal1
+        lassign [dict get $ring cs r] rcx1 rcy1 rcx2 rcy2
+        set rmx1 [expr {$rcx1 - [rule met1.4]}]
+        set rmx2 [expr {$rcx2 + [rule met1.4]}]
+        set tx1 [expr {$rmx2 + [rule met1.2]}]
+        set tx2 [expr {$tx1 + $wm1}]
+        set jog1 [rect metal1 [lindex $clkpad 0] [lindex $clkpad 1] $tx2 [lindex $clkpad 3]]
+        set jog2 [rect metal1 [lindex $mi1pad 0] [lindex $mi1pad 1] $tx2 [lindex $mi1pad 3]]
+
+        # ---- ring right side: mcon + metal1 segments between the jogs ----
+        # (a segment too short for an mcon of mcon.1 and metal1 of met1.6 is
+        # left out); the one between the jogs is the vss shield beside col3
+        set segs [list [expr {$rcy1 - [rule met1.5]}] [expr {[lindex $jog2 1] - [rule met1.2]}] \
+                       [expr {[lindex $jog2 3] + [rule met1.2]}] [expr {[lindex $jog1 1] - [rule met1.2]}] \
+                       [expr {[lindex $jog1 3] + [rule met1.2]}] [expr {$rcy2 + [rule met1.5]}]]
+        foreach {y1 y2} $segs {
+            set my1 [max [expr {$y1 + [rule met1.5]}] $rcy1]
+            set my2 [min [expr {$y2 - [rule met1.5]}] $rcy2]
+            if {$my2 - $my1 < [rule mcon.1] - 1e-9
+                || ($my2 - $my1 + 2 * [rule met1.5]) * $wm1 < [rule met1.6] - 1e-9} continue
+            rect mcon $rcx1 $my1 $rcx2 $my2
+            rect metal1 $rmx1 [expr {$my1 - [rule met1.5]}] $rmx2 [expr {$my2 + [rule met1.5]}]
+        }
+        # vss arm from the shield segment to the left, between the switch's
+        # column feet and the MI1 gate jog (room for it: the last gapv term)
+        set shy1 [expr {[lindex $jog2 3] + [rule met1.2]}]
+        set arm [rect metal1 [expr {[max [lindex $clkbpad 2] [lindex $a1 2]] + [rule met1.2]}] $shy1 \
+                             $rmx2 [expr {$shy1 + $wm1}]]
 
         # MI1 source (second column) to the ring li (vss)
         set s1 [lindex [dict get $mi1 li] 1]

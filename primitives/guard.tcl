@@ -9,7 +9,8 @@
 #
 # Returns a dict: inner, outer (rectangles), tap (ring width),
 # li {side rect ...}, m1 {side rect ...} for the sides with metal1,
-# m1w (metal1 strip width).
+# cs {side rect ...} (the tap-contact strips, for a caller that puts its own
+# mcon + metal1 on a side left out of m1sides), m1w (metal1 strip width).
 
 namespace eval deskim {
     defparams pring {
@@ -78,6 +79,6 @@ namespace eval deskim {
             }
         }
         return [dict create inner $inner outer [list $ox1 $oy1 $ox2 $oy2] tap $tw \
-                    li $li m1 $m1 m1w $m1w]
+                    li $li m1 $m1 cs $cs m1w $m1w]
     }
 }

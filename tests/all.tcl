@@ -26,6 +26,11 @@ set p [dict get $::deskim_total passed]
 set f [dict get $::deskim_total failed]
 # A test file that died counts as one failure even when none of its tests had run.
 if {$bad && $f == 0} { set f 1 }
-puts "[dict get $::deskim_total skipped] skipped by tcltest constraints (each is listed above)"
+set sk [dict get $::deskim_total skipped]
+# A test that did not run is not a pass: a skipped test counts as failed.
+if {$sk > 0} {
+    puts "$sk tests skipped by tcltest constraints (listed above by constraint), counted as failed"
+    incr f $sk
+}
 puts "$p passed, $f failed"
 exit [expr {$f > 0 ? 1 : 0}]

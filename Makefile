@@ -48,6 +48,7 @@ $(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice $(wildcard benches/*)
 report: drc lvs
 	-$(MAKE) -k -j$(JOBS) figures
 	-tclsh checks/figures.tcl
+	tclsh checks/summary.tcl -run "make all, commit $$(git rev-parse --short HEAD 2>/dev/null || echo none), $$(date -u +%Y-%m-%d)"
 	tclsh checks/unmet.tcl
 
 # The hand relations beside the bench figures at tt: rewrites docs/hand-vs-sim.md.

@@ -258,7 +258,7 @@ proc deskim::hand::report::main {argv} {
     set vts {}
     foreach lev $levels { lappend vts "[fmt [hv $ht vth_m1 $lev] 1 %.3f] V at $lev·VDD" }
     lappend L "| Vth(Vsb = v_in), gm-max extrapolation | [join $vts {, }] | same | Vgs(gm max) − Id/gm − Vds/2 |"
-    lappend L "" "Source: H (table of sources)." "" "C_H of the drawn 28 × 28 µm cap_mim_m3_1 (size from \`cells/tah_params.tcl\`):" \
+    lappend L "" "Source: H (table of sources)." "" "C_H of the drawn [dict get [deskim::hand::sizing] chw] × [dict get [deskim::hand::sizing] chl] µm cap_mim_m3_1 (size from \`cells/tah_params.tcl\`):" \
         "[fmt [hv $ht chold] 1e12 %.4f] pF from the kit's area and perimeter capacitance (camimc, cpmimc)," \
         "[fmt [hv $ht chold_model] 1e12 %.4f] pF from the cap_mim_m3_1 subcircuit's own formula" \
         "(sw_cap_mim_ca, sw_cap_mim_dw), [fmt [hv $ht chsim] 1e12 %.4f] pF measured by the bench (AC)." \
@@ -367,7 +367,7 @@ figure has nothing to be compared with, and the specification counts a missing c
     lappend L "Why the pedestal differs: the two first-order relations are equal and opposite by" \
         "construction when MD is half of M1 (same L, same Cox and C_ov per width, v_out = v_in), so the hand" \
         "net pedestal is zero at tt (the bench gives M1 and MD the same per-width parameters there). At ss the" \
-        "kit's threshold shift depends on the drawn W (8 µm for M1, 4 µm for MD), so MD's per-width" \
+        "kit's threshold shift depends on the drawn W ([expr {2 * [dict get [deskim::hand::sizing] wu]}] µm for M1, [dict get [deskim::hand::sizing] wu] µm for MD), so MD's per-width" \
         "parameters differ slightly from M1's, hence the few µV of hand net pedestal in Hs." \
         "The simulated pedestal ($fsrc) is the cancellation residual, which the first-order relations do not" \
         "contain:"
@@ -465,7 +465,8 @@ benches' figures, not on this note." \
     if {$wu < $wu_aw} {
         lappend L "" [format "By the relation as written (one constant k', which overstates R_on at the top of the range,\
 see the tables above) W_u = %s µm falls short of the %.2f µm it asks for with the %.0f %% margin; without the\
-margin it gives a worst R_on of %.0f Ω, under the %.0f Ω limit." $wu $wu_aw [expr {$margin*100}] $rw_aw $ron_max]
+margin it gives a worst R_on of %.0f Ω, %s the %.0f Ω limit." $wu $wu_aw [expr {$margin*100}] $rw_aw \
+    [expr {$rw_aw <= $ron_max ? "within" : "over"}] $ron_max]
     }
     lappend L "" "Sources: [expr {$hs ne "" ? "Hs, H" : "H"}] (commands and dates in the table of sources)." ""
 

@@ -5,6 +5,11 @@
 # devices as in LVS plus parasitic capacitors (cthresh 0) and the wire
 # resistances found by extresist; intermediate .ext/.sim/.nodes/.res.ext
 # files stay in build/extract.  Also writes build/extract/summary.txt.
+# Found on this layout: extresist writes `killnode` for a net with no label, and the
+# coupling capacitors of that net are then missing from the netlist (clkb lost its
+# 0.31 fF to out that way). Every net of tah therefore carries a label (clkb a plain
+# one, the others their ports); tests/30_layout.test checks that the clk and clkb
+# couplings to out are both in build/extract/tah_rc.spice.
 
 set root [pwd]
 set out  [file join $root build extract]

@@ -88,6 +88,21 @@ test layout-1.5 {the extracted devices and their sizes are those of cells/tah_pa
          [expr {abs($cw - [dict get $tah_params chw]) < 1e-6 && abs($cl - [dict get $tah_params chl]) < 1e-6}]
 } -result {1 1 1}
 
+test layout-1.6 {the R+C netlist for simulation: the MiM at its drawn size, and the clk and clkb couplings to out both kept} -body {
+    source [file join $::root cells tah_params.tcl]
+    set net [slurp [file join $::build extract tah_rc.spice]]
+    set ok [regexp -line {sky130_fd_pr__cap_mim_m3_1 .*l=([0-9.]+) w=([0-9.]+)} $net -> cl cw]
+    set c {}
+    foreach pair {{clk out} {clkb out}} {
+        set v 0
+        foreach {- a b val} [regexp -all -line -inline {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $net] {
+            if {[lsort [list $a $b]] eq [lsort $pair]} { set v [expr {$v + $val}] }
+        }
+        lappend c [expr {$v > 0}]
+    }
+    list $ok [expr {abs($cw - [dict get $tah_params chw]) < 1e-6 && abs($cl - [dict get $tah_params chl]) < 1e-6}] {*}$c
+} -result {1 1 1 1}
+
 # ---- DRC: a spacing cut just under a rule; missing and garbled input ----
 test layout-2.1 {metal1 spacing cut 5 nm under met1.2: Magic and KLayout both fail} -body {
     set r [check_copy [damaged_copy drc_met1_space] drc]

@@ -6,32 +6,68 @@ front ends built from them. The first block is the NMOS track-and-hold with a ha
 dummy switch (Deskim requirements, Anchor and Milestone 2; reference document
 "NMOS track-and-hold, dummy switch", sections Signal path, Key relations, Testbenches
 and limits), carried from schematic and Magic layout through DRC, LVS, parasitic
-extraction and post-layout benches.
+extraction and post-layout benches at all nine corners of the specification.
 
 ## Two commands, on a fresh machine
 
     make all      # the main job: layout, DRC (Magic drc(full) and the kit's KLayout deck),
                   # LVS (netgen), R+C extraction, the benches on the schematic and the
-                  # extracted netlist at every corner, the figure table, the unmet list
+                  # extracted netlist at every corner, the figure table, the post-layout
+                  # summary (build/report/summary.md) and the list of unmet figures
     make test     # the main job, then every test; closes with "N passed, N failed"
 
 `.ci/run` installs the Debian packages the project calls (tcl8.6, tcllib, make), checks
 that the image's tools are there (magic, netgen, klayout, ngspice, the sky130A kit under
-`$PDK_ROOT`), and runs `make test`. Nothing is fetched from elsewhere.
+`$PDK_ROOT`), runs `make test` and repeats its closing count as its last line. Nothing
+else is fetched. Other targets: `make layout drc lvs extract figures`, and `make hand`
+(the hand relations beside the bench figures, rewriting `docs/hand-vs-sim.md`).
+
+## The track-and-hold
+
+| | |
+| --- | --- |
+| circuit | `cells/tah.spice`: M1 nfet 2 × 3.2 µm (two fingers), MD nfet 3.2 µm (drain and source on `out`, gate `clkb`), MI1 nfet 1 µm / MI2 pfet 2 µm making `clkb`, all L = 0.5 µm; C_H cap_mim_m3_1 29.8 × 29.8 µm (1.80 pF); ports `in out clk vdd vss` |
+| sizing | `cells/tah_params.tcl`; the sweep and the reasons in `docs/sizing.md` |
+| hand relations | `hand/relations.tcl` (model parameters from the bench `hand/model.spice`); `docs/hand-vs-sim.md` |
+| layout | `cells/tah_layout.tcl` from the project's own procs in `primitives/` and the rule table `tech/rules.tcl`; 35.8 × 30.1 µm (bounding box printed by `make layout`) |
+| figures after extraction | `docs/tah-figures.md` (every corner, both netlists, with the run that made them) |
+
+Every binding row of the specification (Deskim requirements, Milestone 2) is met at all
+nine corners on the schematic and on the extracted netlist, and is recorded in
+`spec/met.tcl`, so CI fails when one of them misses. The stretch row "bandwidth
+≥ 120 MHz" is not met (worst 69.2 MHz extracted at ss, 3.0 V, 125 °C); the stretch row
+"sampled noise" has no bench yet. `make all` prints the list of unmet figures, with every
+row, block, view and fault of the requirements that is not built yet.
+
+## Sign-off, as the gates run it
+
+- Magic DRC in style `drc(full)`, counted with `drc list count total` (`flow/drc_magic.tcl`).
+- KLayout: the kit's `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1`; the
+  reader fails a report that lacks the rule categories of any of those three groups (the
+  deck checks nothing without them and still reports 0).
+- LVS: netgen with the kit's `sky130A_setup.tcl`, judged from its `-json` report (devices,
+  nets, no unmatched nets or devices, no property errors, pins, no black box). Both
+  netlists are wrapped in the same positional subcircuit `tah_pos`, so two ports swapped
+  in a `.subckt` line fail LVS (netgen alone matches pins by name); the port order is also
+  compared directly.
+- Extraction: Magic, flattened, R and C (`flow/extract.tcl`), simulated with the kit's models.
+- Figures: `checks/figures.tcl` holds every figure against `spec/tah_spec.tcl` and prints
+  row, corner, netlist, value, limit, margin and PASS / FAIL / ERROR; each figure is also
+  compared with a second, differently built simulation (`agree_*` rows).
 
 ## Where things are
 
 | folder | what |
 | --- | --- |
-| `cells/` | the track-and-hold: schematic `tah.spice`, sizing `tah_params.tcl`, layout `tah_layout.tcl` |
+| `cells/` | the track-and-hold: schematic, sizing, layout |
 | `tech/rules.tcl` | the one rule table; every entry names the kit's rule |
-| `primitives/` | the project's own Magic procs (MOSFET, switch with abutting dummy, guard ring, n-well tap, MiM capacitor) |
-| `flow/` | Magic layout, Magic DRC, KLayout DRC, extraction and netgen LVS scripts |
-| `benches/` | ngspice benches and their runner (one figure file per netlist and corner) |
-| `hand/` | the hand relations in Tcl with their model-parameter bench |
-| `spec/` | the specification rows, the corner table, the rows once met, what is not built yet |
-| `checks/` | tclsh checkers: figures against the specification, DRC and LVS report readers, unmet list |
-| `tests/` | `all.tcl` and the test files, ordered by level; `cases/` holds the project's own test inputs and damages |
-| `docs/` | conventions, sizing, hand relations against simulation |
+| `primitives/` | MOSFET, unit switch with abutting dummy, guard ring, n-well tap, MiM capacitor and via stack |
+| `flow/` | Magic layout, Magic DRC, KLayout DRC, LVS and extraction scripts |
+| `benches/` | the ngspice deck of all benches (`tah_bench.spice`), its runner, the sizing sweep |
+| `hand/` | the hand relations and their model-parameter bench |
+| `spec/` | specification rows, corner table, rows once met, what is not built yet |
+| `checks/` | tclsh checkers: figures, sign-off report readers, unmet list, summary |
+| `tests/` | `all.tcl` and the test files, ordered by level; `cases/` holds the project's own test inputs and the damages applied to copies |
+| `docs/` | conventions, sizing, hand relations against simulation, post-layout figures |
 
 Everything generated goes to `build/` (not committed: no GDS, waveforms or extraction output).

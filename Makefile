@@ -4,7 +4,9 @@
 #   make test   make all, then every test (tests/all.tcl), closing "N passed, N failed"
 # Outputs go to build/. Needs $PDK_ROOT (sky130A) and magic, netgen, klayout, ngspice.
 SHELL    := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
 export PDK_ROOT
 JOBS     ?= 2
 B        := build

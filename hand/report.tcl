@@ -17,6 +17,7 @@
 # Exits non-zero when an input it needs is missing or has an unparsed line.
 
 source [file join [file dirname [file normalize [info script]]] relations.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks figlib.tcl]
 
 namespace eval deskim::hand::report {
     variable ttrack 5e-9
@@ -71,39 +72,10 @@ proc deskim::hand::report::hv {h name {level -}} {
     return [dict get $rows $name $level]
 }
 
-# Figure file (docs/conventions.md) -> dict: figs {name {level value}}, meta, errors.
+# Figure file (docs/conventions.md) -> dict: figs {name {level value ...}}, meta, errors:
+# the figure checker's own parser (checks/figlib.tcl).
 proc deskim::hand::report::parse_fig {text} {
-    set names {ron ped leak chold bw ron_ac ped_twin leak_slope bw_step}
-    set figs [dict create]
-    set meta [dict create]
-    set errors {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[catch {llength $line} len]} {
-            lappend errors "line $n: unparsed: $line"
-            continue
-        }
-        set kind [lindex $line 0]
-        if {$kind eq "FIG" && $len == 4} {
-            lassign $line - name level value
-            if {$name ni $names} {
-                lappend errors "line $n: unknown figure '$name'"
-            } elseif {![isnum $value] && !($name in {bw bw_step} && $value eq "nocross")} {
-                lappend errors "line $n: value '$value' of $name is not a number"
-            } else {
-                dict set figs $name $level $value
-            }
-        } elseif {$kind eq "META" && $len == 3 && [lindex $line 1] in {vdd temp}
-                  && [isnum [lindex $line 2]]} {
-            dict set meta [lindex $line 1] [lindex $line 2]
-        } else {
-            lappend errors "line $n: unparsed: $line"
-        }
-    }
-    return [dict create figs $figs meta $meta errors $errors]
+    return [deskim::fig::parse $text]
 }
 
 # Simulated figure at a level; the fig file's levels may be written with other digits.

@@ -135,7 +135,7 @@ test spec-2.4 {every corner of the table is run (a corner not run is printed as 
 } -result {}
 
 # The parser of these tests must itself fail on a garbled requirements row.
-test spec-3.1 {a requirements row with no limit is an error, not a silent skip} -body {
+test spec-3.1 {a requirements row with no limit is an error, never passed over} -body {
     set keep $::reqfile
     set ::reqfile [file join [case_dir spec-garbled] req.md]
     spit $::reqfile "Binding rows:\n- on-resistance, worst over the range: about 1.5 k\u03a9\n\n"

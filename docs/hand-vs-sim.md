@@ -1,6 +1,6 @@
 # Hand relations beside simulation (track-and-hold, schematic)
 
-Written by `tclsh hand/report.tcl` on 2026-12-17 07:45:05 UTC. The relations are those of the reference
+Written by `tclsh hand/report.tcl` on 2026-12-17 07:55:52 UTC. The relations are those of the reference
 "NMOS track-and-hold, dummy switch", section "Key relations", re-derived as Tcl code in
 `hand/relations.tcl` as "Deskim requirements", section "Anchor" asks. Limits named
 here are the specification's ("Deskim requirements", Milestone 2).

@@ -1,7 +1,7 @@
 * Deskim hand relations: a small direct simulation of the schematic cells/tah.spice,
 * on-resistance and track bandwidth at each input level, to stand beside the hand
 * figures in docs/hand-vs-sim.md. It is not the project's bench (benches/run.tcl);
-* it is the hand helper's own cross-check, run by hand/report.tcl when asked.
+* it is the hand report's own cross-check, run by hand/report.tcl with -direct.
 *
 * Template: hand/report.tcl (proc deskim::hand::run_direct) replaces the tokens written @...@:
 *   @PDK_ROOT@ @CORNER@ @TEMP@ @VDD@ @TAH@ (path of cells/tah.spice) @LEVELS@ (fractions of VDD)

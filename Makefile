@@ -16,7 +16,7 @@ LAYOUT_SRC := tech/rules.tcl $(wildcard primitives/*.tcl) cells/tah_layout.tcl c
 CORNERS    := $(shell tclsh flow/corners.tcl)
 
 .PHONY: all layout drc lvs extract figures report hand test clean
-all: report
+all: drc lvs report
 
 layout: $(B)/layout/tah.gds
 $(B)/layout/tah.gds: $(LAYOUT_SRC)
@@ -47,7 +47,8 @@ $(B)/figures/schematic/%.fig: cells/tah.spice $(wildcard benches/*)
 $(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice $(wildcard benches/*)
 	tclsh benches/run.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
 
-report: drc lvs
+# The figures, their table against the specification, the summary and the unmet list.
+report: $(B)/extract/tah_rc.spice
 	-$(MAKE) -k -j$(JOBS) figures
 	-tclsh checks/figures.tcl
 	tclsh checks/summary.tcl -run "make all, commit $$(git rev-parse --short HEAD 2>/dev/null || echo none), $$(date -u +%Y-%m-%d)"

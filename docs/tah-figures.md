@@ -2,7 +2,9 @@
 
 The tables below are `build/report/summary.md` as written by `make all` (through
 `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 46e8a12, 2026-12-17), copied
-here unchanged. Values are those of `checks/figures.tcl`: the worst over the seven input
+here unchanged. A second such run on commit a627541 (same layout and schematic; run on
+two cores with `taskset -c 0,1`, 507 s for the whole of `.ci/run`) gave the same values
+in its summary. Values are those of `checks/figures.tcl`: the worst over the seven input
 levels (0 to 40 % of each corner's VDD) for on-resistance, |pedestal| and bandwidth, the
 value at 20 % of VDD for the mid-range pedestal, the worst over both input ends and seven
 output levels for leakage, and worst leakage over the capacitance measured at `out` for

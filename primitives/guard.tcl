@@ -1,84 +1,102 @@
-# Deskim primitive: p-tap guard ring (substrate tie) around NMOS devices.
+# Deskim primitive: guard ring (deskim::guardring).
 #
-# A closed mvpsd ring of width licon.1 + 2*licon.7 around the inner
-# rectangle, a tap-contact (mvpsc) strip along each side (stopped short of
-# the corners so the li ring encloses its ends by li.5), a closed li ring on
-# the contacts, and on the sides listed in m1sides an mcon strip with a
-# metal1 strip over it.  Sides without metal1 can be crossed by metal1
-# wires (they only cross li there).
+# A closed tap ring around a rectangle, contacted all round:
+#   kind p  mvpsd (MV p-tap) ring, to vss, around NMOS devices in the substrate
+#   kind n  mvnsd (MV n-tap) ring, to vdd, inside an nwell that encloses the ring
+#           by difftap.19; the caller puts the PMOS devices inside the ring
+# On the centre line of every side: one row of tap contacts (mvpsc / mvnsc squares
+# of licon.1 at the contact pitch), a closed li ring over them, an mcon on every
+# contact and a closed metal1 ring over the mcons. Metal1 is on all four sides
+# and joined at the corners, so a wire leaves the ring on metal2 or above.
+# Contacts stop short of the corners: licon.2 clear of the neighbouring side's
+# contact row.
 #
-# Returns a dict: inner, outer (rectangles), tap (ring width),
-# li {side rect ...}, m1 {side rect ...} for the sides with metal1,
-# cs {side rect ...} (the tap-contact strips, for a caller that puts its own
-# mcon + metal1 on a side left out of m1sides), m1w (metal1 strip width).
+# Parameters (deskim::paramtable guardring): inner box, ring width w, contact
+# pitch, kind. A value out of range stops with errorcode {DESKIM PARAM <name>}
+# and a message that names the kit rules of the constraint.
+#
+# Returns a dict: kind, inner, outer (tap ring outer edge), w, li {side rect},
+# m1 {side rect} (the metal1 ring's four sides), cs {side {rect ...}} (contact
+# squares), m1w (metal1 width), nwell (rect, kind n only), bbox.
 
 namespace eval deskim {
-    defparams pring {
-        {inner {0 0 5 5} "inner rectangle {x1 y1 x2 y2} the ring encloses, um"
+    defparams guardring {
+        {kind  p "p: p-tap ring (vss) around NMOS; n: n-tap ring (vdd) in an nwell around PMOS"
+            {$v in {p n}}}
+        {w     0.41 "ring (tap) width, um; at least licon.1 + 2*licon.7, the contact centred on the grid"
+            {[ongrid $v] && $v >= [rule licon.1] + 2 * [rule licon.7] - 1e-9 && [ongrid [expr {($v - [rule licon.1]) / 2.0}]]}}
+        {pitch 0.36 "contact pitch along each side, um; at least licon.1 + licon.2 and mcon.1 + mcon.2"
+            {[ongrid $v] && $v >= [rule licon.1] + [rule licon.2] - 1e-9 && $v >= [rule mcon.1] + [rule mcon.2] - 1e-9}}
+        {inner {0 0 5 5} "the enclosed box {x1 y1 x2 y2}, um; each side at least 2*licon.1 + 2*licon.2 - w (one contact a side)"
             {[llength $v] == 4 && [ongrid [lindex $v 0]] && [ongrid [lindex $v 1]] && [ongrid [lindex $v 2]] && [ongrid [lindex $v 3]]
-             && [lindex $v 2] - [lindex $v 0] >= 2 * ([rule licon.7] + [rule li.5]) + [rule licon.1]
-             && [lindex $v 3] - [lindex $v 1] >= 2 * ([rule licon.7] + [rule li.5]) + [rule licon.1]}}
-        {m1sides {l r t b} "sides carrying an mcon + metal1 strip (subset of l r t b)"
-            {[llength [lsearch -all -not -regexp $v {^[lrtb]$}]] == 0}}
+             && [lindex $v 2] - [lindex $v 0] >= [max 0.005 [expr {2 * [rule licon.1] + 2 * [rule licon.2] - [dict get $p w]}]] - 1e-9
+             && [lindex $v 3] - [lindex $v 1] >= [max 0.005 [expr {2 * [rule licon.1] + 2 * [rule licon.2] - [dict get $p w]}]] - 1e-9}}
     }
 
-    proc pring {args} {
-        set p [getparams pring $args]
+    # ringrow S T PITCH -- lower ends of contact squares (size licon.1) from S to
+    # T at PITCH, the row centred between S and T (rounded down to the grid).
+    proc ringrow {s t pitch} {
+        set c [rule licon.1]
+        set n [expr {int(floor(($t - $s - $c) / $pitch + 1e-6)) + 1}]
+        if {$n < 1} { return {} }
+        set off [snap [expr {($t - $s - (($n - 1) * $pitch + $c)) / 2.0}]]
+        set out {}
+        for {set i 0} {$i < $n} {incr i} { lappend out [expr {$s + $off + $i * $pitch}] }
+        return $out
+    }
+
+    proc guardring {args} {
+        set p [getparams guardring $args]
         dict with p {}
         lassign $inner ix1 iy1 ix2 iy2
-        set c   [rule licon.1]
-        set enc [rule licon.7]
-        set tw  [expr {$c + 2 * $enc}]
-        set ox1 [expr {$ix1 - $tw}]; set oy1 [expr {$iy1 - $tw}]
-        set ox2 [expr {$ix2 + $tw}]; set oy2 [expr {$iy2 + $tw}]
-        # tap ring
-        rect mvpsd $ox1 $oy1 $ox2 $iy1
-        rect mvpsd $ox1 $iy2 $ox2 $oy2
-        rect mvpsd $ox1 $iy1 $ix1 $iy2
-        rect mvpsd $ix2 $iy1 $ox2 $iy2
-        # centre lines of the ring sides
-        set lx1 [expr {$ox1 + $enc}]; set lx2 [expr {$ix2 + $enc}]
-        set by1 [expr {$oy1 + $enc}]; set ty1 [expr {$iy2 + $enc}]
-        # li ring (width = contact width)
+        set c [rule licon.1]
+        set e [expr {($w - $c) / 2.0}]
+        if {$kind eq "p"} {
+            set tl mvpsd; set cl mvpsc
+        } else {
+            set tl mvnsd; set cl mvnsc
+        }
+        set ox1 [expr {$ix1 - $w}]; set oy1 [expr {$iy1 - $w}]
+        set ox2 [expr {$ix2 + $w}]; set oy2 [expr {$iy2 + $w}]
+        rect $tl $ox1 $oy1 $ox2 $iy1
+        rect $tl $ox1 $iy2 $ox2 $oy2
+        rect $tl $ox1 $iy1 $ix1 $iy2
+        rect $tl $ix2 $iy1 $ox2 $iy2
+        # centre lines: contact rows run from a1 to a2 (x) and b1 to b2 (y)
+        set a1 [expr {$ox1 + $e}]; set a2 [expr {$ox2 - $e}]
+        set b1 [expr {$oy1 + $e}]; set b2 [expr {$oy2 - $e}]
         set li [dict create \
-            b [list $lx1 $by1 [expr {$lx2 + $c}] [expr {$by1 + $c}]] \
-            t [list $lx1 $ty1 [expr {$lx2 + $c}] [expr {$ty1 + $c}]] \
-            l [list $lx1 $by1 [expr {$lx1 + $c}] [expr {$ty1 + $c}]] \
-            r [list $lx2 $by1 [expr {$lx2 + $c}] [expr {$ty1 + $c}]]]
+            b [list $a1 $b1 $a2 [expr {$b1 + $c}]] \
+            t [list $a1 [expr {$b2 - $c}] $a2 $b2] \
+            l [list $a1 $b1 [expr {$a1 + $c}] $b2] \
+            r [list [expr {$a2 - $c}] $b1 $a2 $b2]]
         dict for {s r} $li { rectr locali $r }
-        # contact strips, stopped short of the corners: li.5 inside the li
-        # ring and licon.2 clear of the neighbouring side's strip
-        set gap [expr {$c + [max [rule li.5] [rule licon.2]]}]
-        set cs [dict create \
-            b [list [expr {$lx1 + $gap}] $by1 [expr {$lx2 + $c - $gap}] [expr {$by1 + $c}]] \
-            t [list [expr {$lx1 + $gap}] $ty1 [expr {$lx2 + $c - $gap}] [expr {$ty1 + $c}]] \
-            l [list $lx1 [expr {$by1 + $gap}] [expr {$lx1 + $c}] [expr {$ty1 + $c - $gap}]] \
-            r [list $lx2 [expr {$by1 + $gap}] [expr {$lx2 + $c}] [expr {$ty1 + $c - $gap}]]]
-        dict for {s r} $cs { rectr mvpsc $r }
-        # mcon + metal1 on the requested sides
+        # contact squares, licon.2 clear of the neighbouring side's row
+        set gap [expr {$c + [rule licon.2]}]
+        set xs [ringrow [expr {$a1 + $gap}] [expr {$a2 - $gap}] $pitch]
+        set ys [ringrow [expr {$b1 + $gap}] [expr {$b2 - $gap}] $pitch]
+        set cs [dict create b {} t {} l {} r {}]
+        foreach x $xs {
+            dict lappend cs b [list $x $b1 [expr {$x + $c}] [expr {$b1 + $c}]]
+            dict lappend cs t [list $x [expr {$b2 - $c}] [expr {$x + $c}] $b2]
+        }
+        foreach y $ys {
+            dict lappend cs l [list $a1 $y [expr {$a1 + $c}] [expr {$y + $c}]]
+            dict lappend cs r [list [expr {$a2 - $c}] $y $a2 [expr {$y + $c}]]
+        }
+        dict for {s rs} $cs {
+            foreach r $rs { rectr $cl $r; rectr mcon $r }
+        }
+        # closed metal1 ring: met1.4 beyond the contact row across it, joined at the corners
+        set m [rule met1.4]
         set m1 [dict create]
-        set m1w [expr {$c + 2 * [rule met1.4]}]
-        foreach s $m1sides {
-            set r [dict get $cs $s]
-            rectr mcon $r
-            if {$s in {l r}} {
-                dict set m1 $s [rectr metal1 [grow $r [rule met1.4] [rule met1.5]]]
-            } else {
-                dict set m1 $s [rectr metal1 [grow $r [rule met1.5] [rule met1.4]]]
-            }
+        dict for {s r} $li { dict set m1 $s [rectr metal1 [grow $r $m]] }
+        set nw {}
+        if {$kind eq "n"} {
+            set nw [rectr nwell [grow [list $ox1 $oy1 $ox2 $oy2] [rule difftap.19]]]
         }
-        # join the metal1 strips of adjacent sides over the ring corner
-        set e [rule met1.4]
-        foreach {a b xa ya} [list l b $lx1 $by1  r b $lx2 $by1  l t $lx1 $ty1  r t $lx2 $ty1] {
-            if {$a in $m1sides && $b in $m1sides} {
-                set cx1 [expr {$a eq "l" ? $xa - $e : $xa + $c - $gap}]
-                set cx2 [expr {$a eq "l" ? $xa + $gap : $xa + $c + $e}]
-                set cy1 [expr {$b eq "b" ? $ya - $e : $ya + $c - $gap}]
-                set cy2 [expr {$b eq "b" ? $ya + $gap : $ya + $c + $e}]
-                rect metal1 $cx1 $cy1 $cx2 $cy2
-            }
-        }
-        return [dict create inner $inner outer [list $ox1 $oy1 $ox2 $oy2] tap $tw \
-                    li $li m1 $m1 cs $cs m1w $m1w]
+        set outer [list $ox1 $oy1 $ox2 $oy2]
+        return [dict create kind $kind inner $inner outer $outer w $w li $li m1 $m1 cs $cs \
+                    m1w [expr {$c + 2 * $m}] nwell $nw bbox [bbox $outer [grow $outer $m] $nw]]
     }
 }

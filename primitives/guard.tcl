@@ -100,3 +100,34 @@ namespace eval deskim {
                     m1w [expr {$c + 2 * $m}] nwell $nw bbox [bbox $outer [grow $outer $m] $nw]]
     }
 }
+
+namespace eval deskim {
+    # ring_inner KIND SHAPES ?W? -- the smallest inner box (on the grid) of a
+    # guard ring of width W around the shapes, with every rule margin between
+    # the ring (tap, li ring, metal1 ring) and what it encloses. SHAPES is a dict
+    # of bounding boxes: diff, poly, pc, li, m1, other (other: shapes on
+    # metal2 and above that must stay inside; any key may be missing).
+    #   diff  difftap.15b (MV diffusion to MV tap of the other type; also
+    #         covers difftap.3, diffusion to tap)
+    #   poly  poly.5 (poly to tap)
+    #   pc    licon.9 (poly contact to p-diffusion, the p-tap; it covers licon.14)
+    #   li    li.3 from the li ring, which lies (w - licon.1)/2 inside the tap edge
+    #   m1    met1.2 from the metal1 ring, met1.4 wider than the li ring
+    proc ring_inner {kind shapes {w ""}} {
+        if {$w eq ""} { set w [lindex [lsearch -inline -index 0 [paramtable guardring] w] 1] }
+        set e [expr {($w - [rule licon.1]) / 2.0}]
+        set margin [dict create diff [rule difftap.15b] poly [rule poly.5] pc [rule licon.9] \
+                        li [expr {[rule li.3] - $e}] m1 [expr {[rule met1.2] + [rule met1.4] - $e}] \
+                        other 0]
+        set need {}
+        dict for {k bb} $shapes {
+            if {![dict exists $margin $k]} {
+                return -code error -errorcode [list DESKIM PARAM $k] "deskim::ring_inner: unknown shape kind \"$k\""
+            }
+            if {[llength $bb] != 4} continue
+            lappend need [grow $bb [dict get $margin $k]]
+        }
+        lassign [bbox {*}$need] x1 y1 x2 y2
+        return [list [snap $x1] [snap $y1] [expr {-[snap [expr {-$x2}]]}] [expr {-[snap [expr {-$y2}]]}]]
+    }
+}

@@ -182,26 +182,12 @@ namespace eval deskim {
             return $res
         }
 
-        # ---- p-tap guard ring: margins from each layer's extent ----
-        set gw [lindex [lsearch -inline -index 0 [paramtable guardring] w] 1]
-        set e  [expr {($gw - $c) / 2.0}]
-        set mm [rule met1.4]
-        set lib [bbox {*}$lis {*}$pads {*}$ends]
-        set m1b [bbox {*}$m1s {*}$oext [grow $kv $vlo] [grow $bv $vlo]]
-        set polyb [bbox {*}$polys {*}$epoly]
-        set pcb [bbox {*}[dict get $m pc] {*}$epc]
-        set need {}
-        foreach {bb d} [list [dict get $m diff] [rule difftap.15b] $polyb [rule poly.5] \
-                             $pcb [rule licon.9] \
-                             $lib [expr {[rule li.3] - $e}] \
-                             $m1b [expr {[rule met1.2] + $mm - $e}]] {
-            lappend need [list [expr {[lindex $bb 0] - $d}] [expr {[lindex $bb 1] - $d}] \
-                               [expr {[lindex $bb 2] + $d}] [expr {[lindex $bb 3] + $d}]]
-        }
-        # the out bar and the metal3 lead stay inside too (they only cross on their leads)
-        lappend need $out_m2 $ibar
-        lassign [bbox {*}$need] ix1 iy1 ix2 iy2
-        set inner [list [snap $ix1] [snap $iy1] [expr {-[snap [expr {-$ix2}]]}] [expr {-[snap [expr {-$iy2}]]}]]
+        # ---- p-tap guard ring around everything drawn ----
+        set inner [ring_inner p [dict create diff [dict get $m diff] \
+            poly [bbox {*}$polys {*}$epoly] pc [bbox {*}[dict get $m pc] {*}$epc] \
+            li [bbox {*}$lis {*}$pads {*}$ends] \
+            m1 [bbox {*}$m1s {*}$oext [grow $kv $vlo] [grow $bv $vlo]] \
+            other [bbox $out_m2 $ibar]]]
         set gr [guardring -kind p -inner $inner]
         lassign [dict get $gr outer] ox1 oy1 ox2 oy2
         set li [dict get $gr li]

@@ -9,8 +9,8 @@
 * its finger; M1 has out on the shared middle region, in on the two outer ones.
 * nrd/nrs stay at the kit's default (0.14/W with the model's fitted rsh).
 .subckt tah in out clk vdd vss
-XM1  in  clk  out vss       sky130_fd_pr__nfet_g5v0d10v5 W=6.4 L=0.5 nf=2 ad=3.84 pd=15.2 as=1.92 ps=7.6
-XMD  out clkb out vss      sky130_fd_pr__nfet_g5v0d10v5 W=3.2 L=0.5 nf=1 ad=1.92 pd=7.6 as=1.92 ps=7.6
+XM1  in  clk  out vss       sky130_fd_pr__nfet_g5v0d10v5 W=6.4 L=0.5 nf=4 ad=0.896 pd=7.52 as=1.344 ps=11.28
+XMD  out clkb out vss      sky130_fd_pr__nfet_g5v0d10v5 W=3.2 L=0.5 nf=2 ad=0.456 pd=3.77 as=0.456 ps=3.77
 XMI1 clkb clk vss vss      sky130_fd_pr__nfet_g5v0d10v5 W=1.0 L=0.5 nf=1 ad=0.6 pd=3.2 as=0.6 ps=3.2
 XMI2 clkb clk vdd vdd      sky130_fd_pr__pfet_g5v0d10v5 W=2.0 L=0.5 nf=1 ad=1.2 pd=5.2 as=1.2 ps=5.2
 XCH  out vss               sky130_fd_pr__cap_mim_m3_1   W=29.8 L=29.8

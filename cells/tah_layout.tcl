@@ -3,28 +3,38 @@
 #
 # Floorplan (x right, y up; every coordinate derived from rules/params):
 #
-#   +-----------------+      +-- p-tap guard ring (li; metal1 left) --+
-#   |                 |  m4  |  in (metal1, up through the ring top)    |
-#   |   C_H  MiM cap  |======|  [clk li strap] ==== jog ================|==+ clk
-#   |  metal3 bottom  | land |  out|clkb|out|clk|in|clk|out  (switch)  v|  | trunk
-#   |  (vss) / metal4 | via2 |  [clkb pad]  ============ vss shield ===s|  | metal1
-#   |   top (out)     | via3 |  [MI1 gate] ============= jog ===========|==+ (outside
-#   |                 |      |  clkb| MI1 |vss                         |  |  the ring)
-#   |                 |      +-----------------------------------------+  |
-#   |                 |tab(vss)   nwell:  clkb| MI2 |vdd  ==== jog =======+
-#   +-----------------+                   n-tap (vdd)                clk pin
+#          metal4 strip (out) ========================+ landing (via2/via3)
+#   +----------------------+                          | out lead (metal2)
+#   |                      |   +-- p-tap ring (vss) --+-----------+
+#   |   C_H  MiM cap       |   |  out bar (metal2)                 |
+#   |   metal3 bottom      |   |  D | M1 M1 M1 M1 | D   (switch)   |
+#   |   plate (vss),       |tab|  clk row (li), clkb row (li)      |
+#   |   metal4 top (out)   |===|  in bar (metal3)                  |
+#   |                      |   +--- clk | clkb (metal2) ----------+  in (metal3)
+#   |                      |   +-- p-tap ring: MI1 (vss) ---------+  jogs right
+#   |                      |   +-- n-tap ring in nwell: MI2 (vdd)-+  and down
+#   +----------------------+        clk pin (metal2)          in pin (metal3)
 #
-# out: the three out columns -> via1 -> metal2 bar -> via2/via3 landing over
-# the ring's left side -> metal4 strip (capm.11 long) -> top plate.
-# vss: ring (li all round, metal1 on the left side, and on the right side
-# in segments between the clk jogs that cross it); the MiM bottom plate
-# reaches the ring's left metal1 through a metal3 tab with a via2/via1
-# stack.  NMOS bodies are the substrate, tied by the ring.
-# clk is kept off out: the trunk runs outside the ring, so the ring's right
-# metal1 (vss) stands between it and the out column col3, and a vss metal1
-# arm from that side runs between the switch's column feet and the MI1 gate
-# jog.  The net clkb carries a plain label (no port): Magic's R+C extraction
-# (extresist) drops the coupling capacitors of an unnamed net.
+# Switch: deskim::unitswitch (split dummy, nu units of two fingers of wu/2)
+# with its own p-tap ring. Its leads: out (metal2) up to the landing and the
+# metal4 strip to the top plate; clk and clkb (metal2) straight down over the
+# inverter; in (metal3) down, right past the inverter, down to its pin.
+# Inverter: MI1 (nfet, wi) in its own p-tap ring under the switch's ring (the
+# two rings' metal1 joined across the gap), MI2 (pfet, 2*wi) in an n-tap ring
+# (vdd) in its nwell below. Each inverter device has its drain column under
+# the clkb line (via1 in the column) and its gate pad reaching the clk line
+# (via1 above the diffusion); its source column is strapped on metal1 to its
+# own ring (vss, vdd).
+# Clock balance: the switch alone extracts clk-out 310 aF and clkb-out 309 aF
+# (the clkb li row running under every column end makes up for the clk row
+# being nearer the out columns). The switch's clk exit lies right of its middle
+# column and clkb's left (unitswitch -kside r), the clkb line the nearer of the
+# two to the MiM's top-plate edge. The couplings of the whole cell are printed
+# with its figures (docs/tah-figures.md).
+# C_H: deskim::mimcap left of the switch's ring; its metal3 bottom plate (vss)
+# reaches the ring's left side through a metal3 tab and a via2/via1 stack.
+# The net clkb carries a plain label (no port): Magic's R+C extraction
+# (extresist) drops the coupling capacitors of an unlabelled net.
 # Ports are made in the order in out clk vdd vss.
 
 set _tah_here [file dirname [file normalize [info script]]]
@@ -37,18 +47,20 @@ unset _f _tah_here _tah_root
 
 namespace eval deskim {
     defparams tah_layout {
-        {params {} "the tah_params dict (keys wu l wi li chw chl, see tah_sizes)"
-            {[llength $v] % 2 == 0 && [llength [lmap k {wu l wi li chw chl} {if {[dict exists $v $k]} continue; set k}]] == 0}}
-        {vss_cuts 3 "rows of via2 cuts joining the MiM bottom plate to the ring"
+        {params {} "the tah_params dict (keys wu nu l wi li chw chl, see tah_sizes)"
+            {[llength $v] % 2 == 0 && [llength [lmap k {wu nu l wi li chw chl} {if {[dict exists $v $k]} continue; set k}]] == 0}}
+        {vss_cuts 3 "rows of via2 cuts joining the MiM bottom plate to the switch's ring"
             {[string is integer -strict $v] && $v >= 1}}
     }
     # The sizes, checked here under their tah_params names (the primitives
     # check them again under their own names).
     defparams tah_sizes {
-        {wu  4.0  "switch unit width, um (M1 = 2 fingers x wu, MD = 1 x wu)"
-            {[ongrid $v] && $v >= [rule difftap.2] && $v - 2 * [rule licon.5c] >= [viasize via1] + 2 * [viasurround via1 lo]}}
+        {wu  3.2  "switch unit width, um: two fingers of wu/2 (M1 = nu units, MD = nu/2 units)"
+            {[ongrid $v] && [ongrid [expr {$v / 2.0}]] && $v / 2.0 >= [rule difftap.2] && $v / 2.0 - 2 * [rule licon.5c] >= [viasize via1]}}
+        {nu  2    "switch units of M1 (even)" {[string is integer -strict $v] && $v >= 2 && $v % 2 == 0}}
         {l   0.5  "M1/MD channel length, um" {[ongrid $v] && $v >= [rule poly.13]}}
-        {wi  1.0  "inverter NMOS width, um (PMOS = 2*wi)" {[ongrid $v] && $v >= [rule difftap.2]}}
+        {wi  1.0  "inverter NMOS width, um (PMOS = 2*wi)"
+            {[ongrid $v] && $v >= [rule difftap.2] && $v - 2 * [rule licon.5c] >= [viasize via1]}}
         {li  0.5  "inverter channel length, um" {[ongrid $v] && $v >= [rule poly.13]}}
         {chw 28.0 "hold capacitor drawn width, um"
             {[ongrid $v] && $v >= [rule capm.1] && $v - 2 * ([rule capm.4] - [rule via3.4]) >= [viasize via3]}}
@@ -56,192 +68,169 @@ namespace eval deskim {
             {[ongrid $v] && $v >= [rule capm.1] && $v - 2 * ([rule capm.4] - [rule via3.4]) >= [viasize via3]}}
     }
 
+    # tah_inverter_device TYPE W L XB XK YTOP -- one inverter device (nf 1, gate
+    # contact on top) placed so that its drain column is centred on x = XB
+    # (via1 in the column: clkb) and the top of its contents is at YTOP; the
+    # gate pad reaches a via1 centred on x = XK (clk) on the poly-contact row.
+    # The drain is the column on XK's far side, so the gate lies between.
+    # Returns {mos metal1-shapes source-column-index}.
+    proc tah_inverter_device {type w l xb xk ytop} {
+        set c   [rule licon.1]
+        set s1  [viasize via1]
+        set vlo [viasurround via1 lo]
+        set d   [mos_dims $type]
+        set pitch [expr {$l + 2 * [rule licon.11] + $c}]
+        if {$xk < $xb} {
+            set x [expr {$xb - [dict get $d endx] - $pitch - $c / 2.0}]
+            set dcol 1; set scol 0
+        } else {
+            set x [expr {$xb - [dict get $d endx] - $c / 2.0}]
+            set dcol 0; set scol 1
+        }
+        # contents above the diffusion: the clk via1 (its metal1) on the pc row
+        set pcsp [dict get $d pcsp]
+        set above [max [expr {$pcsp + $s1 + $vlo}] [dict get $d gstack]]
+        set y [expr {$ytop - $above - $w}]
+        set m [mos -type $type -w $w -l $l -nf 1 -x $x -y $y -gc t -m1w $s1]
+        set gp [gatepad $m 0]
+        lassign [lindex [dict get $m pc] 0] px1 py1 px2 py2
+        set vx1 [expr {$xk - $s1 / 2.0}]
+        rect via1 $vx1 $py1 [expr {$vx1 + $s1}] [expr {$py1 + $s1}]
+        set km [rect metal1 [min [expr {$vx1 - $vlo}] [lindex $gp 0]] [expr {$py1 - $vlo}] \
+                            [max [expr {$vx1 + $s1 + $vlo}] [lindex $gp 2]] [expr {$py1 + $s1 + $vlo}]]
+        lassign [lindex [dict get $m m1] $dcol] mx1 my1 mx2 my2
+        set dy1 [snap [expr {($my1 + $my2 - $s1) / 2.0}]]
+        rect via1 $mx1 $dy1 $mx2 [expr {$dy1 + $s1}]
+        return [list $m [list $gp $km {*}[dict get $m m1]] $scol $dcol]
+    }
+
     proc tah_layout {args} {
         set p [getparams tah_layout $args]
         set tp [dict get $p params]
-        set sz [getparams tah_sizes [concat {*}[lmap k {wu l wi li chw chl} {list -$k [dict get $tp $k]}]]]
+        set sz [getparams tah_sizes [concat {*}[lmap k {wu nu l wi li chw chl} {list -$k [dict get $tp $k]}]]]
         dict with sz {}
 
         set c   [rule licon.1]
-        set wm1 [expr {$c + 2 * [rule met1.4]}]   ;# plain metal1 wire width
-        set nd  [mos_dims n]
-        set pd  [mos_dims p]
+        set s1  [viasize via1]
+        set vlo [viasurround via1 lo]
+        set vhi [viasurround via1 hi]
+        set gw  [lindex [lsearch -inline -index 0 [paramtable guardring] w] 1]
+        set e   [expr {($gw - $c) / 2.0}]
 
-        # ---- switch M1 + dummy MD, diffusion lower-left at the origin ----
-        set sw [unitswitch -wu $wu -l $l -x 0 -y 0]
-        set sm [dict get $sw mos]
-        lassign [lindex [dict get $sm cols] 0] c0x1 c0x2
-        lassign [lindex [dict get $sm gates] 0] g0x1 g0x2
-        # MI1 / MI2 are placed so their first (clkb) column sits under gate0
-        set g0c [snap [expr {($g0x1 + $g0x2) / 2.0}]]
-        set ix  [snap [expr {$g0c - $c / 2.0 - [dict get $nd endx]}]]
+        # ---- switch M1 + split dummy MD with its p-tap ring ----
+        set sw [unitswitch -wf [expr {$wu / 2.0}] -l $l -nu $nu -kside r -x 0 -y 0]
+        set sr [dict get $sw ring]
+        lassign [dict get $sr outer] sx1 sy1 sx2 sy2
+        set kv [dict get $sw clk_via]
+        set bv [dict get $sw clkb_via]
+        set xk [cx $kv]
+        set xb [cx $bv]
 
-        # ---- inverter NMOS MI1 below the switch, gate contact on top ----
-        set gapv [max [expr {[dict get $nd gstack] * 2 + [rule poly.2]}] \
-                      [expr {[dict get $nd lstack] * 2 + [rule li.3]}] \
-                      [expr {[dict get $nd mstack] * 2 + [rule met1.2]}] \
-                      [expr {[dict get $nd mstack] + 2 * [rule met1.2] + $wm1 - ([rule licon.5c] - [rule met1.5])}]]
-        set mi1y [expr {0 - $gapv - $wi}]
-        set mi1 [mos -type n -w $wi -l $li -nf 1 -x $ix -y $mi1y -gc t]
-        set mi1pad [gatepad $mi1 0]
-
-        set clkpad [dict get $sw clk_m1]
-
-        # ---- clkb: gate0 pad down to MI1's first column ----
-        set a1 [lindex [dict get $mi1 m1] 0]
-        set clkbpad [dict get $sw clkb_m1]
-        set clkb1 [rect metal1 [lindex $a1 0] [lindex $a1 3] [lindex $a1 2] [lindex $clkbpad 1]]
-        box [q [lindex $clkb1 0]]um [q [lindex $clkb1 1]]um [q [lindex $clkb1 2]]um [q [lindex $clkb1 3]]um
-        label clkb c metal1
-
-        # ---- p-tap guard ring around switch + MI1 ----
-        # (metal1 on the left side only: the right side's metal1 is drawn
-        # below, in segments between the clk jogs)
-        set content [bbox [dict get $sw bbox] [dict get $mi1 bbox] $mi1pad $clkb1]
-        set tap [expr {$c + 2 * [rule licon.7]}]
-        set margin [max [rule difftap.15b] [rule poly.5] \
-                        [expr {[rule li.3] - [rule licon.7]}] \
-                        [expr {[rule met1.2] - ($tap - $wm1) / 2.0}]]
-        set ring [pring -inner [grow $content $margin] -m1sides {l}]
-        lassign [dict get $ring outer] ox1 oy1 ox2 oy2
-        set rli [dict get $ring li]
-
-        # ---- clk trunk (metal1) outside the ring's right side ----
-        # jogs from the clk pad (top) and MI1's gate pad cross the ring's
-        # right side over its li, where that side has no metal1
-        lassign [dict get $ring cs r] rcx1 rcy1 rcx2 rcy2
-        set rmx1 [expr {$rcx1 - [rule met1.4]}]
-        set rmx2 [expr {$rcx2 + [rule met1.4]}]
-        set tx1 [expr {$rmx2 + [rule met1.2]}]
-        set tx2 [expr {$tx1 + $wm1}]
-        set jog1 [rect metal1 [lindex $clkpad 0] [lindex $clkpad 1] $tx2 [lindex $clkpad 3]]
-        set jog2 [rect metal1 [lindex $mi1pad 0] [lindex $mi1pad 1] $tx2 [lindex $mi1pad 3]]
-
-        # ---- ring right side: mcon + metal1 segments between the jogs ----
-        # (a segment too short for an mcon of mcon.1 and metal1 of met1.6 is
-        # left out); the one between the jogs is the vss shield beside col3
-        set segs [list [expr {$rcy1 - [rule met1.5]}] [expr {[lindex $jog2 1] - [rule met1.2]}] \
-                       [expr {[lindex $jog2 3] + [rule met1.2]}] [expr {[lindex $jog1 1] - [rule met1.2]}] \
-                       [expr {[lindex $jog1 3] + [rule met1.2]}] [expr {$rcy2 + [rule met1.5]}]]
-        foreach {y1 y2} $segs {
-            set my1 [max [expr {$y1 + [rule met1.5]}] $rcy1]
-            set my2 [min [expr {$y2 - [rule met1.5]}] $rcy2]
-            if {$my2 - $my1 < [rule mcon.1] - 1e-9
-                || ($my2 - $my1 + 2 * [rule met1.5]) * $wm1 < [rule met1.6] - 1e-9} continue
-            rect mcon $rcx1 $my1 $rcx2 $my2
-            rect metal1 $rmx1 [expr {$my1 - [rule met1.5]}] $rmx2 [expr {$my2 + [rule met1.5]}]
+        # ---- MI1 in its own p-tap ring under the switch's ring ----
+        set gap [max [rule difftap.3] [rule li.3] [rule met1.2]]
+        # ring_inner's top margin is at most the m1/poly/pc margin: place the
+        # device so the ring's outer top lies `gap` under the switch's ring
+        set topm [max [rule poly.5] [rule licon.9] [expr {[rule met1.2] + [rule met1.4] - $e}]]
+        set y1top [snap [expr {$sy1 - $gap - $gw - $topm}]]
+        lassign [tah_inverter_device n $wi $li $xb $xk $y1top] mi1 m1a sc1 dc1
+        set r1 [guardring -kind p -inner [ring_inner p [dict create diff [dict get $mi1 diff] \
+            poly [bbox {*}[dict get $mi1 poly]] pc [bbox {*}[dict get $mi1 pc]] \
+            li [bbox {*}[dict get $mi1 li] {*}[dict get $mi1 lipad]] m1 [bbox {*}$m1a]]]]
+        lassign [dict get $r1 outer] ax1 ay1 ax2 ay2
+        if {$ay2 > $sy1 - $gap + 1e-9} {
+            return -code error -errorcode {DESKIM PARAM wi} \
+                "tah_layout: MI1's ring (top $ay2) overlaps the switch's ring (bottom $sy1)"
         }
-        # vss arm from the shield segment to the left, between the switch's
-        # column feet and the MI1 gate jog (room for it: the last gapv term)
-        set shy1 [expr {[lindex $jog2 3] + [rule met1.2]}]
-        set arm [rect metal1 [expr {[max [lindex $clkbpad 2] [lindex $a1 2]] + [rule met1.2]}] $shy1 \
-                             $rmx2 [expr {$shy1 + $wm1}]]
+        # the two p-tap rings' metal1 joined over the gap (vss)
+        set jx1 [max [lindex [dict get $r1 m1 t] 0] [lindex [dict get $sr m1 b] 0]]
+        set jx2 [min [lindex [dict get $r1 m1 t] 2] [lindex [dict get $sr m1 b] 2]]
+        rect metal1 $jx1 [lindex [dict get $r1 m1 t] 1] $jx2 [lindex [dict get $sr m1 b] 3]
+        # MI1 source column down to its ring (vss)
+        set s0 [lindex [dict get $mi1 m1] $sc1]
+        rect metal1 [lindex $s0 0] [lindex [dict get $r1 m1 b] 1] [lindex $s0 2] [lindex $s0 1]
 
-        # MI1 source (second column) to the ring li (vss)
-        set s1 [lindex [dict get $mi1 li] 1]
-        rect locali [lindex $s1 0] [lindex [dict get $rli b] 1] [lindex $s1 2] [lindex $s1 1]
+        # ---- MI2 in an n-tap ring (vdd) in its nwell below ----
+        set ntop [expr {$ay1 - [rule difftap.20]}]
+        set y2top [snap [expr {$ntop - $gw - $topm}]]
+        lassign [tah_inverter_device p [expr {2 * $wi}] $li $xb $xk $y2top] mi2 m2a sc2 dc2
+        set r2 [guardring -kind n -inner [ring_inner n [dict create diff [dict get $mi2 diff] \
+            poly [bbox {*}[dict get $mi2 poly]] pc [bbox {*}[dict get $mi2 pc]] \
+            li [bbox {*}[dict get $mi2 li] {*}[dict get $mi2 lipad]] m1 [bbox {*}$m2a]]]]
+        lassign [dict get $r2 outer] bx1 by1 bx2 by2
+        if {$by2 > $ntop + 1e-9} {
+            return -code error -errorcode {DESKIM PARAM wi} \
+                "tah_layout: MI2's ring (top $by2) closer than difftap.20 to MI1's ring (bottom $ay1)"
+        }
+        set s0 [lindex [dict get $mi2 m1] $sc2]
+        rect metal1 [lindex $s0 0] [lindex [dict get $r2 m1 b] 1] [lindex $s0 2] [lindex $s0 1]
+        set nwell [dict get $r2 nwell]
 
-        # ---- nwell block below the ring: PMOS MI2 (2*wi) and its n-tap ----
-        set dtop [max [rule difftap.20] \
-                      [expr {[rule difftap.11] + [rule difftap.17]}] \
-                      [expr {[dict get $pd gstack] + [rule poly.5]}] \
-                      [expr {[dict get $pd lstack] + [rule li.3] - [rule licon.7]}]]
-        set w2 [expr {2 * $wi}]
-        set mi2y [expr {$oy1 - $dtop - $w2}]
-        set mi2 [mos -type p -w $w2 -l $li -nf 1 -x $ix -y $mi2y -gc t]
-        set mi2pad [gatepad $mi2 0]
-        set jog3 [rect metal1 [lindex $mi2pad 0] [lindex $mi2pad 1] $tx2 [lindex $mi2pad 3]]
-        lassign [dict get $mi2 diff] p2x1 p2y1 p2x2 p2y2
-        set ntp [ntap -x $p2x1 -y [expr {$p2y1 - [rule difftap.3] - $tap}] -len [expr {$p2x2 - $p2x1}]]
-        set nwell [bbox [grow [dict get $mi2 diff] [rule difftap.17]] \
-                        [grow [dict get $ntp tap] [rule difftap.19]]]
-        rectr nwell $nwell
-        # MI2 source (second column) to the tap: li and metal1
-        set s2 [lindex [dict get $mi2 li] 1]
-        rect locali [lindex $s2 0] [lindex [dict get $ntp li] 1] [lindex $s2 2] [lindex $s2 1]
-        set s2m [lindex [dict get $mi2 m1] 1]
-        rect metal1 [lindex $s2m 0] [lindex [dict get $ntp m1] 1] [lindex $s2m 2] [lindex $s2m 1]
-        # clkb: MI1 first column down to MI2 first column (crosses ring li)
-        set a2 [lindex [dict get $mi2 m1] 0]
-        rect metal1 [lindex $a2 0] [lindex $a2 3] [lindex $a2 2] [lindex $a1 1]
-        # clk trunk from the clk pad down past the nwell (pin at its foot)
-        set tby [expr {[lindex $nwell 1]}]
-        set trunk [rect metal1 $tx1 $tby $tx2 [lindex $jog1 3]]
+        # ---- clk and clkb lines (metal2) from the switch down ----
+        set ybot [expr {[lindex $nwell 1] - [rule met2.2]}]
+        set m2w [expr {$s1 + 2 * $vhi}]
+        set clkl [rect metal2 [expr {[lindex $kv 0] - $vhi}] $ybot [expr {[lindex $kv 2] + $vhi}] [lindex $kv 3]]
+        set dv2 [lindex [dict get $mi2 m1] $dc2]
+        set clkbl [rect metal2 [expr {[lindex $bv 0] - $vhi}] [expr {[cy $dv2] - $s1 / 2.0 - $vhi}] \
+                       [expr {[lindex $bv 2] + $vhi}] [lindex $bv 3]]
+        box [q [lindex $clkbl 0]]um [q [lindex $clkbl 1]]um [q [lindex $clkbl 2]]um [q [lindex $clkbl 3]]um
+        label clkb c metal2
 
-        # ---- in: column 2 metal1 up through the ring top ----
-        set inm [dict get $sw in_m1]
-        set iny2 [expr {$oy2 + [rule met1.2]}]
-        set inw [rect metal1 [lindex $inm 0] [lindex $inm 3] [lindex $inm 2] $iny2]
+        # ---- in (metal3): from the switch's lead, right past the inverter, down ----
+        set il [dict get $sw lead in]
+        lassign [lindex $il 1] ilx1 ily1 ilx2 ily2
+        set m3w [rule met3.1]
+        set xr [expr {[max $sx2 $ax2 [lindex $nwell 2]] + [rule met3.2]}]
+        set jy2 $sy1
+        set jy1 [expr {$jy2 - $m3w}]
+        rect metal3 $ilx1 $jy1 [expr {$xr + $m3w}] $jy2
+        set inl [rect metal3 $xr $ybot [expr {$xr + $m3w}] $jy2]
 
-        # ---- out landing (via2 + via3) over the ring's left side ----
-        set lm1 [dict get $ring m1 l]
-        set lcx [cx $lm1]
+        # ---- out: landing (via2 + via3) at the top of the out lead ----
+        lassign [lindex [dict get $sw lead out] 1] olx1 oly1 olx2 oly2
         set s3 [viasize via3]
-        set om2 [dict get $sw out_m2]
-        set rx1 [snap [expr {$lcx - $s3 / 2.0}]]
-        # as tall as the out bar allows, at least one via3 area
-        set rh [max [expr {[height $om2] - 2 * [viasurround via2 lo]}] $s3]
-        set ry1 [snap [expr {[cy $om2] - $rh / 2.0}]]
-        set R [list $rx1 $ry1 [expr {$rx1 + $s3}] [expr {$ry1 + $rh}]]
-        rect metal2 [expr {$rx1 - [viasurround via2 lo]}] [lindex $om2 1] [lindex $om2 2] [lindex $om2 3]
+        set rx1 [snap [expr {($olx1 + $olx2 - $s3) / 2.0}]]
+        set R [list $rx1 [expr {$oly2 - $s3}] [expr {$rx1 + $s3}] $oly2]
         set land [via_stack -r $R -levels {via2 via3}]
+        set lm3 [dict get $land metal3]
 
-        # ---- MiM cap to the left of the landing ----
-        # The metal4 strip at the landing's height joins the top plate; the
-        # metal3 tab (vss) leaves the bottom plate below the landing.  The
-        # cap's top is level with the top of the transistor block when the
-        # cap is tall enough to reach below the landing and take the tab;
-        # a shorter cap hangs below the landing, overlapping the strip by
-        # met4.1.
-        set m3sur [max [viasurround via2 hi] [viasurround via3 lo]]
-        set m4e [viasurround via3 hi]
-        set cx2 [expr {$rx1 - $m3sur - [rule capm.11]}]
+        # ---- MiM cap left of the switch's ring ----
+        # capm.11 from the landing's metal3 and capm.2b from every other
+        # metal3 hold by placing the bottom plate left of the ring
+        set cx2 [min [expr {$sx1 - [rule capm.3] - [rule met3.2]}] \
+                     [expr {[lindex $lm3 0] - [rule capm.11]}]]
         set cx1 [expr {$cx2 - $chw}]
-        set s2v [viasize via2]
-        set n [dict get $p vss_cuts]
-        set h2 [expr {$n * [rule via2.1a] + ($n - 1) * [rule via2.2] + 2 * [rule via2.4]}]
-        set v2e [viasurround via2 hi]
-        set lm3y1 [expr {[lindex $R 1] - $m3sur}]      ;# landing metal3 bottom
-        set tabtop [expr {$lm3y1 - [rule met3.3d]}]     ;# highest tab metal3 top
-        set blocktop [max $oy2 $iny2]
-        set cy2 [expr {$blocktop - [rule capm.3]}]
-        if {$cy2 - $chl - [rule capm.3] > $tabtop - $h2 - 2 * $v2e} {
-            set cy2 [expr {[lindex $R 1] - $m4e + [rule met4.1]}]
-        }
+        set m4e [viasurround via3 hi]
+        set cy2 [expr {[lindex $R 3] + $m4e + [rule capm.3]}]
         set cy1 [expr {$cy2 - $chl}]
         set cap [mimcap -w $chw -l $chl -x $cx1 -y $cy1]
         set capm3 [dict get $cap m3]
-        # metal4 strip: top plate -> landing
-        set m4s [rect metal4 [expr {$cx2 - [rule met4.1]}] \
-                     [expr {[lindex $R 1] - $m4e}] \
-                     [expr {[lindex $R 2] + $m4e}] \
-                     [expr {[lindex $R 3] + $m4e}]]
+        set m4s [rect metal4 [expr {$cx2 - [rule met4.1]}] [expr {[lindex $R 1] - $m4e}] \
+                             [expr {[lindex $R 2] + $m4e}] [expr {[lindex $R 3] + $m4e}]]
 
-        # ---- bottom plate (vss) to the ring's left metal1: metal3 tab ----
-        # as low as the ring's metal1 and the plate allow
-        set t1 [max [expr {[lindex $lm1 1] + [viasurround via1 lo]}] \
-                    [expr {[lindex $capm3 1] + $v2e}]]
+        # ---- bottom plate (vss) to the switch's ring: metal3 tab + via2/via1 ----
+        set n [dict get $p vss_cuts]
+        set h2 [expr {$n * [rule via2.1a] + ($n - 1) * [rule via2.2] + 2 * [rule via2.4]}]
+        set lm1 [dict get $sr m1 l]
+        set s2v [viasize via2]
+        set vx1 [snap [expr {[cx $lm1] - $s2v / 2.0}]]
+        # low on the ring's left side, clear of the strip's metal1
+        set t1 [expr {$sy1 + $gw + [rule met1.2] + [rule via.5a]}]
         set t2 [expr {$t1 + $h2}]
-        if {$t2 + $v2e > $tabtop || $t2 + $v2e > [lindex $capm3 3]
-            || $t2 + [viasurround via1 lo] > [lindex $lm1 3]} {
-            return -code error -errorcode {DESKIM PARAM chl} \
-                "tah_layout: no room for the bottom-plate tab below the out landing (chl = $chl, vss_cuts = $n)"
-        }
-        set vx1 [snap [expr {$lcx - $s2v / 2.0}]]
         set R2 [list $vx1 $t1 [expr {$vx1 + $s2v}] $t2]
         set vst [via_stack -r $R2 -levels {via1 via2}]
-        set tab [rect metal3 [expr {[lindex $capm3 2] - [rule met3.1]}] \
-                     [expr {$t1 - $v2e}] $vx1 [expr {$t2 + $v2e}]]
+        set v2e [viasurround via2 hi]
+        set tab [rect metal3 [expr {[lindex $capm3 2] - [rule met3.1]}] [expr {$t1 - $v2e}] \
+                             [expr {$vx1 + $s2v + $v2e}] [expr {$t2 + $v2e}]]
 
         # ---- pins, in port order: in out clk vdd vss ----
-        pin in  metal1 [list [lindex $inw 0] [expr {$iny2 - $wm1}] [lindex $inw 2] $iny2] 1
+        pin in  metal3 [list $xr $ybot [expr {$xr + $m3w}] [expr {$ybot + $m3w}]] 1
         pin out metal4 $m4s 2
-        pin clk metal1 [list $tx1 $tby $tx2 [expr {$tby + $wm1}]] 3
-        pin vdd metal1 [dict get $ntp m1] 4
-        pin vss metal1 $lm1 5
+        pin clk metal2 [list [lindex $clkl 0] $ybot [lindex $clkl 2] [expr {$ybot + $m2w}]] 3
+        pin vdd metal1 [dict get $r2 m1 b] 4
+        pin vss metal1 [dict get $sr m1 t] 5
 
-        return [dict create switch $sw mi1 $mi1 mi2 $mi2 ring $ring ntap $ntp cap $cap \
-                    nwell $nwell trunk $trunk landing $R tab $R2 \
-                    bbox [bbox [dict get $cap bbox] [dict get $ring outer] $nwell $trunk $inw]]
+        return [dict create switch $sw mi1 $mi1 mi2 $mi2 ring $sr ring1 $r1 ring2 $r2 cap $cap \
+                    nwell $nwell landing $R tab $R2 \
+                    bbox [bbox [dict get $cap bbox] [dict get $sr bbox] [dict get $r2 bbox] $inl $m4s $clkl]]
     }
 }

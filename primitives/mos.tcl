@@ -34,6 +34,8 @@ namespace eval deskim {
         {y    0.0  "diffusion lower-left y, um" {[ongrid $v]}}
         {gc   {}   "per-gate contact side: t (top), b (bottom) or - (none); empty = all t"
             {[llength $v] == 0 || ([llength $v] == [dict get $p nf] && [llength [lsearch -all -not -regexp $v {^[tb-]$}]] == 0)}}
+        {sdg  {}   "S/D contact to gate spacing, um; empty = licon.11 (else at least that)"
+            {$v eq "" || ([ongrid $v] && $v >= [rule licon.11] - 1e-9)}}
         {m1w  {}   "S/D metal1 column width, um; empty = licon.1 + 2*met1.4 (else at least that, and an even number of grid steps wider than the contact)"
             {$v eq "" || ([ongrid $v] && $v >= [rule licon.1] + 2 * [rule met1.4] - 1e-9 && [ongrid [expr {($v - [rule licon.1]) / 2.0}]])}}
     }
@@ -45,8 +47,8 @@ namespace eval deskim {
         if {$m1w eq ""} { set m1w [expr {[rule licon.1] + 2 * [rule met1.4]}] }
 
         set c    [rule licon.1]
-        set gsp  [rule licon.11]
-        set d [mos_dims $type]
+        set gsp  [expr {$sdg eq "" ? [rule licon.11] : $sdg}]
+        set d [mos_dims $type $gsp]
         set endx [dict get $d endx]
         set pcsp [dict get $d pcsp]
         set pitch [expr {$l + 2 * $gsp + $c}]
@@ -127,9 +129,10 @@ namespace eval deskim {
     #         column (met1.2)
     #   gstack  diffusion edge -> far end of the gate poly when contacted
     #   mstack  diffusion edge -> far edge of the gate metal1 pad
-    proc mos_dims {type} {
+    proc mos_dims {type {gsp ""}} {
         set c [rule licon.1]
-        set endx [max [rule licon.5c] [expr {[rule poly.7] - [rule licon.11] - $c}]]
+        if {$gsp eq ""} { set gsp [rule licon.11] }
+        set endx [max [rule licon.5c] [expr {[rule poly.7] - $gsp - $c}]]
         set pcsp [max [rule licon.14] \
                       [expr {[rule li.3] + [rule li.5] - [rule licon.5c]}] \
                       [expr {[rule met1.2] + 2 * [rule met1.5] - [rule licon.5c]}]]

@@ -17,10 +17,13 @@
 # diffusion nothing but the poly end caps: the out columns' metal1 rises past
 # them to via1 and one metal2 bar, so `out` crosses no gate and no `in` column.
 # Below the diffusion:
-#   clk   li strap over the M1 contacts (row 1); mcon + metal1 at the middle
-#         column, via1, metal2 lead down
-#   clkb  the dummy contacts' li drops to a second li strap (row 2) under row 1;
-#         mcon + metal1 one column right of the middle, via1, metal2 lead down
+#   clk   li strap over the M1 contacts (row 1); mcon + metal1 one column to
+#         the side kside of the middle (an in column), via1, metal2 lead down
+#   clkb  the dummy contacts' li drops to a second li strap (row 2) under row 1,
+#         running under every column's end (the outer out columns included);
+#         mcon + metal1 one column to the other side of the middle (the mirror
+#         image of the clk exit), via1, metal2 lead down
+# The middle column is out; no clock metal sits under an out column's end.
 #   in    each in column: via1 + via2 at its lower end, metal3 down to one
 #         metal3 bar below row 2, metal3 lead down
 # End poly: one poly line of length l beside each end of the strip, poly.4 off
@@ -41,6 +44,10 @@ namespace eval deskim {
         {l  0.5 "channel length of M1 and MD, um (poly.13 the least)" {[ongrid $v] && $v >= [rule poly.13]}}
         {nu 2   "switch units of M1 (2 fingers each), even; MD is nu/2 units, half at each end"
             {[string is integer -strict $v] && $v >= 2 && $v % 2 == 0}}
+        {sdg 0.055 "S/D contact column to gate spacing, um (licon.11 the least); wider lowers the in-out coupling of the columns"
+            {[ongrid $v] && $v >= [rule licon.11] - 1e-9}}
+        {kside r "side of the middle column where the clk exit lies (l or r); clkb's is its mirror image"
+            {$v in {l r}}}
         {x  0.0 "diffusion lower-left x, um" {[ongrid $v]}}
         {y  0.0 "diffusion lower-left y, um" {[ongrid $v]}}
         {ring 1 "1: draw the p-tap guard ring (vss) and the leads through it" {$v in {0 1}}}
@@ -68,7 +75,7 @@ namespace eval deskim {
         set nh  [expr {$nu / 2}]
         set nf  [expr {3 * $nu}]
         set m1w [max [expr {$c + 2 * [rule met1.4]}] [viasize via1]]
-        set m [mos -type n -w $wf -l $l -nf $nf -x $x -y $y -gc [lrepeat $nf b] -m1w $m1w]
+        set m [mos -type n -w $wf -l $l -nf $nf -x $x -y $y -gc [lrepeat $nf b] -m1w $m1w -sdg $sdg]
         set cols [dict get $m cols]
         set m1s  [dict get $m m1]
         set lis  [dict get $m li]
@@ -105,12 +112,13 @@ namespace eval deskim {
         }
         set out_m2 [rectr metal2 [grow [bbox {*}$vias] $vhi 0]]
 
-        # ---- clk: li strap over the M1 contacts, exit at the middle column ----
+        # ---- clk: li strap over the M1 contacts, exit beside the middle column ----
         set fa [lindex $pads [lindex $mgates 0]]
         set fb [lindex $pads [lindex $mgates end]]
         rect locali [lindex $fa 0] $r1y1 [lindex $fb 2] $r1y2
         set mid [expr {$nf / 2}]
-        lassign [lindex $cols $mid] kx1 kx2
+        set ks [expr {$kside eq "r" ? 1 : -1}]
+        lassign [lindex $cols [expr {$mid + $ks}]] kx1 kx2
         set kc [list $kx1 $r1y1 $kx2 $r1y2]
         rectr mcon $kc
         # metal1 from the mcon down to a via1 below row 2
@@ -121,15 +129,15 @@ namespace eval deskim {
                     [max [expr {$kx2 + [rule met1.4]}] [lindex $kv 2]] [expr {$r1y2 + [rule met1.5]}]
         rectr via1 $kv
 
-        # ---- clkb: dummy contacts' li down to row 2, strap, exit right of middle ----
+        # ---- clkb: dummy contacts' li down to row 2, strap, exit mirroring clk's ----
         foreach j $dgates {
             lassign [lindex $pads $j] px1 py1 px2 py2
             rect locali $px1 $r2y1 $px2 $py2
         }
         set da [lindex $pads [lindex $dgates 0]]
         set db [lindex $pads [lindex $dgates end]]
-        rect locali [lindex $da 0] $r2y1 [lindex $db 2] $r2y2
-        lassign [lindex $cols [expr {$mid + 1}]] bx1 bx2
+        rect locali [min [lindex $da 0] [lindex [lindex $lis 0] 0]] $r2y1 [max [lindex $db 2] [lindex [lindex $lis end] 2]] $r2y2
+        lassign [lindex $cols [expr {$mid - $ks}]] bx1 bx2
         set bc [list $bx1 $r2y1 $bx2 $r2y2]
         rectr mcon $bc
         set bvx1 [snap [expr {($bx1 + $bx2 - $s1) / 2.0}]]

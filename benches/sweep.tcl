@@ -2,7 +2,7 @@
 # (the same device lines and diffusion estimates as cells/tah.spice), runs benches/run.tcl
 # on it at the corners, and prints the worst figures per corner.
 #
-#   tclsh benches/sweep.tcl -tag <name> [-wu 3.2] [-l 0.5] [-wi 1.0] [-li 0.5]
+#   tclsh benches/sweep.tcl -tag <name> [-wu 3.2] [-nu 2] [-l 0.5] [-wi 1.0] [-li 0.5]
 #                           [-chw 29.8] [-chl 29.8] [-corners {...}] [-j 8]
 #                           [-build /tmp/deskim_sweep]
 #   tclsh benches/sweep.tcl -table <figure folder>     (only print the table)
@@ -18,28 +18,37 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set L {0 0.0667 0.1333 0.2 0.2667 0.3333 0.4}
 
-# Diffusion estimates (um): source/drain region length beyond the gate, contact included.
-set Le 0.6
-set Ls 0.6
+# Diffusion estimates (um): source/drain region length along the strip. The switch's
+# strip (primitives/switch.tcl, nu units of two fingers of wu/2, dummy halves at both
+# ends): interior regions Li long, the two end regions Le; the inverter: Lv each side.
+set Li 0.28
+set Le 0.285
+set Lv 0.6
 
-proc cell_text {wu l wi li chw chl} {
-    global Le Ls
+proc cell_text {wu nu l wi li chw chl} {
+    global Li Le Lv
     set f {x {format %.4g $x}}
-    set W1 [expr {2*$wu}]
+    set wf [expr {$wu / 2.0}]
+    set W1 [expr {$nu * $wu}]
+    set WD [expr {$nu * $wu / 2.0}]
+    set nh [expr {$nu / 2}]
     set w2 [expr {2*$wi}]
+    # M1: nu in regions (drain), nu + 1 out regions (source, the two outer ones shared with MD)
+    # MD: 2 (nh - 1) interior and 2 end regions, split evenly between its two terminals
+    set mdA [expr {((2 * ($nh - 1)) * $Li + 2 * $Le) * $wf / 2.0}]
+    set mdP [expr {((2 * ($nh - 1)) * 2 * ($Li + $wf) + 2 * 2 * ($Le + $wf)) / 2.0}]
     set s "* Deskim track-and-hold, sweep copy (benches/sweep.tcl)\n.subckt tah in out clk vdd vss\n"
-    append s "XM1  in  clk  out vss sky130_fd_pr__nfet_g5v0d10v5 W=[apply $f $W1] L=$l nf=2\
- ad=[apply $f [expr {2*$Le*$wu}]] pd=[apply $f [expr {4*$Le+4*$wu}]]\
- as=[apply $f [expr {$Ls*$wu}]] ps=[apply $f [expr {2*$Ls+2*$wu}]]\n"
-    append s "XMD  out clkb out vss sky130_fd_pr__nfet_g5v0d10v5 W=[apply $f $wu] L=$l nf=1\
- ad=[apply $f [expr {$Le*$wu}]] pd=[apply $f [expr {2*$Le+2*$wu}]]\
- as=[apply $f [expr {$Le*$wu}]] ps=[apply $f [expr {2*$Le+2*$wu}]]\n"
+    append s "XM1  in  clk  out vss sky130_fd_pr__nfet_g5v0d10v5 W=[apply $f $W1] L=$l nf=[expr {2 * $nu}]\
+ ad=[apply $f [expr {$nu*$Li*$wf}]] pd=[apply $f [expr {$nu*2*($Li+$wf)}]]\
+ as=[apply $f [expr {($nu+1)*$Li*$wf}]] ps=[apply $f [expr {($nu+1)*2*($Li+$wf)}]]\n"
+    append s "XMD  out clkb out vss sky130_fd_pr__nfet_g5v0d10v5 W=[apply $f $WD] L=$l nf=$nu\
+ ad=[apply $f $mdA] pd=[apply $f $mdP] as=[apply $f $mdA] ps=[apply $f $mdP]\n"
     append s "XMI1 clkb clk vss vss sky130_fd_pr__nfet_g5v0d10v5 W=[apply $f $wi] L=$li nf=1\
- ad=[apply $f [expr {$Le*$wi}]] pd=[apply $f [expr {2*$Le+2*$wi}]]\
- as=[apply $f [expr {$Le*$wi}]] ps=[apply $f [expr {2*$Le+2*$wi}]]\n"
+ ad=[apply $f [expr {$Lv*$wi}]] pd=[apply $f [expr {2*$Lv+2*$wi}]]\
+ as=[apply $f [expr {$Lv*$wi}]] ps=[apply $f [expr {2*$Lv+2*$wi}]]\n"
     append s "XMI2 clkb clk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=[apply $f $w2] L=$li nf=1\
- ad=[apply $f [expr {$Le*$w2}]] pd=[apply $f [expr {2*$Le+2*$w2}]]\
- as=[apply $f [expr {$Le*$w2}]] ps=[apply $f [expr {2*$Le+2*$w2}]]\n"
+ ad=[apply $f [expr {$Lv*$w2}]] pd=[apply $f [expr {2*$Lv+2*$w2}]]\
+ as=[apply $f [expr {$Lv*$w2}]] ps=[apply $f [expr {2*$Lv+2*$w2}]]\n"
     append s "XCH  out vss sky130_fd_pr__cap_mim_m3_1 W=$chw L=$chl\n.ends tah\n"
     return $s
 }
@@ -103,7 +112,7 @@ proc table {dir corners} {
         [dict get $W ped] [dict get $W pedm] [dict get $W leak] [dict get $W droop] [dict get $W bw]]
 }
 
-array set opt {-tag {} -wu 3.2 -l 0.5 -wi 1.0 -li 0.5 -chw 29.8 -chl 29.8 -corners {} -j 8
+array set opt {-tag {} -wu 3.2 -nu 2 -l 0.5 -wi 1.0 -li 0.5 -chw 29.8 -chl 29.8 -corners {} -j 8
                -build /tmp/deskim_sweep -table {}}
 if {[llength $argv] % 2} { puts stderr "sweep.tcl: odd argument list"; exit 2 }
 foreach {k v} $argv {
@@ -128,7 +137,7 @@ set build [file normalize $opt(-build)]
 file mkdir [file join $build sweep]
 set net [file join $build sweep $opt(-tag).spice]
 set f [open $net w]
-puts -nonewline $f [cell_text $opt(-wu) $opt(-l) $opt(-wi) $opt(-li) $opt(-chw) $opt(-chl)]
+puts -nonewline $f [cell_text $opt(-wu) $opt(-nu) $opt(-l) $opt(-wi) $opt(-li) $opt(-chw) $opt(-chl)]
 close $f
 
 # run the corners, -j at a time
@@ -161,6 +170,6 @@ proc reap {ch} {
 set alldone 0
 start_next
 if {!$alldone} { vwait alldone }
-puts "sweep $opt(-tag): wu $opt(-wu) l $opt(-l) wi $opt(-wi) li $opt(-li) chw $opt(-chw) chl $opt(-chl)"
+puts "sweep $opt(-tag): wu $opt(-wu) nu $opt(-nu) l $opt(-l) wi $opt(-wi) li $opt(-li) chw $opt(-chw) chl $opt(-chl)"
 table [file join $build figures $opt(-tag)] $corners
 exit [expr {$failed ? 1 : 0}]

@@ -1,12 +1,14 @@
-* Deskim track-and-hold: NMOS switch M1 (two units, one device of two fingers),
-* half-size dummy MD shorted across the hold node, inverter MI1/MI2 making clkb,
-* hold capacitor C_H (cap_mim_m3_1). Ports: in out clk vdd vss.
+* Deskim track-and-hold: NMOS switch M1 (two units: one device of four fingers of
+* wu/2), half-size dummy MD shorted across the hold node (one unit: two fingers, drawn
+* as one finger at each end of M1), inverter MI1/MI2 making clkb, hold capacitor C_H
+* (cap_mim_m3_1). Ports: in out clk vdd vss.
 * Sizes must equal cells/tah_params.tcl (LVS with sizes holds layout to this file).
-* Sizing: docs/sizing.md (wu 3.2, l 0.5, wi 1.0, li 0.5, C_H 29.8 x 29.8 um).
-* ad/as/pd/ps (um^2, um; full perimeter, the model has permod=1) are estimates of
-* the drawn diffusion for the simulations only (netgen ignores them): every source
-* or drain region 0.6 um long beyond the gate (contact included) and as wide as
-* its finger; M1 has out on the shared middle region, in on the two outer ones.
+* Sizing: docs/sizing.md (wu 3.2, nu 2, l 0.5, wi 1.0, li 0.5, C_H 29.8 x 29.8 um).
+* ad/as/pd/ps (um^2, um; full perimeter, the model has permod=1) are for the
+* simulations only (netgen ignores them). M1 and MD: the drawn strip's regions
+* (primitives/switch.tcl): interior regions 0.28 um long, the two end regions 0.285 um,
+* each as wide as its finger (1.6 um); M1 has in on 2 regions, out on 3 (the outer two
+* shared with MD); MD has the two end regions. MI1/MI2: estimates of 0.6 um a side.
 * nrd/nrs stay at the kit's default (0.14/W with the model's fitted rsh).
 .subckt tah in out clk vdd vss
 XM1  in  clk  out vss       sky130_fd_pr__nfet_g5v0d10v5 W=6.4 L=0.5 nf=4 ad=0.896 pd=7.52 as=1.344 ps=11.28

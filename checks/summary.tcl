@@ -2,13 +2,16 @@
 # Writes the post-layout summary of a figure run as a Markdown table: for each corner
 # run, the value of every built row of the specification on the extracted netlist and
 # on the schematic, with the row's limit and verdict. The values are those of
-# build/report/verdict.tcl (checks/figures.tcl), copied, not recomputed.
-# Usage: tclsh checks/summary.tcl ?-verdict FILE? ?-out FILE? ?-run TEXT?
+# build/report/verdict.tcl (checks/figures.tcl), copied, not recomputed; then the
+# extracted wiring couplings of build/extract/summary.txt against the layout targets of
+# spec/tah_targets.tcl (printed, gating nothing).
+# Usage: tclsh checks/summary.tcl ?-verdict FILE? ?-out FILE? ?-run TEXT? ?-couplings FILE?
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here figlib.tcl]
 set opt [dict create -verdict [file join $root build report verdict.tcl] \
-    -out [file join $root build report summary.md] -run ""]
+    -out [file join $root build report summary.md] -run "" \
+    -couplings [file join $root build extract summary.txt]]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "summary.tcl: unknown option $k"; exit 2 }
     dict set opt $k $v
@@ -50,6 +53,32 @@ foreach netlist {extracted schematic} {
             append line " $cell |"
         }
         lappend out $line
+    }
+    lappend out ""
+}
+# the extracted wiring couplings against the layout targets (spec/tah_targets.tcl)
+source [file join $root spec tah_targets.tcl]
+lappend out "### extracted wiring couplings (layout targets, not specification rows)" ""
+if {![file readable [dict get $opt -couplings]]} {
+    lappend out "no [dict get $opt -couplings]: couplings not extracted in this run" ""
+} else {
+    set fc [open [dict get $opt -couplings]]; set ct [read $fc]; close $fc
+    set cv [dict create]
+    foreach {- a b v} [regexp -all -line -inline {^coupling (\S+)-(\S+) = ([0-9.]+) aF$} $ct] {
+        dict set cv "$a-$b" $v
+    }
+    lappend out "| coupling | aF |" "| --- | --- |"
+    foreach k {clk-out clkb-out in-out} {
+        lappend out "| $k | [expr {[dict exists $cv $k] ? [dict get $cv $k] : {not found}}] |"
+    }
+    lappend out "" "| target | value | verdict |" "| --- | --- | --- |"
+    foreach {tname t} $targets {
+        set have [expr {[dict exists $cv clk-out] && [dict exists $cv clkb-out] && [dict exists $cv in-out]}]
+        if {!$have} { lappend out "| [dict get $t text] [dict get $t max] aF | - | no value |"; continue }
+        set v [expr {$tname eq "clock_balance" ? abs([dict get $cv clk-out] - [dict get $cv clkb-out]) : [dict get $cv in-out]}]
+        set verdict [expr {$v < [dict get $t max] ? "met" : "[dict get $t why]"}]
+        if {$verdict eq ""} { set verdict "missed" }
+        lappend out "| [dict get $t text] [dict get $t max] aF | [format %.1f $v] aF | $verdict |"
     }
     lappend out ""
 }

@@ -3,8 +3,11 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/extract.tcl
 # Writes build/extract/tah_rc.spice: subckt tah, ports in out clk vdd vss,
 # devices as in LVS plus parasitic capacitors (cthresh 0) and the wire
-# resistances found by extresist; intermediate .ext/.sim/.nodes/.res.ext
-# files stay in build/extract.  Also writes build/extract/summary.txt.
+# resistances found by extresist on the signal nets (in, out, clk, clkb; not on the
+# supplies vdd and vss); intermediate .ext/.sim/.nodes/.res.ext
+# files stay in build/extract.  Also writes build/extract/summary.txt: the wiring
+# couplings clk-out, clkb-out and in-out (aF), the MiM's drawn and extracted size, and
+# the parasitic capacitance on out.
 # Found on this layout: extresist writes `killnode` for a net with no label, and the
 # coupling capacitors of that net are then missing from the netlist (clkb lost its
 # 0.31 fF to out that way). Every net of tah therefore carries a label (clkb a plain
@@ -40,6 +43,12 @@ if {[catch {
     ext2sim labels on
     ext2sim
     extresist tolerance 10
+    # The supply nets keep their capacitances but are not split into resistor
+    # networks: the benches drive vdd and vss from ideal sources, and the guard rings'
+    # contact rows (one every 0.36 um) made some 700 resistors of them, which every
+    # one of the deck's fifty instances carried.
+    extresist ignore vdd
+    extresist ignore vss
     extresist all
     # ext2spice lvs resets the thresholds: set them after it
     ext2spice lvs
@@ -72,7 +81,20 @@ if {[catch {
         if {[lsort [list $a $b]] eq {out vss}} { set cov [expr {$cov + $v}] }
         if {"out" in [list $a $b]} { set ctot [expr {$ctot + $v}] }
     }
+    # wiring couplings between nets (every C line between two nets, nodes n.* folded
+    # into net n), in aF: the clock couplings to out and the in-out coupling
+    set pairs [dict create]
+    foreach line [split $net \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(f?)} $line -> a b v u]} continue
+        set v [expr {$u eq "f" ? $v * 1e-15 : $v}]
+        set k [lsort [list [lindex [split $a .] 0] [lindex [split $b .] 0]]]
+        dict set pairs $k [expr {([dict exists $pairs $k] ? [dict get $pairs $k] : 0.0) + $v}]
+    }
     set s [open [file join $out summary.txt] w]
+    foreach k {{clk out} {clkb out} {in out}} {
+        set v [expr {[dict exists $pairs $k] ? [dict get $pairs $k] : 0.0}]
+        puts $s [format "coupling %s-%s = %.1f aF" [lindex $k 0] [lindex $k 1] [expr {$v * 1e18}]]
+    }
     puts $s "mim drawn w=[dict get $tah_params chw] l=[dict get $tah_params chl] um"
     puts $s "mim extracted w=$mw l=$ml um"
     if {$ca ne "" && $mw ne ""} {

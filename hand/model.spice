@@ -4,8 +4,8 @@
 * This file is a template. hand/relations.tcl (proc deskim::hand::render_bench) replaces
 * the tokens written @...@ and writes the deck to build/hand/model_<corner>.spice:
 *   @PDK_ROOT@  @CORNER@ (model section of the combined library)  @TEMP@ (degC)  @VDD@ (V)
-*   @W1@ @NF1@  M1: two switch units as one device of two fingers (W = 2 wu, total)
-*   @W2@ @NF2@  MD: one switch unit (W = wu)
+*   @W1@ @NF1@  M1: nu switch units as one device of 2 nu fingers (W = nu wu, total)
+*   @W2@ @NF2@  MD: nu/2 switch units as one device of nu fingers (W = nu wu / 2)
 *   @L@         channel length of M1 and MD, um
 *   @CHW@ @CHL@ hold capacitor drawn width and length, um
 *   @VDS@       small drain voltage of the linear-region sweeps, V

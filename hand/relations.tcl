@@ -93,7 +93,7 @@ proc deskim::hand::sizing {} {
     } finally {
         interp delete $i
     }
-    foreach k {wu l chw chl} { need $p $k }
+    foreach k {wu nu l chw chl} { need $p $k }
     return $p
 }
 
@@ -132,9 +132,11 @@ proc deskim::hand::render_bench {corner outdir} {
     lassign [parse_corner $corner] proc vdd temp
     set p [sizing]
     set wu [dict get $p wu]
+    set nu [dict get $p nu]
+    # M1: nu units of two fingers of wu/2; MD: nu/2 units (nu fingers, split in halves)
     set map [list \
         @PDK_ROOT@ [pdk_root] @CORNER@ $proc @TEMP@ $temp @VDD@ $vdd \
-        @W1@ [expr {2 * $wu}] @NF1@ 2 @W2@ $wu @NF2@ 1 @L@ [dict get $p l] \
+        @W1@ [expr {$nu * $wu}] @NF1@ [expr {2 * $nu}] @W2@ [expr {$nu * $wu / 2.0}] @NF2@ $nu @L@ [dict get $p l] \
         @CHW@ [dict get $p chw] @CHL@ [dict get $p chl] \
         @VDS@ $vds @VSB_LIST@ $vsb_list @VOVMIN@ $vovmin @FREQ@ $freq]
     set deck [subst_tokens [slurp [file join $root hand model.spice]] $map]
@@ -185,7 +187,7 @@ proc deskim::hand::result_line {out marker log} {
 }
 
 # Run the model bench at one corner; returns the checked parameter dict:
-#   corner vdd temp w1 w2 l, vth1/vth2 {vsb vth ...}, kp1 kpk1 k01 theta1 cox1 cov1
+#   corner vdd temp w1 w2 nf1 nf2 l, vth1/vth2 {vsb vth ...}, kp1 kpk1 k01 theta1 cox1 cov1
 #   cgg1 csd1 (and the same with 2), chsim
 proc deskim::hand::run_bench {corner outdir} {
     variable vsb_list
@@ -194,7 +196,7 @@ proc deskim::hand::run_bench {corner outdir} {
     set d [result_line [ngspice $deck $log] DESKIM_HAND_MODEL $log]
     lassign [parse_corner $corner] proc vdd temp
     set p [dict create corner $corner process $proc vdd $vdd temp $temp]
-    foreach k {w1 w2 l vds} { dict set p $k [need $d $k] }
+    foreach k {w1 w2 nf1 nf2 l vds} { dict set p $k [need $d $k] }
     foreach dev {1 2} {
         set tab {}
         foreach vsb $vsb_list {
@@ -440,11 +442,11 @@ proc deskim::hand::print_table {corner rows p} {
     variable levels
     set vdd [dict get $p vdd]
     puts "== hand relations, $corner (VDD $vdd V, [dict get $p temp] degC) =="
-    puts [format "bench: kp=%.4g A/V^2 (peak %.4g)  k0=%.4g A/V^2 theta=%.4g 1/V  Cox=%.4g F/m^2  Cov=%.4g F/m  (M1, W %s um nf 2, L %s um)" \
+    puts [format "bench: kp=%.4g A/V^2 (peak %.4g)  k0=%.4g A/V^2 theta=%.4g 1/V  Cox=%.4g F/m^2  Cov=%.4g F/m  (M1, W %s um nf %s, L %s um)" \
         [dict get $p kp1] [dict get $p kpk1] [dict get $p k01] [dict get $p theta1] \
-        [dict get $p cox1] [dict get $p cov1] [dict get $p w1] [dict get $p l]]
-    puts [format "       MD (W %s um nf 1): kp=%.4g k0=%.4g theta=%.4g Cox=%.4g Cov=%.4g" \
-        [dict get $p w2] [dict get $p kp2] [dict get $p k02] [dict get $p theta2] \
+        [dict get $p cox1] [dict get $p cov1] [dict get $p w1] [expr {int([dict get $p nf1])}] [dict get $p l]]
+    puts [format "       MD (W %s um nf %s): kp=%.4g k0=%.4g theta=%.4g Cox=%.4g Cov=%.4g" \
+        [dict get $p w2] [expr {int([dict get $p nf2])}] [dict get $p kp2] [dict get $p k02] [dict get $p theta2] \
         [dict get $p cox2] [dict get $p cov2]]
     set vt {}
     foreach {x y} [dict get $p vth1] { lappend vt "$x:[format %.4f $y]" }

@@ -72,19 +72,19 @@ test layout-1.4 {port order of the extracted and the schematic subcircuit} -body
     dict get [deskim::signoff::port_order [file join $::build lvs tah_lvs.spice] \
         [file join $::root cells tah.spice] tah] verdict
 } -result PASS
-test layout-1.5 {the extracted devices and their sizes are those of cells/tah_params.tcl} -body {
+test layout-1.5 {the extracted devices and their sizes are those of cells/tah_params.tcl (the switch as 3*nu fingers of wu/2)} -body {
     source [file join $::root cells tah_params.tcl]
     set net [slurp [file join $::build lvs tah_lvs.spice]]
     set ws [lsort -real [lmap {- w} [regexp -all -line -inline {sky130_fd_pr__nfet_g5v0d10v5 .*w=([0-9.]+)} $net] {set w}]]
     set wp [lmap {- w} [regexp -all -line -inline {sky130_fd_pr__pfet_g5v0d10v5 .*w=([0-9.]+)} $net] {set w}]
     regexp -line {sky130_fd_pr__cap_mim_m3_1 .*l=([0-9.]+) w=([0-9.]+)} $net -> cl cw
-    set wu [dict get $tah_params wu]
+    set wf [expr {[dict get $tah_params wu] / 2.0}]
     set wi [dict get $tah_params wi]
-    set want [lsort -real [list $wi $wu $wu $wu]]
-    set same [expr {[llength $ws] == 4}]
-    foreach a $ws b $want { if {$b eq "" || abs($a - $b) > 1e-6} { set same 0 } }
+    set want [lsort -real [concat [list $wi] [lrepeat [expr {3 * [dict get $tah_params nu]}] $wf]]]
+    set same [expr {[llength $ws] == [llength $want]}]
+    foreach a $ws b $want { if {$a eq "" || $b eq "" || abs($a - $b) > 1e-6} { set same 0 } }
     list $same \
-         [expr {abs([lindex $wp 0] - 2 * $wi) < 1e-6}] \
+         [expr {[llength $wp] == 1 && abs([lindex $wp 0] - 2 * $wi) < 1e-6}] \
          [expr {abs($cw - [dict get $tah_params chw]) < 1e-6 && abs($cl - [dict get $tah_params chl]) < 1e-6}]
 } -result {1 1 1}
 

@@ -65,3 +65,18 @@ test:
 
 clean:
 	rm -rf $(B)
+
+# ---- primitives ----
+# make primitives   every point of the primitive sweep (spec/primitives.tcl) built by one
+#                   Magic run, each signed off by Magic drc(full), the kit's KLayout deck
+#                   (feol beol offgrid seal floating_met), netgen LVS with sizes and the
+#                   ring check; the table build/primitives/signoff.txt, written whole;
+#                   non-zero exit when any verdict is not PASS (flow/primitives.tcl)
+# make ringcheck GDS=FILE TOP=CELL [REPORT=OUT]
+#                   the ring check of any GDS (checks/ringcheck.sh; exit 0 PASS, 1 FAIL, 2 ERROR)
+.PHONY: primitives ringcheck
+primitives:
+	tclsh flow/primitives.tcl
+
+ringcheck:
+	sh checks/ringcheck.sh $(GDS) $(TOP) $(REPORT)

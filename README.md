@@ -55,6 +55,33 @@ row, block, view and fault of the requirements that is not built yet.
   row, corner, netlist, value, limit, margin and PASS / FAIL / ERROR; each figure is also
   compared with a second, differently built simulation (`agree_*` rows).
 
+## Primitives: the sweep and the ring check
+
+    make primitives                       # every point of the primitive sweep, signed off
+    sh checks/ringcheck.sh GDS TOP [OUT]  # the ring check of any GDS (or: make ringcheck GDS=.. TOP=..)
+
+`make primitives` (`flow/primitives.tcl`) builds every point of the sweep in
+`spec/primitives.tcl` in one Magic run (`flow/primitives_magic.tcl`): the unit switch
+with its ring (smallest legal, track-and-hold, large and off-default values) and the
+guard ring of each kind around one small MOS of the matching type (`primitives/ringmos.tcl`;
+smallest legal width, pitch and inner box, the track-and-hold's defaults, large,
+off-default). Each point gets its GDS, its schematic from the same arguments, Magic DRC
+in drc(full), the kit's KLayout deck with feol, beol, offgrid, seal and floating_met on
+(one thread, three runs at a time), netgen LVS with sizes (JSON, and the port order), and
+the ring check. Each verdict comes from the project's readers (`checks/gate.tcl`,
+`checks/ringread.tcl`); the table `build/primitives/signoff.txt` (one line per point, read
+by `checks/primtable.tcl`) is written whole, and the command exits non-zero when any verdict
+is not PASS. About 50 s.
+
+The ring check (`checks/ringcheck.py` in KLayout, wrapped by `checks/ringcheck.sh`) prints
+one PASS/FAIL line per MOS device (a diffusion polygon with gates): an NMOS needs a closed
+p-tap ring outside nwell, a PMOS a closed n-tap ring in nwell, the device's whole diffusion
+in the ring's hole, and licon, li, mcon and metal1 stacked on each of the ring's four sides
+(the definitions are at the top of `checks/ringcheck.py`). A summary line follows; exit
+status 0 when every device passes, 1 on a FAIL, 2 on ERROR (missing or unreadable GDS, no
+such top cell, no device at all). The dummy-ring check of MiM arrays is not built yet: the
+report says so in a `NOTBUILT` line.
+
 ## Where things are
 
 | folder | what |

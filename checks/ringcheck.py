@@ -191,7 +191,7 @@ def check(gds, top, out):
     rings = {"p": list(ptap.each_merged()), "n": list(ntap.each_merged())}
     devices = [p for p in L["diff"].each_merged() if not gates.interacting(pya.Region(p)).is_empty()]
     devices.sort(key=lambda p: (p.bbox().bottom, p.bbox().left))
-    npass = nfail = 0
+    nfail = 0
     for i, dpoly in enumerate(devices, 1):
         D = pya.Region(dpoly)
         g = gates & D
@@ -254,8 +254,6 @@ def check(gds, top, out):
         verdict = "FAIL" if reasons else "PASS"
         if reasons:
             nfail += 1
-        else:
-            npass += 1
         out.put("DEVICE %d %s %s diff %s gates %d %s: %s"
                 % (i, verdict, dtype, um(dpoly.bbox(), dbu), ng, hv,
                    "; ".join(reasons) if reasons else found))

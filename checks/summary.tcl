@@ -87,4 +87,7 @@ fconfigure $f -encoding utf-8
 if {[dict get $opt -run] ne ""} { puts $f "Run: [dict get $opt -run]\n" }
 puts $f [join $out \n]
 close $f
+# the couplings section, printed with the figures
+set k [lsearch -exact $out "### extracted wiring couplings (layout targets, not specification rows)"]
+if {$k >= 0} { puts [join [lrange $out $k end] \n] }
 puts "summary: wrote [dict get $opt -out]"

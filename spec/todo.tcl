@@ -2,18 +2,14 @@
 # its reason. checks/unmet.tcl prints every entry in the list of unmet figures.
 # An entry leaves this file in the commit that builds it (with its check).
 set todo {
-    {primitive "unit switch with abutting split dummy (Milestone 1)"
-     "drawn only inside the track-and-hold (primitives/); no stand-alone DRC and LVS sweep over its parameters yet"}
     {primitive "MiM unit-cap array with a dummy ring (Milestone 1)"
      "not built: the track-and-hold uses one MiM capacitor"}
     {primitive "common-centroid pair (Milestone 1)"
      "not built"}
     {primitive "resistor segment array, res_high_po (Milestone 1)"
      "not built"}
-    {primitive "guard ring (Milestone 1)"
-     "drawn only inside the track-and-hold; no stand-alone DRC and LVS sweep yet"}
-    {check "layout check that fails when a guard ring or dummy ring is missing (Milestone 1)"
-     "not built"}
+    {check "dummy-ring part of the layout check: every MiM array has a complete dummy ring (Milestone 1)"
+     "not built: no MiM unit-cap array yet; the guard-ring part is built (checks/ringcheck.sh)"}
     {bench "40-sample fixed-seed Monte Carlo on the pedestal (Milestone 2)"
      "not built: issue 2 runs the process corners only"}
     {block "pedestal trim: 4-bit binary-weighted dummy array (Milestone 3)"
@@ -30,8 +26,6 @@ set todo {
     {view "LEF (hand-over views)" "not built"}
     {view "Verilog-A model checked against the extracted pedestal and on-resistance curves (hand-over views)" "not built"}
     {view "datasheet (hand-over views)" "not built"}
-    {fault "dummy doubled in the layout: pedestal (Planted faults)" "not built"}
     {fault "inverter delay lengthened so the dummy overlaps tracking: pedestal (Planted faults)" "not built"}
     {fault "calibrator MSB held at 0 in the Verilog: calibrated pedestal (Planted faults)" "not built: no calibrator yet"}
-    {fault "guard ring deleted: layout check (Planted faults)" "not built: no layout check of the guard ring yet"}
 }

@@ -197,4 +197,28 @@ test ring-5.1 {the ring check passes on every point of the primitive sweep (repo
     set bad
 } -result {}
 
+
+# ---- the track-and-hold: the main job's layout, and the planted fault "guard ring
+# deleted" (Deskim requirements, Planted faults) on a copy of its layout source ----
+test ring-6.1 {the ring check passes on the track-and-hold of the main job (switch strip, MI1, MI2 each in its ring)} -body {
+    set r [ring_check [file join $::build layout tah.gds] tah [file join $::ringdir reports tah_main.txt]]
+    list [dict get $r rc] [dict get $r verdict] [dict get $r devices]
+} -result {0 PASS {PASS PASS PASS}}
+test ring-6.2 {planted fault "guard ring deleted" (MI1's ring tap erased on a copy): the ring check fails MI1 alone and exits non-zero} -body {
+    set d [case_dir ring/guard_ring_deleted]
+    foreach sub {tech primitives cells flow} { file copy [file join $::root $sub] [file join $d $sub] }
+    set ::copy $d
+    proc damage {rel old new} {
+        set path [file join $::copy $rel]
+        spit $path [replace_once [slurp $path] $old $new]
+    }
+    source [file join $::cases faults guard_ring_deleted.tcl]
+    set old [pwd]; cd $d
+    catch {exec {*}$::magic flow/layout.tcl > [file join $d layout.out] 2>@1}
+    cd $old
+    set r [ring_check [file join $d build layout tah.gds] tah [file join $d ring.txt]]
+    set fails [lsearch -all -inline [dict get $r lines] {DEVICE * FAIL *}]
+    list [dict get $r rc] [dict get $r verdict] [lsort [dict get $r devices]] [llength $fails]
+} -result {1 FAIL {FAIL PASS PASS} 1}
+
 cleanupTests

@@ -1,6 +1,7 @@
 # Sizing of the track-and-hold
 
-Chosen: **W_u = 3.2 µm** (M1 W = 6.4 µm as 2 fingers, MD W = 3.2 µm), **L = 0.5 µm**,
+Chosen: **W_u = 3.2 µm** (M1 W = 6.4 µm, MD W = 3.2 µm; drawn since the split-dummy layout as
+4 + 2 fingers of 1.6 µm, see "Layout on the split-dummy switch"), **L = 0.5 µm**,
 inverter **wi = 1.0 µm, li = 0.5 µm** (MI2 W = 2.0 µm), **C_H = cap_mim_m3_1 29.8 × 29.8 µm**
 (1.794 pF from the kit's model: 2 fF/µm² on (W + 0.15) × (L + 0.15); 1.807 pF measured at `out`
 with the switch open, junctions included). `cells/tah.spice` and `cells/tah_params.tcl` carry
@@ -12,6 +13,10 @@ The 120 MHz bandwidth stretch is **not** met at 4 of the 9 corners (worst 75.2 M
 ss 3.0 V 125 °C); see "Why this choice".
 
 ## Worst figures per corner, chosen sizing, schematic (`build/figures/schematic/`)
+
+Made with the earlier schematic (M1 as two fingers of 3.2 µm, MD one finger); the schematic
+of the split-dummy layout gives the figures of `docs/tah-figures.md` (within 1 % of these
+for R_on and the pedestal, and 2 % lower bandwidth at ss 3.0 V 125 °C).
 
 | corner | R_on max (Ω) | ped worst (µV) | ped at 0.2 (µV) | leak worst (A) | droop (V/s) | bw min (MHz) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -84,6 +89,58 @@ feed the dummy's charge from the input. So the inverter is no lever here; wi = 1
   one clock edge) at L = 0.5 µm. It passes at 5 of 9 corners.
 * Leakage and droop have orders of magnitude of margin (worst 1.7 nA and 0.93 kV/s at ff 125 °C).
 
+## Layout on the split-dummy switch
+
+The sizing is unchanged (W_u 3.2 µm, L 0.5 µm, C_H 29.8 × 29.8 µm); the layout is rebuilt on
+`deskim::unitswitch` (`primitives/switch.tcl`): M1 is four fingers of W_u/2 = 1.6 µm and MD two
+fingers of 1.6 µm, one at each end of M1, so M1 : MD = 2 : 1 by construction. The schematic
+says `M1 W=6.4 nf=4`, `MD W=3.2 nf=2`, with the drawn strip's diffusion areas.
+
+Wiring couplings of the whole cell, Magic R+C extraction (`flow/extract.tcl`,
+`build/extract/summary.txt`, run of `make all` on 2026-12-17 whose figures are in
+`docs/tah-figures.md`): clk-out 352.5 aF, clkb-out 337.9 aF (14.6 aF apart; target 30 aF),
+in-out 743.3 aF (target 300 aF: missed). The earlier layout had clk-out 454 aF against
+clkb-out 313 aF, which set its extracted pedestal (−223 µV mid-range at tt); with the clock
+couplings now within 15 aF the extracted pedestal has the schematic's sign (+114 µV worst at
+tt against +201 µV on the schematic; the 84 fF of extracted wiring on `out` and the wire
+resistance account for the rest).
+
+How the clock couplings were brought together, each step measured with the same extraction
+on the switch alone (scratch cells drawn with `deskim::unitswitch` and its ring, not kept in
+the repository):
+
+| switch drawing | clk-out | clkb-out |
+| --- | --- | --- |
+| clk exit (mcon, metal1, via1) under the middle (out) column | 352 aF | 290 aF |
+| clk exit one column beside the middle (an in column), clkb's its mirror image | 310 aF | 291 aF |
+| and the clkb li row (row 2) run under every column end, the outer out columns included | 310 aF | 309 aF |
+
+In the cell the clk line runs on the side away from the MiM (`-kside r`); on that side the
+cell adds 42 aF to clk-out and 29 aF to clkb-out.
+
+Why in-out misses 300 aF: the interdigitated M1 puts each of its two in columns between two
+out columns (four in/out column pairs 1.6 µm long, li 0.61 µm and metal1 0.52 µm apart across
+a gate). On the switch alone the columns give 654 aF of the 718 aF, the in via stacks 63 aF.
+Alternatives drawn on the switch alone, with R_on from a DC operating point of its extracted
+netlist at tt, 27 °C, input 0.2 VDD (486.7 Ω as drawn):
+
+| drawing | in-out | R_on |
+| --- | --- | --- |
+| as drawn (full metal1 on every column) | 718 aF | 486.7 Ω |
+| contact-to-gate spacing 0.2 µm / 0.4 µm | 616 / 561 aF | not run |
+| metal1 of the in columns on their lower half, of the out columns on their upper half | 381 aF | 509.5 Ω (+4.7 %) |
+| li only on the columns (metal1 kept at the via stacks and the out bar) | 330 aF | 523.2 Ω (+7.5 %) |
+
+None reaches 300 aF; the full metal1 columns are kept: the extracted bandwidth margin is
+9.7 % at ss 3.0 V 125 °C and would shrink by about the R_on increase. The in-out coupling
+gives a hold feedthrough of about 743 aF / 1.89 pF = 3.9e-4 (0.52 mV for a 1.32 V input move
+during hold); it is not a row of the specification.
+
+The extracted R_on is 62 Ω over the schematic's at tt (741.7 against 680.0 Ω at 0.4 VDD); the
+earlier layout added 39 Ω. Most of it is what Magic's `extresist` gives each column from its
+middle to its end (53 to 57 Ω per column, as if through the li: the metal1 columns lie over
+the whole contact strips); this is the sign-off extraction and is kept as it is.
+
 ## Modelling notes
 
 * `ad/as/pd/ps` on the X lines are estimates for the drawn layout (each source/drain region
@@ -95,7 +152,7 @@ feed the dummy's charge from the input. So the inverter is no lever here; wi = 1
   reltol 1e-5, vntol 1e-7; the pedestal is converged in time step (10 ps vs 2 ps: < 0.3 %),
   tolerance (reltol 1e-6: < 0.3 %) and settling (12 ns vs 20 ns after the edge: < 0.3 %).
 
-## Extracted netlist (first look, layout of this sizing)
+## Extracted netlist (first look, the first layout of this sizing)
 
 `build/extract/tah_rc.spice` (as it stood when this was written) passes R_on (1211 Ω),
 bandwidth (69.2 MHz), leakage and droop at all corners, but **fails the pedestal at every

@@ -1,12 +1,14 @@
 # The specification data (spec/tah_spec.tcl) and the corner table (spec/corners.tcl)
 # against the text of the Deskim requirements (Anchor; Milestone 2, binding rows,
-# stretch rows, corners), read from ../shared/reference at test time. A missing
-# requirements file fails these tests.
+# stretch rows, corners), read from the committed copy
+# tests/fixtures/deskim-requirements.md (copied byte for byte with cp from
+# ../shared/reference; .ci/run fails when the two differ). A missing requirements
+# file fails these tests. Also the CI check of that copy (.ci/same_reference.sh).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root spec tah_spec.tcl]
 source [file join $::root spec corners.tcl]
 
-set ::reqfile [file join [file dirname $::root] shared reference deskim-requirements.md]
+set ::reqfile [file join $::root tests fixtures deskim-requirements.md]
 
 # Unit words of the requirements -> SI multiplier.
 set ::units [list k\u03a9 1e3 \u03a9 1 \u00b5V 1e-6 mV 1e-3 V 1 nA 1e-9 pA 1e-12 kV/s 1e3 V/s 1 MHz 1e6 GHz 1e9]
@@ -143,5 +145,24 @@ test spec-3.1 {a requirements row with no limit is an error, never passed over} 
     set ::reqfile $keep
     list $rc $msg
 } -result "1 {requirements: no limit in '- on-resistance, worst over the range: about 1.5 k\u03a9'}"
+
+# The CI check of the committed copy (.ci/run compares it with ../shared/reference,
+# which a clone elsewhere may lack, so these tests use copies of their own): the same
+# bytes pass; one byte changed, a missing reference or a missing copy fail, with a message.
+proc same_reference {copy ref} {
+    set rc [catch {exec sh [file join $::root .ci same_reference.sh] $copy $ref} out]
+    list $rc [string match "ci: *" $out]
+}
+test spec-4.1 {CI: the same bytes pass; a copy one byte off, a missing reference and a missing copy fail, with a message} -body {
+    set d [case_dir spec-reference]
+    set t [slurp $::reqfile]
+    spit [file join $d ref.md] $t
+    spit [file join $d same.md] $t
+    spit [file join $d copy.md] [string replace $t 0 0 [expr {[string index $t 0] eq "#" ? "*" : "#"}]]
+    list [same_reference [file join $d same.md] [file join $d ref.md]] \
+         [same_reference [file join $d copy.md] [file join $d ref.md]] \
+         [same_reference [file join $d ref.md] [file join $d nothere.md]] \
+         [same_reference [file join $d nothere.md] [file join $d ref.md]]
+} -result {{0 1} {1 1} {1 1} {1 1}}
 
 cleanupTests

@@ -135,9 +135,25 @@ proc deskim::signoff::subckt_ports {path cell} {
     return -code error "no .subckt $cell in $path"
 }
 
+# The names in one side of netgen's "badnets" or "badelements" list: a list of
+# groups, each group a pair {first second}, each side a list of {name connections}.
+proc deskim::signoff::bad_names {groups side} {
+    set out {}
+    foreach g $groups {
+        foreach item [lindex $g $side] { lappend out [lindex $item 0] }
+    }
+    return $out
+}
+
 # netgen's -json report. `top` is the cell compared; every circuit pair in the report
 # must match with no property error, and no device of the top pair may be one of
-# the project's own cells (a black box). Returns PASS/FAIL/ERROR.
+# the project's own cells (a black box). The first netlist is the layout's, the
+# second the schematic's (flow/lvs.sh). Returns PASS/FAIL/ERROR.
+# The mismatch is judged first, pair by pair: device counts by class, net counts,
+# badnets and badelements, each a FAIL message naming the devices or nets. netgen
+# writes no 'pins' entry for a pair that does not match (it then flattens the cell
+# into its parent); there the FAIL stands on the mismatch. A pair with no mismatch
+# and no 'pins' entry is ERROR: its pins were never compared.
 proc deskim::signoff::lvs_json {path top} {
     if {[catch {slurp $path} text]} { return [result ERROR [list $text]] }
     if {[catch {::json::json2dict $text} data]} {
@@ -149,29 +165,57 @@ proc deskim::signoff::lvs_json {path top} {
     foreach circ $data {
         if {![dict exists $circ name]} continue
         lassign [dict get $circ name] n1 n2
-        foreach key {devices nets badnets badelements pins} {
+        foreach key {devices nets badnets badelements} {
             if {![dict exists $circ $key]} {
                 return [result ERROR [list "$path: circuit $n1 has no '$key' entry"]]
             }
         }
         if {$n1 eq $top || $n2 eq $top} { set found 1 }
-        if {$n1 ne $n2} { lappend msgs "circuits $n1 and $n2 compared" }
+        set mismatch {}
+        if {$n1 ne $n2} { lappend mismatch "circuits $n1 and $n2 compared" }
+        # devices: {class count} per side; netgen pads a side with
+        # "(no matching element)" 0 where the other has a class it lacks
         lassign [dict get $circ devices] d1 d2
-        set s1 [lsort $d1]
-        set s2 [lsort $d2]
-        if {$s1 ne $s2} { lappend msgs "$n1: devices differ: {$s1} vs {$s2}" }
+        set count [dict create]
+        foreach side {0 1} dl [list $d1 $d2] {
+            foreach d $dl {
+                lassign $d cls k
+                if {[string match "(no matching*" $cls]} continue
+                if {![dict exists $count $cls]} { dict set count $cls {0 0} }
+                dict set count $cls [lreplace [dict get $count $cls] $side $side $k]
+            }
+        }
+        dict for {cls k} $count {
+            if {[lindex $k 0] != [lindex $k 1]} {
+                lappend mismatch "$n1: device count differs: $cls [lindex $k 0] (layout) vs [lindex $k 1] (schematic)"
+            }
+        }
+        if {[lsort $d1] ne [lsort $d2] && [llength $mismatch] == 0} {
+            lappend mismatch "$n1: devices differ: {[lsort $d1]} vs {[lsort $d2]}"
+        }
         lassign [dict get $circ nets] e1 e2
-        if {$e1 != $e2} { lappend msgs "$n1: nets differ: $e1 vs $e2" }
-        if {[llength [dict get $circ badnets]] > 0} { lappend msgs "$n1: unmatched nets" }
-        if {[llength [dict get $circ badelements]] > 0} { lappend msgs "$n1: unmatched devices" }
+        if {$e1 != $e2} { lappend mismatch "$n1: net count differs: $e1 (layout) vs $e2 (schematic)" }
+        set bn [dict get $circ badnets]
+        if {[llength $bn] > 0} {
+            lappend mismatch "$n1: unmatched nets: layout {[join [bad_names $bn 0] {, }]} vs schematic {[join [bad_names $bn 1] {, }]}"
+        }
+        set be [dict get $circ badelements]
+        if {[llength $be] > 0} {
+            lappend mismatch "$n1: unmatched devices: layout {[join [bad_names $be 0] {, }]} vs schematic {[join [bad_names $be 1] {, }]}"
+        }
+        lappend msgs {*}$mismatch
         if {[dict exists $circ properties] && [llength [dict get $circ properties]] > 0} {
             foreach pair [dict get $circ properties] {
                 lappend msgs "$n1: property error: [string map {\n { }} $pair]"
             }
         }
-        lassign [dict get $circ pins] p1 p2
-        if {[lsort $p1] ne [lsort $p2] || "(nomatchingpin)" in $p1 || "(nomatchingpin)" in $p2} {
-            lappend msgs "$n1: pins differ: {$p1} vs {$p2}"
+        if {[dict exists $circ pins]} {
+            lassign [dict get $circ pins] p1 p2
+            if {[lsort $p1] ne [lsort $p2] || "(no matching pin)" in $p1 || "(no matching pin)" in $p2} {
+                lappend msgs "$n1: pins differ: {$p1} vs {$p2}"
+            }
+        } elseif {[llength $mismatch] == 0} {
+            return [result ERROR [list "$path: circuit $n1 matched but has no 'pins' entry (pins not compared)"]]
         }
         foreach d [concat $d1 $d2] {
             lappend used [list $n1 [lindex $d 0]]
@@ -186,6 +230,7 @@ proc deskim::signoff::lvs_json {path top} {
     }
     foreach u [lsort -unique $used] {
         lassign $u n1 dev
+        if {[string match "(no matching*" $dev]} continue
         if {![string match sky130_fd_pr__* $dev] && $dev ni $compared} {
             lappend msgs "$n1: device '$dev' is neither a kit device nor a compared cell (a black box)"
         }

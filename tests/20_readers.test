@@ -88,6 +88,53 @@ test readers-3.6 {LVS: a device of an own cell in the top circuit (a black box) 
     verdict lvs_json [file join $d bb.json] top
 } -result FAIL
 
+# LVS through the positional wrapper of flow/lvs.sh, as the flow runs it: netgen
+# writes no 'pins' entry for the inner pair `top` that does not match. The mismatch
+# decides (FAIL, naming nets and devices), never the missing entry.
+proc lvs_msgs {name} {
+    set r [deskim::signoff::lvs_json [file join $::sc $name] top_pos]
+    list [dict get $r verdict] [join [dict get $r messages] \n]
+}
+test readers-3.7 {LVS: a short (nets a and c merged): FAIL on the net count and the unmatched nets, naming them} -body {
+    lassign [lvs_msgs lvs_short.json] v m
+    list $v [regexp -line {^top: net count differs: 4 \(layout\) vs 3 \(schematic\)$} $m] \
+         [regexp -line {^top: unmatched nets: layout \{a, c\} vs schematic \{a, \(no matching net\)\}$} $m] \
+         [regexp {pins} $m]
+} -result {FAIL 1 1 0}
+test readers-3.8 {LVS: an open (net c cut, c2 on its own): FAIL on the net count and the unmatched nets, naming c2} -body {
+    lassign [lvs_msgs lvs_open.json] v m
+    list $v [regexp -line {^top: net count differs: 4 \(layout\) vs 5 \(schematic\)$} $m] \
+         [regexp -line {^top: unmatched nets: .*schematic \{a, c, c2\}$} $m] \
+         [regexp {pins} $m]
+} -result {FAIL 1 1 0}
+test readers-3.9 {LVS: one device more: FAIL naming the device class and the unmatched device} -body {
+    lassign [lvs_msgs lvs_extra.json] v m
+    list $v [regexp -line {^top: device count differs: sky130_fd_pr__pfet_g5v0d10v5 0 \(layout\) vs 1 \(schematic\)$} $m] \
+         [regexp -line {^top: unmatched devices: .*sky130_fd_pr__pfet_g5v0d10v5:M3} $m]
+} -result {FAIL 1 1}
+test readers-3.10 {LVS: the netgen cases of a short and an open lack 'pins' for the pair top (what the reader must decide without)} -body {
+    set out {}
+    foreach name {lvs_short.json lvs_open.json} {
+        set data [::json::json2dict [slurp [file join $::sc $name]]]
+        foreach circ $data {
+            if {[dict exists $circ name] && [lindex [dict get $circ name] 0] eq "top"} {
+                lappend out [dict exists $circ pins]
+            }
+        }
+    }
+    set out
+} -result {0 0}
+test readers-3.11 {LVS: a pair that matched but has no 'pins' entry is ERROR (pins never compared)} -body {
+    set d [case_dir readers-lvs-nopins]
+    set t [slurp [file join $::sc lvs_pass.json]]
+    if {![regsub {("badelements": \[\s*\]),\s*"pins": \[.*\]\s*\}\s*\]\s*$} $t "\\1\n  \}\n\]\n" t]} {
+        error "damage: no pins entry after badelements"
+    }
+    spit [file join $d nopins.json] $t
+    set r [deskim::signoff::lvs_json [file join $d nopins.json] top]
+    list [dict get $r verdict] [dict get $r messages]
+} -result [list ERROR [list "[file join $::build cases readers-lvs-nopins nopins.json]: circuit top matched but has no 'pins' entry (pins not compared)"]]
+
 test readers-4.1 {port order: same order passes, two ports swapped fails} -body {
     set d [case_dir readers-ports]
     spit [file join $d a.spice] ".subckt tah in out clk vdd vss\n.ends\n"

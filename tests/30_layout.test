@@ -33,7 +33,9 @@ proc run_in {dir log args} {
     return -1
 }
 # Build and check a copy; returns a dict: layout drc_magic drc_klayout lvs
-# (PASS | FAIL | ERROR; layout is PASS when the GDS was written).
+# (PASS | FAIL | ERROR; layout is PASS when the GDS was written) and lvs_msgs (the
+# messages of the LVS reader). lvs is the readers' verdict, held against the flow's
+# exit status: FAIL only when a reader says FAIL (never ERROR) and the flow failed.
 proc check_copy {d {steps {drc lvs}}} {
     set old [pwd]
     cd $d
@@ -49,10 +51,19 @@ proc check_copy {d {steps {drc lvs}}} {
     }
     if {"lvs" in $steps} {
         set rc [run_in $d lvs.out sh flow/lvs.sh]
-        set j [dict get [deskim::signoff::lvs_json build/lvs/tah.json tah_pos] verdict]
+        set jr [deskim::signoff::lvs_json build/lvs/tah.json tah_pos]
+        set j [dict get $jr verdict]
         set o [dict get [deskim::signoff::port_order build/lvs/tah_lvs.spice cells/tah.spice tah] verdict]
-        # the flow's exit status and the two readers must agree
-        dict set r lvs [expr {$j eq "PASS" && $o eq "PASS" ? ($rc == 0 ? "PASS" : "ERROR") : ($rc != 0 ? "FAIL" : "ERROR")}]
+        dict set r lvs_msgs [dict get $jr messages]
+        # the flow's exit status and the two readers must agree; a reader's ERROR
+        # (a report missing a section) is never counted as a FAIL
+        if {$j eq "ERROR" || $o eq "ERROR"} {
+            dict set r lvs ERROR
+        } elseif {$j eq "FAIL" || $o eq "FAIL"} {
+            dict set r lvs [expr {$rc != 0 ? "FAIL" : "ERROR"}]
+        } else {
+            dict set r lvs [expr {$rc == 0 ? "PASS" : "ERROR"}]
+        }
     }
     cd $old
     return $r
@@ -145,9 +156,24 @@ set lvscases {
     lvs_short         FAIL
     lvs_open          FAIL
 }
+# A short and an open change the connectivity: netgen's pair `tah` then does not
+# match and has no 'pins' entry; their FAIL must come from the mismatch (messages on
+# devices or nets), not from a missing section.
+proc mismatch_named {r} {
+    set m [dict get $r lvs_msgs]
+    expr {[llength $m] > 0 && [regexp {(device count differs|net count differs|unmatched nets|unmatched devices)} [join $m \n]]
+          && ![regexp {has no '} [join $m \n]]}
+}
 set i 0
 foreach {name want} $lvscases {
     incr i
+    if {$name in {lvs_short lvs_open}} {
+        test layout-3.$i "$name: LVS $want from the mismatch logic (messages on devices or nets), Magic and KLayout DRC of the same copy clean" -body {
+            set r [check_copy [damaged_copy $name]]
+            list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout] [dict get $r lvs] [mismatch_named $r]
+        } -result [list PASS PASS PASS $want 1]
+        continue
+    }
     test layout-3.$i "$name: LVS $want, Magic and KLayout DRC of the same copy clean" -body {
         set r [check_copy [damaged_copy $name]]
         list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout] [dict get $r lvs]

@@ -5,16 +5,22 @@
 package require json
 
 namespace eval deskim::signoff {
-    # KLayout: rule categories that must be in the report, one set per rule group
-    # switched on by -rd feol=1 -rd beol=1 -rd offgrid=1. Without those switches the
-    # deck declares no category and reports 0 violations.
+    # KLayout: rule categories that must be in the report, one set per rule group of
+    # $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc switched on by
+    # -rd feol=1 -rd beol=1 -rd offgrid=1 -rd seal=1 -rd floating_met=1 (flow/drc_klayout.sh).
+    # Without a group's switch the deck declares none of its categories and still
+    # reports 0 violations. seal: the ring-shaped contact and via rules, declared under
+    # beol when seal is on; floating_met: metal that touches no via, m1.x to m5.x.
     variable klayout_groups {
-        feol    {difftap.1 poly.1a poly.2 licon.1 hvi.1 hvntm.1 nwell.1 capm.1}
-        beol    {li.1 ct.1 m1.1 m1.2 via.1a m2.1 via2.1a m3.1 via3.1 m4.1}
-        offgrid {poly_OFFGRID diff_OFFGRID m1_OFFGRID m4_OFFGRID}
+        feol         {difftap.1 poly.1a poly.2 licon.1 hvi.1 hvntm.1 nwell.1 capm.1}
+        beol         {li.1 ct.1 m1.1 m1.2 via.1a m2.1 via2.1a m3.1 via3.1 m4.1}
+        offgrid      {poly_OFFGRID diff_OFFGRID m1_OFFGRID m4_OFFGRID}
+        seal         {ct.3 ct.3_a ct.3_b via.3 via.3_a via.3_b via2.3 via2.3_a via2.3_b via4.3 via4.3_a via4.3_b}
+        floating_met {m1.x m2.x m3.x m4.x m5.x}
     }
-    # and at least this many categories in all (the deck declares 237 with the three groups)
-    variable klayout_min_categories 200
+    # and at least this many categories in all (the deck declares 253 with the five groups,
+    # 237 with feol, beol and offgrid only)
+    variable klayout_min_categories 245
 }
 
 proc deskim::signoff::slurp {path} {
@@ -85,7 +91,7 @@ proc deskim::signoff::klayout_drc {path} {
     }
     set msgs {}
     if {[llength $names] < $klayout_min_categories} {
-        lappend msgs "only [llength $names] rule categories checked (at least $klayout_min_categories expected: was the deck run with feol, beol and offgrid on?)"
+        lappend msgs "only [llength $names] rule categories checked (at least $klayout_min_categories expected: was the deck run with feol, beol, offgrid, seal and floating_met on?)"
     }
     foreach {group want} $klayout_groups {
         set missing {}

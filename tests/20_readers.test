@@ -1,7 +1,9 @@
 # Self-tests of the sign-off report readers (checks/signoff.tcl, checks/gate.tcl) on
-# reports in tests/cases/signoff: made by the kit's KLayout deck and by netgen with
-# the kit's setup on small layouts and netlists of the project (make_rdb.sh,
-# make_lvs.sh there), and Magic report texts written for these tests.
+# reports in tests/cases/signoff: made by the kit's KLayout deck (with all five rule
+# groups, and with some left off) and by netgen with the kit's setup on small layouts
+# and netlists of the project (make_rdb.sh, make_lvs.sh there; the short, open and
+# extra-device cases through the positional wrapper of flow/lvs.sh), and Magic report
+# texts written for these tests.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root checks signoff.tcl]
 set ::sc [file join $::cases signoff]
@@ -37,7 +39,7 @@ test readers-1.4 {Magic: two totals, a garbled total, no total, missing and empt
          [verdict magic_drc [file join $d empty.rpt]]
 } -result {ERROR ERROR ERROR ERROR ERROR}
 
-test readers-2.1 {KLayout: clean layout, all three rule groups checked: PASS} -body {
+test readers-2.1 {KLayout: clean layout, all five rule groups checked: PASS} -body {
     verdict klayout_drc [file join $::sc clean.rdb.xml]
 } -result PASS
 test readers-2.2 {KLayout: a metal1 spacing 5 nm under m1.2 is a FAIL naming the rule} -body {
@@ -47,9 +49,20 @@ test readers-2.2 {KLayout: a metal1 spacing 5 nm under m1.2 is a FAIL naming the
 test readers-2.3 {KLayout: the deck run without its group switches checked nothing: ERROR, not 0} -body {
     verdict klayout_drc [file join $::sc nogroups.rdb.xml]
 } -result ERROR
-test readers-2.4 {KLayout: front-end group only (back end and off-grid not checked): ERROR} -body {
+test readers-2.4 {KLayout: front-end group only (back end, off-grid, seal and floating metal not checked): ERROR} -body {
     verdict klayout_drc [file join $::sc feolonly.rdb.xml]
 } -result ERROR
+test readers-2.6 {KLayout: four groups on and floating_met off: ERROR naming the floating-metal group} -body {
+    set r [deskim::signoff::klayout_drc [file join $::sc nofloat.rdb.xml]]
+    list [dict get $r verdict] [dict get $r messages]
+} -result {ERROR {{rule group floating_met not checked: no category m1.x, m2.x, m3.x, m4.x, m5.x}}}
+test readers-2.7 {KLayout: a report lacking one category of the seal group (via2.3_b): ERROR naming it} -body {
+    set d [case_dir readers-klayout-seal]
+    set t [replace_once [slurp [file join $::sc clean.rdb.xml]] {<name>via2.3_b</name>} {<name>other</name>}]
+    spit [file join $d noseal.rdb.xml] $t
+    set r [deskim::signoff::klayout_drc [file join $d noseal.rdb.xml]]
+    list [dict get $r verdict] [dict get $r messages]
+} -result {ERROR {{rule group seal not checked: no category via2.3_b}}}
 test readers-2.5 {KLayout: a report cut short, a missing report: ERROR} -body {
     list [verdict klayout_drc [cut_copy clean.rdb.xml 20000]] \
          [verdict klayout_drc [cut_copy m1space.rdb.xml 37000]] \

@@ -73,7 +73,7 @@ proc check_copy {d {steps {drc lvs}}} {
 test layout-1.1 {Magic DRC in drc(full) of the track-and-hold: 0 errors} -body {
     dict get [deskim::signoff::magic_drc [file join $::build drc magic.rpt]] verdict
 } -result PASS
-test layout-1.2 {KLayout DRC (kit deck, feol beol offgrid on) of the track-and-hold: 0 violations, groups checked} -body {
+test layout-1.2 {KLayout DRC (kit deck, feol beol offgrid seal floating_met on) of the track-and-hold: 0 violations, groups checked} -body {
     dict get [deskim::signoff::klayout_drc [file join $::build drc klayout.lyrdb]] verdict
 } -result PASS
 test layout-1.3 {LVS of the track-and-hold (netgen JSON, through the positional wrapper)} -body {

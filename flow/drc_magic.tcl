@@ -1,19 +1,24 @@
 # Deskim flow: Magic DRC of `tah` in the full rule style.
 # Run from the repository root after flow/layout.tcl:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/drc_magic.tcl
-# Writes build/drc/magic.rpt:
-#   style drc(full)
+# Deletes the old build/drc/magic.rpt first, checks that Magic runs the kit's tech
+# (flow/kit.tcl), then writes build/drc/magic.rpt:
+#   style <name>                   the DRC style Magic ran in, read back with `drc list style`
 #   total <N>                      (drc list count total, whole cell)
 #   rule <count> <why>             one line per rule that fires
 #   #   at <x1> <y1> <x2> <y2>     its error boxes in um (comment lines)
-# Exit status: 0 when total is 0, 1 otherwise (or on a flow error).
+# checks/gate.tcl magic-drc judges the report (style drc(full), total 0).
+# Exit status: 0 when total is 0, 1 otherwise (or on a flow error: then no report).
 
 set root [pwd]
 set mag [file join $root build layout tah.mag]
 set rpt [file join $root build drc magic.rpt]
 file mkdir [file dirname $rpt]
+file delete -force $rpt $rpt.tmp
 set status 0
 if {[catch {
+    source [file join $root flow kit.tcl]
+    set tech [deskim_check_tech]
     if {![file exists $mag]} { error "no $mag: run flow/layout.tcl first" }
     cd [file join $root build layout]
     load tah
@@ -23,6 +28,8 @@ if {[catch {
     drc on
     drc check
     drc catchup
+    # the style the check ran in, as Magic reports it (not as this script asked)
+    set style [drc list style]
     set total [drc list count total]
     if {$total eq ""} { set total 0 }
     # the why-listing covers only the current box: "select top cell" sets
@@ -32,9 +39,9 @@ if {[catch {
     # internal units per um, read back from Magic (no assumed grid)
     box 0um 0um 1um 1um
     set upm [lindex [box values] 2]
-    set f [open $rpt w]
-    puts $f "# Magic DRC of tah ([file tail $mag]), tech [tech name]"
-    puts $f "style drc(full)"
+    set f [open $rpt.tmp w]
+    puts $f "# Magic DRC of tah ([file tail $mag]), tech $tech"
+    puts $f "style $style"
     puts $f "total $total"
     set nlisted 0
     foreach {rule boxes} $why {
@@ -46,9 +53,12 @@ if {[catch {
     }
     puts $f "# boxes listed by drc listall why: $nlisted"
     close $f
-    puts "magic drc(full): total $total (report $rpt)"
+    file rename -force $rpt.tmp $rpt
+    puts "magic $style: total $total (report $rpt)"
     if {$total != 0} { set status 1 }
 } err opts]} {
+    cd $root
+    file delete -force $rpt $rpt.tmp
     puts stderr "flow/drc_magic.tcl: ERROR: $err\n[dict get $opts -errorinfo]"
     set status 2
 }

@@ -5,6 +5,8 @@
 # devices as in LVS plus parasitic capacitors (cthresh 0) and the wire
 # resistances found by extresist; intermediate .ext/.sim/.nodes/.res.ext
 # files stay in build/extract.  Also writes build/extract/summary.txt.
+# The old netlist, summary and intermediate files are deleted first, and Magic must
+# run the kit's tech (flow/kit.tcl); on an error no netlist is left behind.
 # Found on this layout: extresist writes `killnode` for a net with no label, and the
 # coupling capacitors of that net are then missing from the netlist (clkb lost its
 # 0.31 fF to out that way). Every net of tah therefore carries a label (clkb a plain
@@ -13,14 +15,16 @@
 
 set root [pwd]
 set out  [file join $root build extract]
+file mkdir $out
+foreach f [glob -nocomplain -directory $out *.ext *.sim *.nodes *.res.ext tah_rc.spice summary.txt] {
+    file delete $f
+}
 set status 0
 if {[catch {
+    source [file join $root flow kit.tcl]
+    deskim_check_tech
     set mag [file join $root build layout tah.mag]
     if {![file exists $mag]} { error "no $mag: run flow/layout.tcl first" }
-    file mkdir $out
-    foreach f [glob -nocomplain -directory $out *.ext *.sim *.nodes *.res.ext tah_rc.spice] {
-        file delete $f
-    }
     cd [file join $root build layout]
     load tah
     cd $out
@@ -57,7 +61,7 @@ if {[catch {
     regexp -line {sky130_fd_pr__cap_mim_m3_1\s.*\mw=([0-9.eE+-]+)} $net -> mw
     # typical MiM density from the kit (area and perimeter terms)
     set ca ""; set cp ""
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech ngspice r+c res_typical__cap_typical__lin.spice]
+    set rc [file join $::env(PDK_ROOT) [deskim_kit] libs.tech ngspice r+c res_typical__cap_typical__lin.spice]
     if {[file exists $rc]} {
         set g [open $rc]; set t [read $g]; close $g
         regexp {camimc\s*=\s*([0-9.eE+-]+)} $t -> ca
@@ -83,6 +87,8 @@ if {[catch {
     puts $s [format "parasitic C on out, all = %.2f fF" [expr {$ctot * 1e15}]]
     close $s
 } err opts]} {
+    cd $root
+    file delete -force [file join $out tah_rc.spice] [file join $out summary.txt]
     puts stderr "flow/extract.tcl: ERROR: $err\n[dict get $opts -errorinfo]"
     set status 1
 }

@@ -2,7 +2,9 @@
 # (tests/cases/damage/*.tcl, each a deliberate test bug applied to a copy under
 # build/cases/, never to the project). Each copy is built and checked by the
 # project's own flow scripts: Magic layout, Magic DRC in drc(full), the kit's
-# KLayout deck with feol/beol/offgrid, netgen LVS through the positional wrapper.
+# KLayout deck with feol/beol/offgrid/seal/floating_met, netgen LVS through the
+# positional wrapper. Flow-level faults are planted the same way into a copy of a flow
+# script (tests/cases/flow/*.tcl): Magic DRC run in drc(fast) must read as ERROR.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root checks signoff.tcl]
 
@@ -184,5 +186,44 @@ test layout-3.20 {LVS with the extracted netlist missing: the flow fails and the
     set rc [run_in $d lvs.out sh -c "cd [file join $d] && mkdir -p cells && touch cells/tah.spice && sh [file join $::root flow lvs.sh]"]
     list [expr {$rc != 0}] [dict get [deskim::signoff::lvs_json [file join $d build lvs tah.json] tah_pos] verdict]
 } -result {1 ERROR}
+
+# ---- the flow scripts themselves: Magic DRC style read back, KLayout top cell ----
+# A copy of the flow with build/layout from the main job (no layout rebuilt); `patch`
+# names a deliberate test bug in tests/cases/flow/ applied to the copy.
+proc flow_copy {name {patch ""}} {
+    set d [case_dir layout/$name]
+    foreach sub {flow checks} { file copy [file join $::root $sub] [file join $d $sub] }
+    file mkdir [file join $d build layout]
+    foreach f {tah.mag tah.gds} {
+        file copy [file join $::build layout $f] [file join $d build layout $f]
+    }
+    set ::copy $d
+    if {$patch ne ""} { source [file join $::cases flow $patch.tcl] }
+    return $d
+}
+test layout-4.1 {Magic DRC run in drc(fast) by a patched copy of flow/drc_magic.tcl: the report reads the style back, the reader says ERROR} -body {
+    set d [flow_copy drc_fast drc_fast]
+    set old [pwd]; cd $d
+    run_in $d drc.out {*}$::magic flow/drc_magic.tcl
+    cd $old
+    set rpt [file join $d build drc magic.rpt]
+    list [regexp -line {^style drc\(fast\)$} [slurp $rpt]] [dict get [deskim::signoff::magic_drc $rpt] verdict]
+} -result {1 ERROR}
+test layout-4.2 {Magic DRC by the unpatched copy: style drc(full) read back, PASS (the control of layout-4.1)} -body {
+    set d [flow_copy drc_full]
+    set old [pwd]; cd $d
+    run_in $d drc.out {*}$::magic flow/drc_magic.tcl
+    cd $old
+    set rpt [file join $d build drc magic.rpt]
+    list [regexp -line {^style drc\(full\)$} [slurp $rpt]] [dict get [deskim::signoff::magic_drc $rpt] verdict]
+} -result {1 PASS}
+test layout-4.3 {KLayout DRC of the track-and-hold GDS with a top cell it does not hold: the flow fails, ERROR; with tah: PASS} -body {
+    set d [case_dir layout/klayout_top]
+    set gds [file join $::build layout tah.gds]
+    set rc1 [run_in $d k1.out sh [file join $::root flow drc_klayout.sh] $gds [file join $d k1.lyrdb] nosuchcell]
+    set rc2 [run_in $d k2.out sh [file join $::root flow drc_klayout.sh] $gds [file join $d k2.lyrdb] tah]
+    list [expr {$rc1 != 0}] [dict get [deskim::signoff::klayout_drc [file join $d k1.lyrdb]] verdict] \
+         $rc2 [dict get [deskim::signoff::klayout_drc [file join $d k2.lyrdb]] verdict]
+} -result {1 ERROR 0 PASS}
 
 cleanupTests

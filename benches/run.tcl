@@ -12,7 +12,18 @@
 # Writes build/figures/<name>/<corner>.fig (docs/conventions.md). Everything of the
 # run (deck, .spiceinit, ngspice stdout/stderr, the run's own log) is kept under
 # build/sim/<name>/<corner>/. Exit status is non-zero, and no .fig is left behind, when
-# ngspice fails, times out, or any expected figure is missing or not a number.
+# ngspice fails, times out, or any expected figure is missing or not a number, or when
+# its stdout or stderr shows that an analysis did not converge cleanly, in ngspice 45's
+# words (the first line of each kind is printed):
+#   "Warning: singular matrix:  check node <n>"
+#   "Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed"
+#   "Warning: source stepping failed"
+#   "doAnalyses: TRAN:  Timestep too small; ...", "Error: Transient op failed, timestep too small"
+# ngspice goes on after the first three (its transient op can still find an operating
+# point) and prints figures; they are not figures of the circuit as drawn. "Starting
+# dynamic gmin stepping" followed by "Dynamic gmin stepping completed" is a clean run.
+# The kit's combined model library is $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice
+# (PDK defaults to sky130A).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -71,8 +82,12 @@ if {$process ni {tt ss ff sf fs}} { die "process '$process' unknown" }
 if {![string is double -strict $vdd] || $vdd <= 0} { die "bad vdd '$vdd'" }
 if {![string is double -strict $temp]} { die "bad temp '$temp'" }
 
+foreach tool {ngspice timeout} {
+    if {[auto_execok $tool] eq ""} { die "$tool is not on PATH" }
+}
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
-set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+set lib [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
 if {![file readable $lib]} { die "kit library $lib not readable" }
 
 # ---- the run folder ----
@@ -160,6 +175,27 @@ foreach line [split $out \n] {
     lappend lines $line
 }
 if {!$done} { lappend problems "the deck did not reach its end (no 'BENCH done')" }
+
+# Convergence trouble reported by ngspice, on stdout or stderr.
+set f [open [file join $simdir stderr.txt] r]; set err_text [read $f]; close $f
+set trouble {
+    {singular matrix}          {singular matrix}
+    {gmin stepping failed}     {gmin stepping failed}
+    {source stepping failed}   {source stepping failed}
+    {timestep too small}       {timestep too small}
+}
+set stuck {}
+foreach {what re} $trouble {
+    set hits {}
+    foreach line [split "$out\n$err_text" \n] {
+        if {[regexp -nocase -- $re $line]} { lappend hits [string trim $line] }
+    }
+    if {[llength $hits] > 0} {
+        lappend stuck "ngspice: $what ([llength $hits] lines, first: [lindex $hits 0])"
+    }
+}
+# printed first: they say why figures are missing or cannot be trusted
+set problems [concat $stuck $problems]
 
 set L {0 0.0667 0.1333 0.2 0.2667 0.3333 0.4}
 set want {}

@@ -83,4 +83,37 @@ test figures-2.5 {runner: a corner missing from the table without its process, s
     set rc
 } -result 1
 
+test figures-2.6 {runner: a clean stand-in netlist (plain RC) runs and gives its figure file (the control of 2.7 to 2.9)} -body {
+    run_bench clean -netlist [file join $::cases runner clean.spice]
+} -result {0 1}
+# The runner's messages on ngspice's convergence trouble, as {exit-status fig-left named...}.
+proc run_trouble {case} {
+    set d [case_dir runner/$case]
+    set rc [catch {exec tclsh [file join $::root benches run.tcl] -name $case -corner tt_3v3_27 \
+        -build $d -netlist [file join $::cases runner $case.spice]} out]
+    set named {}
+    foreach what {{singular matrix} {gmin stepping failed} {source stepping failed} {timestep too small}} {
+        if {[regexp -line "^  ngspice: $what \\(" $out]} { lappend named $what }
+    }
+    list $rc [file exists [file join $d figures $case tt_3v3_27.fig]] $named
+}
+test figures-2.7 {runner: a node tied only through capacitors (singular matrix, gmin and source stepping failed, then figures printed) fails, no figure file} -body {
+    run_trouble singular
+} -result {1 0 {{singular matrix} {gmin stepping failed} {source stepping failed}}}
+test figures-2.8 {runner: a loop of voltage sources (singular matrix, stepping failed, timestep too small in the operating point) fails, no figure file} -body {
+    run_trouble vloop
+} -result {1 0 {{singular matrix} {gmin stepping failed} {source stepping failed} {timestep too small}}}
+test figures-2.9 {runner: a transient stopped by "Timestep too small" fails, names it, no figure file} -body {
+    run_trouble timestep
+} -result {1 0 {{timestep too small}}}
+test figures-2.10 {runner: ngspice missing from PATH fails before running, no figure file} -body {
+    set d [case_dir runner/nongspice]
+    set bin [file join $d bin]
+    file mkdir $bin
+    file link -symbolic [file join $bin timeout] [lindex [auto_execok timeout] 0]
+    set rc [catch {exec env PATH=$bin [info nameofexecutable] [file join $::root benches run.tcl] -name nongspice \
+        -corner tt_3v3_27 -build $d -netlist [file join $::cases runner clean.spice]} out]
+    list $rc [regexp {ngspice is not on PATH} $out] [file exists [file join $d figures nongspice tt_3v3_27.fig]]
+} -result {1 1 0}
+
 cleanupTests

@@ -3,8 +3,17 @@
 # prints one table: row, kind, corner, netlist, value, limit, margin, verdict.
 # Usage: tclsh checks/figures.tcl ?-figdir DIR? ?-netlists {schematic extracted}?
 #                                 ?-spec FILE? ?-corners FILE? ?-met FILE? ?-out DIR?
-# Exit 1 when a figure is ERROR or a binding row recorded as met misses; else 0.
-# Writes DIR/figures.txt (the table) and DIR/verdict.tcl (results, for checks/unmet.tcl).
+#                                 ?-gates DIR?
+# Deletes DIR/figures.txt and DIR/verdict.tcl of the last run first, then writes them
+# anew (the table; the results, for checks/unmet.tcl and checks/summary.tcl) only when
+# the specification, corner table and met list load and every row's limits are
+# numbers. A garbled limit (e.g. max 15OO.0), a spec file that does not load or a Tcl
+# error of the checker is printed as "figures: ERROR: ..." naming the file and row,
+# with no traceback and no table. With -gates DIR the gate verdict goes to
+# DIR/figures.verdict: PASS, FAIL (a figure a gate reason names) or ERROR (a figure
+# missing, or the checker could not judge).
+# Exit 1 when a figure is ERROR, a binding row recorded as met misses, or the checker
+# could not judge; else 0.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here figlib.tcl]
@@ -14,7 +23,12 @@ set opt [dict create -figdir [file join $root build figures] \
     -spec [file join $root spec tah_spec.tcl] \
     -corners [file join $root spec corners.tcl] \
     -met [file join $root spec met.tcl] \
-    -out [file join $root build report]]
+    -out [file join $root build report] \
+    -gates ""]
+if {[llength $argv] % 2} {
+    puts stderr "figures.tcl: odd argument list: $argv"
+    exit 2
+}
 foreach {k v} $argv {
     if {![dict exists $opt $k]} {
         puts stderr "figures.tcl: unknown option $k"
@@ -22,42 +36,113 @@ foreach {k v} $argv {
     }
     dict set opt $k $v
 }
+set out [dict get $opt -out]
+set gates [dict get $opt -gates]
+# the last run's results go first: a verdict is only ever this run's
+file delete -force [file join $out figures.txt] [file join $out verdict.tcl]
+if {$gates ne ""} { file delete -force [file join $gates figures.verdict] }
+
+# The gate verdict file (first line the verdict, then one reason a line).
+proc write_gate {verdict msgs} {
+    global gates
+    if {$gates eq ""} return
+    file mkdir $gates
+    set path [file join $gates figures.verdict]
+    set f [open $path.tmp w]
+    puts $f $verdict
+    foreach m $msgs { puts $f [string map {\n { }} $m] }
+    close $f
+    file rename -force $path.tmp $path
+}
+# Stop with ERROR: no table, no results, and the gate verdict ERROR.
+proc fail_error {msgs} {
+    foreach m $msgs { puts "figures: ERROR: $m" }
+    puts "figures: GATE FAILED (no figure table: the checker could not judge)"
+    write_gate ERROR $msgs
+    exit 1
+}
+
 foreach k {-spec -corners -met} {
     if {![file readable [dict get $opt $k]]} {
-        puts stderr "figures.tcl: ERROR: cannot read [dict get $opt $k]"
-        exit 1
+        fail_error [list "cannot read [dict get $opt $k]"]
     }
 }
-source [dict get $opt -spec]
-source [dict get $opt -corners]
-source [dict get $opt -met]
+foreach {k vars} {-spec {rows spec_source} -corners corners -met met} {
+    if {[catch {source [dict get $opt $k]} err]} {
+        fail_error [list "[dict get $opt $k] does not load: $err"]
+    }
+    foreach v $vars {
+        if {![info exists $v]} { fail_error [list "[dict get $opt $k] sets no '$v'"] }
+    }
+}
+
+# Every row of the specification must be whole before any figure is judged.
+proc spec_problems {rows path} {
+    if {[catch {dict size $rows}]} { return [list "$path: the rows are not a dict"] }
+    set bad {}
+    dict for {rname row} $rows {
+        if {[catch {dict size $row}]} { lappend bad "$path row $rname: not a dict"; continue }
+        foreach key {kind text figure agg unit levels built} {
+            if {![dict exists $row $key]} { lappend bad "$path row $rname: no '$key'" }
+        }
+        if {[dict exists $row kind] && [dict get $row kind] ni {binding stretch}} {
+            lappend bad "$path row $rname: kind '[dict get $row kind]' is neither binding nor stretch"
+        }
+        if {[dict exists $row built] && [dict get $row built] ni {0 1}} {
+            lappend bad "$path row $rname: built '[dict get $row built]' is neither 0 nor 1"
+        }
+        set nlim 0
+        foreach side {max min} {
+            if {![dict exists $row $side]} continue
+            incr nlim
+            set v [dict get $row $side]
+            if {![deskim::fig::isnum $v]} {
+                lappend bad "$path row $rname: $side limit '$v' is not a number"
+            }
+        }
+        if {$nlim == 0} { lappend bad "$path row $rname: no limit (max or min)" }
+    }
+    return $bad
+}
+set bad [spec_problems $rows [dict get $opt -spec]]
+if {[llength $bad] > 0} { fail_error $bad }
 
 proc load_fig {figdir netlist corner} {
     return [deskim::fig::read_file [file join $figdir $netlist $corner.fig]]
 }
-set results [deskim::fig::evaluate $rows $corners [dict get $opt -netlists] \
-    [list load_fig [dict get $opt -figdir]]]
-set table [deskim::fig::table $rows $results]
+if {[catch {
+    set results [deskim::fig::evaluate $rows $corners [dict get $opt -netlists] \
+        [list load_fig [dict get $opt -figdir]]]
+    set table [deskim::fig::table $rows $results]
+    set reasons [deskim::fig::gate $rows $results $met]
+} err]} {
+    fail_error [list "the checker stopped: $err"]
+}
 puts "Figures against the specification ($spec_source)"
 puts $table
-file mkdir [dict get $opt -out]
-set f [open [file join [dict get $opt -out] figures.txt] w]
+file mkdir $out
+set f [open [file join $out figures.txt] w]
 puts $f $table
 close $f
-set f [open [file join [dict get $opt -out] verdict.tcl] w]
+set f [open [file join $out verdict.tcl].tmp w]
 puts $f [list set results $results]
 puts $f [list set netlists [dict get $opt -netlists]]
 close $f
+file rename -force [file join $out verdict.tcl].tmp [file join $out verdict.tcl]
 
-set reasons [deskim::fig::gate $rows $results $met]
 set n [llength $results]
 set npass 0
-foreach r $results { if {[dict get $r verdict] eq "PASS"} { incr npass } }
+set nerror 0
+foreach r $results {
+    switch -- [dict get $r verdict] { PASS { incr npass } ERROR { incr nerror } }
+}
 puts "figures: $npass of $n PASS"
 if {[llength $reasons] > 0} {
     puts "figures: GATE FAILED"
     foreach r $reasons { puts "  $r" }
+    write_gate [expr {$nerror > 0 ? "ERROR" : "FAIL"}] $reasons
     exit 1
 }
+write_gate PASS {}
 puts "figures: gate passed (ERROR-free; every row recorded as met still met)"
 exit 0

@@ -3,23 +3,35 @@
 # run, the value of every built row of the specification on the extracted netlist and
 # on the schematic, with the row's limit and verdict. The values are those of
 # build/report/verdict.tcl (checks/figures.tcl), copied, not recomputed.
+# The summary of the last run is deleted first; with no verdict file of this run
+# (checks/figures.tcl deletes it before it judges, and writes it only when it could
+# judge) there is no summary and the exit status is 1.
 # Usage: tclsh checks/summary.tcl ?-verdict FILE? ?-out FILE? ?-run TEXT?
+#                                 ?-spec FILE? ?-corners FILE?
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here figlib.tcl]
 set opt [dict create -verdict [file join $root build report verdict.tcl] \
-    -out [file join $root build report summary.md] -run ""]
+    -out [file join $root build report summary.md] -run "" \
+    -spec [file join $root spec tah_spec.tcl] -corners [file join $root spec corners.tcl]]
+if {[llength $argv] % 2} { puts stderr "summary.tcl: odd argument list: $argv"; exit 2 }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "summary.tcl: unknown option $k"; exit 2 }
     dict set opt $k $v
 }
+file delete -force [dict get $opt -out]
 if {![file readable [dict get $opt -verdict]]} {
-    puts stderr "summary.tcl: ERROR: no [dict get $opt -verdict] (run checks/figures.tcl)"
+    puts stderr "summary.tcl: ERROR: no [dict get $opt -verdict] (checks/figures.tcl did not judge this run): no summary"
     exit 1
 }
-source [file join $root spec tah_spec.tcl]
-source [file join $root spec corners.tcl]
-source [dict get $opt -verdict]
+if {[catch {
+    source [dict get $opt -spec]
+    source [dict get $opt -corners]
+    source [dict get $opt -verdict]
+} err]} {
+    puts stderr "summary.tcl: ERROR: $err: no summary"
+    exit 1
+}
 
 set built {}
 foreach {rname row} $rows { if {[dict get $row built]} { lappend built $rname } }
@@ -53,6 +65,7 @@ foreach netlist {extracted schematic} {
     }
     lappend out ""
 }
+file mkdir [file dirname [dict get $opt -out]]
 set f [open [dict get $opt -out] w]
 fconfigure $f -encoding utf-8
 if {[dict get $opt -run] ne ""} { puts $f "Run: [dict get $opt -run]\n" }

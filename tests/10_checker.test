@@ -1,5 +1,7 @@
-# Self-tests of the figure checker (checks/figlib.tcl, checks/figures.tcl) on figure
-# files written for the tests (tests/cases/figures/base.fig, damaged per case).
+# Self-tests of the figure checker (checks/figlib.tcl, checks/figures.tcl) and of the
+# summary (checks/summary.tcl) on figure files written for the tests
+# (tests/cases/figures/base.fig, damaged per case) and on damaged copies of
+# spec/tah_spec.tcl.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root spec tah_spec.tcl]
 source [file join $::root spec corners.tcl]
@@ -303,5 +305,68 @@ test checker-7.31 {a failed agreement check fails the gate, with an empty met li
     set res [deskim::fig::evaluate $::rows $::corners {schematic} [list load_fig $d]]
     llength [deskim::fig::gate $::rows $res {}]
 } -result 1
+
+# The table, the results and the summary come only from this run: a garbled limit in
+# a copy of the specification stops the checker with an ERROR naming the row (no Tcl
+# traceback), deletes the last run's figures.txt and verdict.tcl, writes the gate
+# verdict ERROR, and summary.tcl then fails and leaves no summary of the last run.
+proc good_run {name} {
+    set d [make_figdir $name {}]
+    set out [file join $d report]
+    exec tclsh [file join $::root checks figures.tcl] -figdir $d -netlists schematic -out $out -gates $out
+    exec tclsh [file join $::root checks summary.tcl] -verdict [file join $out verdict.tcl] -out [file join $out summary.md]
+    return $d
+}
+proc garbled_spec {d old new} {
+    set spec [file join $d tah_spec.tcl]
+    spit $spec [replace_once [slurp [file join $::root spec tah_spec.tcl]] $old $new]
+    return $spec
+}
+test checker-8.1 {a limit written 15OO.0: ERROR naming the row and the limit, exit 1, no traceback} -body {
+    set d [good_run garbled1]
+    set out [file join $d report]
+    set spec [garbled_spec $d {max 1500.0} {max 15OO.0}]
+    set rc [catch {exec tclsh [file join $::root checks figures.tcl] -figdir $d -netlists schematic \
+        -spec $spec -out $out -gates $out} msg]
+    list $rc [regexp -line "^figures: ERROR: .*row ron_worst: max limit '15OO.0' is not a number$" $msg] \
+         [regexp {while executing|invoked from within} $msg]
+} -result {1 1 0}
+test checker-8.2 {after a garbled spec the last run's table and results are gone, and the gate verdict is ERROR} -body {
+    set d [good_run garbled2]
+    set out [file join $d report]
+    set before [list [file exists [file join $out figures.txt]] [file exists [file join $out verdict.tcl]] \
+        [string trim [slurp [file join $out figures.verdict]]]]
+    set spec [garbled_spec $d {max 1500.0} {max 15OO.0}]
+    catch {exec tclsh [file join $::root checks figures.tcl] -figdir $d -netlists schematic -spec $spec -out $out -gates $out}
+    list $before [file exists [file join $out figures.txt]] [file exists [file join $out verdict.tcl]] \
+         [lindex [split [slurp [file join $out figures.verdict]] \n] 0]
+} -result {{1 1 PASS} 0 0 ERROR}
+test checker-8.3 {after a garbled spec summary.tcl fails, and the summary of the last run is gone} -body {
+    set d [good_run garbled3]
+    set out [file join $d report]
+    set before [file exists [file join $out summary.md]]
+    set spec [garbled_spec $d {max 1500.0} {max 15OO.0}]
+    catch {exec tclsh [file join $::root checks figures.tcl] -figdir $d -netlists schematic -spec $spec -out $out}
+    set rc [catch {exec tclsh [file join $::root checks summary.tcl] -verdict [file join $out verdict.tcl] \
+        -out [file join $out summary.md]}]
+    list $before $rc [file exists [file join $out summary.md]]
+} -result {1 1 0}
+test checker-8.4 {a spec copy that does not load, one with a row without a limit, and one with a minimum not a number: ERROR, exit 1} -body {
+    set d [make_figdir garbled4 {}]
+    set out [file join $d report]
+    set r {}
+    foreach {name old new want} {
+        brace  {set spec_source}        {set spec_source [}     {does not load}
+        nolim  {max 10e3 unit V/s}      {unit V/s}              {row droop: no limit}
+        minnan {min 60e6 unit Hz}       {min 6Oe6 unit Hz}      {row bw_worst: min limit '6Oe6' is not a number}
+    } {
+        set spec [file join $d $name.tcl]
+        spit $spec [replace_once [slurp [file join $::root spec tah_spec.tcl]] $old $new]
+        set rc [catch {exec tclsh [file join $::root checks figures.tcl] -figdir $d -netlists schematic \
+            -spec $spec -out $out} msg]
+        lappend r $rc [expr {[string first $want $msg] >= 0}] [regexp {while executing} $msg]
+    }
+    set r
+} -result {1 1 0 1 1 0 1 1 0}
 
 cleanupTests

@@ -1,45 +1,95 @@
 # Deskim: the track-and-hold from Magic layout through sign-off to post-layout figures.
-#   make all    layout, Magic and KLayout DRC, LVS, extraction, benches on the schematic
-#               and the extracted netlist at every corner run, figure table, unmet list
-#   make test   make all, then every test (tests/all.tcl), closing "N passed, N failed"
-# Outputs go to build/. Needs $PDK_ROOT (sky130A) and magic, netgen, klayout, ngspice.
+#   make all    a fresh run: deletes the last run's outputs and verdicts, then layout,
+#               Magic and KLayout DRC, LVS, extraction, benches on the schematic and the
+#               extracted netlist at every corner run, figure table, summary, unmet list,
+#               and last `make gates`: every gate's verdict, exit 1 unless all are PASS
+#   make test   make all, then every test (tests/all.tcl), closing "N passed, N failed";
+#               exit 1 when make all or a test failed
+# Outputs go to build/, gate verdicts to build/gates/<gate>.verdict. Needs $PDK_ROOT
+# holding the kit $(PDK) (default sky130A) and magic, netgen, klayout, ngspice.
 SHELL    := /bin/bash
+.DELETE_ON_ERROR:
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
-export PDK_ROOT
+# The kit, checked by name before anything runs: the rule table (tech/rules.tcl) is
+# sky130A's, so PDK must be one of KITS, and $(PDK_ROOT)/$(PDK) must hold the files
+# the flow reads (Magic rcfile, netgen setup, KLayout deck, combined model library).
+# Otherwise make stops here with a message naming the kit, and writes nothing.
+PDK      ?= sky130A
+KITS     := sky130A
+KIT      := $(PDK_ROOT)/$(PDK)
+KIT_FILES := $(KIT)/libs.tech/magic/$(PDK).magicrc $(KIT)/libs.tech/netgen/$(PDK)_setup.tcl \
+             $(KIT)/libs.tech/klayout/drc/$(PDK)_mr.drc $(KIT)/libs.tech/combined/sky130.lib.spice
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(filter $(PDK),$(KITS)),)
+$(error kit '$(PDK)' is not a kit of this project (PDK must be one of: $(KITS)); nothing was run)
+endif
+KIT_MISSING := $(foreach f,$(KIT_FILES),$(if $(wildcard $(f)),,$(f)))
+ifneq ($(strip $(KIT_MISSING)),)
+$(error kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT) (missing $(KIT_MISSING)); nothing was run)
+endif
+endif
+export PDK_ROOT PDK
 JOBS     ?= 2
 B        := build
-MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# gate verdicts of this run (checks/gate.tcl and checks/figures.tcl write them)
+G        := $(B)/gates
+GATES    := magic-drc klayout-drc lvs port-order figures
+MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 
-LAYOUT_SRC := tech/rules.tcl $(wildcard primitives/*.tcl) cells/tah_layout.tcl cells/tah_params.tcl flow/layout.tcl
+LAYOUT_SRC := tech/rules.tcl $(wildcard primitives/*.tcl) cells/tah_layout.tcl cells/tah_params.tcl flow/layout.tcl flow/kit.tcl
 CORNERS    := $(shell tclsh flow/corners.tcl)
 
-.PHONY: all layout drc lvs extract figures report hand test clean
-all: drc lvs report
+.PHONY: all layout drc drc-magic drc-klayout lvs extract figures report gates hand test clean
 
+# Each step runs whatever the one before it said (a failed step is printed, then the
+# next one runs); the verdict of the run is the closing `make gates`, from the verdict
+# files that this run's gates wrote (deleted first, with every report of the last run).
+all:
+	rm -rf $(G) $(B)/layout $(B)/drc $(B)/lvs $(B)/extract $(B)/figures $(B)/report
+	mkdir -p $(G)
+	-$(MAKE) --no-print-directory layout
+	-$(MAKE) --no-print-directory drc
+	-$(MAKE) --no-print-directory lvs
+	-$(MAKE) --no-print-directory report
+	@$(MAKE) --no-print-directory gates
+
+# flow/layout.tcl deletes the old pair first and writes both files only on success.
 layout: $(B)/layout/tah.gds
 $(B)/layout/tah.gds: $(LAYOUT_SRC)
+	rm -f $(B)/layout/tah.gds $(B)/layout/tah.mag
 	mkdir -p $(B)/layout
 	$(MAGIC) flow/layout.tcl > $(B)/layout/layout.log 2>&1 || { tail -20 $(B)/layout/layout.log; exit 1; }
-	test -s $@
+	test -s $@ && test -s $(B)/layout/tah.mag
 
-# Each gate runs every time it is asked for; its verdict comes from checks/gate.tcl.
-drc: $(B)/layout/tah.gds
-	mkdir -p $(B)/drc
-	$(MAGIC) flow/drc_magic.tcl > $(B)/drc/magic.log 2>&1; tclsh checks/gate.tcl magic-drc $(B)/drc/magic.rpt
-	sh flow/drc_klayout.sh $(B)/layout/tah.gds $(B)/drc/klayout.lyrdb
+# Each gate deletes its report and verdict of the last run before it runs; its
+# verdict comes from checks/gate.tcl reading the report this run wrote.
+drc: drc-magic drc-klayout
+drc-magic: $(B)/layout/tah.gds
+	rm -f $(B)/drc/magic.rpt $(G)/magic-drc.verdict
+	mkdir -p $(B)/drc $(G)
+	$(MAGIC) flow/drc_magic.tcl > $(B)/drc/magic.log 2>&1 || tail -5 $(B)/drc/magic.log; \
+	tclsh checks/gate.tcl -gates $(G) magic-drc $(B)/drc/magic.rpt
+drc-klayout: $(B)/layout/tah.gds
+	rm -f $(B)/drc/klayout.lyrdb $(G)/klayout-drc.verdict
+	mkdir -p $(B)/drc $(G)
+	DESKIM_GATES=$(CURDIR)/$(G) sh flow/drc_klayout.sh $(B)/layout/tah.gds $(B)/drc/klayout.lyrdb tah
 
 lvs: $(B)/layout/tah.gds
-	sh flow/lvs.sh
+	rm -f $(B)/lvs/tah_lvs.spice $(B)/lvs/tah.json $(B)/lvs/tah.out $(G)/lvs.verdict $(G)/port-order.verdict
+	mkdir -p $(G)
+	DESKIM_GATES=$(CURDIR)/$(G) sh flow/lvs.sh
 
 extract: $(B)/extract/tah_rc.spice
-$(B)/extract/tah_rc.spice: $(B)/layout/tah.gds flow/extract.tcl
+$(B)/extract/tah_rc.spice: $(B)/layout/tah.gds flow/extract.tcl flow/kit.tcl
+	rm -f $@
 	mkdir -p $(B)/extract
 	$(MAGIC) flow/extract.tcl > $(B)/extract/extract.log 2>&1 || { tail -20 $(B)/extract/extract.log; exit 1; }
 	test -s $@
 
-# One figure file per netlist and corner (docs/conventions.md).
+# One figure file per netlist and corner (docs/conventions.md); benches/run.tcl
+# deletes the old file first and writes a new one only from a clean ngspice run.
 FIGS := $(foreach c,$(CORNERS),$(B)/figures/schematic/$(c).fig $(B)/figures/extracted/$(c).fig)
 figures: $(FIGS)
 $(B)/figures/schematic/%.fig: cells/tah.spice $(wildcard benches/*)
@@ -47,21 +97,33 @@ $(B)/figures/schematic/%.fig: cells/tah.spice $(wildcard benches/*)
 $(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice $(wildcard benches/*)
 	tclsh benches/run.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
 
-# The figures, their table against the specification, the summary and the unmet list.
-report: $(B)/extract/tah_rc.spice
-	-$(MAKE) -k -j$(JOBS) figures
-	-tclsh checks/figures.tcl
-	tclsh checks/summary.tcl -run "make all, commit $$(git rev-parse --short HEAD 2>/dev/null || echo none), $$(date -u +%Y-%m-%d)"
-	tclsh checks/unmet.tcl
+# The figures gate: every bench run afresh (the schematic ones also when extraction
+# failed), their table against the specification, the summary and the unmet list,
+# all from this run (the last run's figure files and build/report are deleted first).
+report:
+	rm -rf $(B)/figures $(B)/report
+	rm -f $(G)/figures.verdict
+	mkdir -p $(G)
+	-$(MAKE) --no-print-directory -k -j$(JOBS) figures
+	-tclsh checks/figures.tcl -gates $(G)
+	-tclsh checks/summary.tcl -run "make all, commit $$(git rev-parse --short HEAD 2>/dev/null || echo none), $$(date -u +%Y-%m-%d)"
+	-tclsh checks/unmet.tcl
+	tclsh checks/verdicts.tcl -dir $(G) figures
+
+# The closing step: every gate's verdict of this run; exit 1 unless all are PASS
+# (a missing verdict file is a gate that did not run).
+gates:
+	tclsh checks/verdicts.tcl -dir $(G) $(GATES)
 
 # The hand relations beside the bench figures at tt: rewrites docs/hand-vs-sim.md.
 hand: $(B)/figures/schematic/tt_3v3_27.fig
 	tclsh hand/relations.tcl
 	tclsh hand/report.tcl
 
+# The tests run also when make all failed; the exit status is 1 when either failed.
 test:
-	-$(MAKE) -k all
-	tclsh tests/all.tcl
+	@rc=0; $(MAKE) --no-print-directory -k all || { rc=1; echo "make test: make all failed (gates above); the tests run all the same"; }; \
+	tclsh tests/all.tcl || rc=1; exit $$rc
 
 clean:
 	rm -rf $(B)

@@ -2,12 +2,21 @@
 # One sign-off gate from its report. Prints "<gate>: PASS|FAIL|ERROR" and the
 # messages; exit 0 on PASS, 1 otherwise (FAIL and ERROR both fail).
 # Usage:
-#   tclsh checks/gate.tcl magic-drc   build/drc/magic.rpt
-#   tclsh checks/gate.tcl klayout-drc build/drc/klayout.lyrdb
-#   tclsh checks/gate.tcl lvs         build/lvs/tah.json TOPCELL
-#   tclsh checks/gate.tcl port-order  LAYOUT.spice SCHEMATIC.spice CELL
+#   tclsh checks/gate.tcl ?-gates DIR? magic-drc   build/drc/magic.rpt
+#   tclsh checks/gate.tcl ?-gates DIR? klayout-drc build/drc/klayout.lyrdb
+#   tclsh checks/gate.tcl ?-gates DIR? lvs         build/lvs/tah.json TOPCELL
+#   tclsh checks/gate.tcl ?-gates DIR? port-order  LAYOUT.spice SCHEMATIC.spice CELL
+# With -gates DIR the verdict is also written to DIR/<gate>.verdict (first line the
+# verdict, then one message a line), for the closing step of `make all`
+# (checks/verdicts.tcl). The file is written only after the report has been read.
 source [file join [file dirname [file normalize [info script]]] signoff.tcl]
-set usage "usage: gate.tcl magic-drc RPT | klayout-drc LYRDB | lvs JSON TOP | port-order LAYOUT SCHEM CELL"
+set usage "usage: gate.tcl ?-gates DIR? magic-drc RPT | klayout-drc LYRDB | lvs JSON TOP | port-order LAYOUT SCHEM CELL"
+set gates ""
+if {[lindex $argv 0] eq "-gates"} {
+    if {[llength $argv] < 2} { puts $usage; exit 2 }
+    set gates [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 lassign $argv gate a b c
 switch -- $gate {
     magic-drc   { if {[llength $argv] != 2} { puts $usage; exit 2 }; set r [deskim::signoff::magic_drc $a] }
@@ -16,6 +25,16 @@ switch -- $gate {
     port-order  { if {[llength $argv] != 4} { puts $usage; exit 2 }; set r [deskim::signoff::port_order $a $b $c] }
     default     { puts $usage; exit 2 }
 }
-puts "$gate: [dict get $r verdict]"
+set verdict [dict get $r verdict]
+puts "$gate: $verdict"
 foreach m [dict get $r messages] { puts "  $m" }
-exit [expr {[dict get $r verdict] eq "PASS" ? 0 : 1}]
+if {$gates ne ""} {
+    file mkdir $gates
+    set path [file join $gates $gate.verdict]
+    set f [open $path.tmp w]
+    puts $f $verdict
+    foreach m [dict get $r messages] { puts $f [string map {\n { }} $m] }
+    close $f
+    file rename -force $path.tmp $path
+}
+exit [expr {$verdict eq "PASS" ? 0 : 1}]

@@ -159,6 +159,17 @@ test readers-4.1 {port order: same order passes, two ports swapped fails} -body 
          [verdict port_order [file join $d a.spice] [file join $d b.spice] other]
 } -result {PASS FAIL ERROR ERROR}
 
+test readers-5.2 {gate.tcl -gates DIR writes DIR/<gate>.verdict: the verdict first, then the messages} -body {
+    set d [case_dir readers-gates]
+    set g [file join $::root checks gate.tcl]
+    catch {exec tclsh $g -gates $d klayout-drc [file join $::sc clean.rdb.xml]}
+    catch {exec tclsh $g -gates $d lvs [file join $::sc lvs_short.json] top_pos}
+    catch {exec tclsh $g -gates $d magic-drc [file join $::sc nothere.rpt]}
+    list [string trim [slurp [file join $d klayout-drc.verdict]]] \
+         [lindex [split [slurp [file join $d lvs.verdict]] \n] 0] \
+         [lindex [split [slurp [file join $d lvs.verdict]] \n] 1] \
+         [lindex [split [slurp [file join $d magic-drc.verdict]] \n] 0]
+} -result {PASS FAIL {top: net count differs: 4 (layout) vs 3 (schematic)} ERROR}
 test readers-5.1 {gate.tcl exits 1 on FAIL and ERROR, 0 on PASS} -body {
     set g [file join $::root checks gate.tcl]
     list [catch {exec tclsh $g klayout-drc [file join $::sc clean.rdb.xml]}] \

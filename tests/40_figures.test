@@ -1,6 +1,9 @@
 # The figures of the track-and-hold from the main job (make all: benches on the
-# schematic and on the extracted netlist at every corner run), and the bench runner's
-# own failures: a run that cannot give a figure must fail, never leave a figure file.
+# schematic and on the extracted netlist at every corner run), the figure gate's
+# verdict on them with a limit tightened, and the bench runner's own failures: a run
+# that cannot give a figure, or whose ngspice output shows a singular matrix, failed
+# gmin or source stepping or a timestep too small (stand-in netlists in
+# tests/cases/runner/), must fail and never leave a figure file.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root spec corners.tcl]
 source [file join $::root spec tah_spec.tcl]
@@ -55,6 +58,16 @@ test figures-1.5 {the specification's rows each appear in the figure table of bo
     }
     set bad
 } -result {}
+
+test figures-1.6 {the on-resistance limit tightened to 600 ohm in a spec copy: the figure gate verdict is FAIL and make gates exits non-zero} -body {
+    set d [case_dir figures-600]
+    spit [file join $d spec.tcl] [replace_once [slurp [file join $::root spec tah_spec.tcl]] {max 1500.0} {max 600.0}]
+    set rc [catch {exec tclsh [file join $::root checks figures.tcl] -spec [file join $d spec.tcl] \
+        -out [file join $d report] -gates $d} out]
+    foreach g {magic-drc klayout-drc lvs port-order} { spit [file join $d $g.verdict] "PASS\n" }
+    set mrc [catch {exec env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make --no-print-directory -C $::root gates G=$d 2>@1} mout]
+    list $rc [lindex [split [slurp [file join $d figures.verdict]] \n] 0] $mrc [regexp -line {^  figures +FAIL +ron_worst} $mout]
+} -result {1 FAIL 1 1}
 
 # The runner: a run that cannot give a figure fails and leaves no figure file.
 proc run_bench {case args} {

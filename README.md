@@ -10,17 +10,33 @@ extraction and post-layout benches at all nine corners of the specification.
 
 ## Two commands, on a fresh machine
 
-    make all      # the main job: layout, DRC (Magic drc(full) and the kit's KLayout deck),
+    make all      # the main job, a fresh run: deletes the last run's outputs and gate
+                  # verdicts, then layout, DRC (Magic drc(full) and the kit's KLayout deck),
                   # LVS (netgen), R+C extraction, the benches on the schematic and the
                   # extracted netlist at every corner, the figure table, the post-layout
-                  # summary (build/report/summary.md) and the list of unmet figures
-    make test     # the main job, then every test; closes with "N passed, N failed"
+                  # summary (build/report/summary.md), the list of unmet figures, and last
+                  # `make gates`: every gate's verdict; exit 1 unless all are PASS
+    make test     # the main job, then every test; closes with "N passed, N failed";
+                  # exit 1 when the main job or a test failed
+
+Each step of `make all` runs whatever the one before it said, so every gate is printed;
+the verdict of the run is the closing step. Each gate writes its verdict of this run to
+`build/gates/<gate>.verdict` (`magic-drc`, `klayout-drc`, `lvs`, `port-order`, `figures`);
+`make gates` (`checks/verdicts.tcl`) prints them all and fails on any FAIL or ERROR, and on
+a missing file (a gate that did not run). The kit is checked by name before anything runs:
+`PDK` (default `sky130A`, the only kit of the rule table) must be a kit of the project and
+`$PDK_ROOT/$PDK` must hold the Magic rcfile, netgen setup, KLayout deck and combined model
+library, or make stops with a message naming it and writes nothing.
 
 `.ci/run` installs the Debian packages the project calls (tcl8.6, tcllib, make), checks
 that the image's tools are there (magic, netgen, klayout, ngspice, the sky130A kit under
-`$PDK_ROOT`), runs `make test` and repeats its closing count as its last line. Nothing
-else is fetched. Other targets: `make layout drc lvs extract figures`, and `make hand`
-(the hand relations beside the bench figures, rewriting `docs/hand-vs-sim.md`).
+`$PDK_ROOT`), checks that `tests/fixtures/deskim-requirements.md` is still byte for byte
+`../shared/reference/deskim-requirements.md` (`.ci/same_reference.sh`; a difference or a
+missing file is one more failure in the closing count), runs `make test` and repeats its
+closing count as its last line. Nothing else is fetched. The tests read only the committed
+copy of the requirements, so `make test` runs in a clone anywhere. Other targets:
+`make layout drc lvs extract figures report gates`, and `make hand` (the hand relations
+beside the bench figures, rewriting `docs/hand-vs-sim.md`).
 
 ## The track-and-hold
 
@@ -41,19 +57,36 @@ row, block, view and fault of the requirements that is not built yet.
 
 ## Sign-off, as the gates run it
 
+Every gate deletes its report (and verdict) of the last run before it runs, so a verdict
+only ever comes from a report written by this run; a missing report, section or tool is
+ERROR, never a pass.
+
 - Magic DRC in style `drc(full)`, counted with `drc list count total` (`flow/drc_magic.tcl`).
-- KLayout: the kit's `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1`; the
-  reader fails a report that lacks the rule categories of any of those three groups (the
-  deck checks nothing without them and still reports 0).
-- LVS: netgen with the kit's `sky130A_setup.tcl`, judged from its `-json` report (devices,
-  nets, no unmatched nets or devices, no property errors, pins, no black box). Both
-  netlists are wrapped in the same positional subcircuit `tah_pos`, so two ports swapped
-  in a `.subckt` line fail LVS (netgen alone matches pins by name); the port order is also
+  The style in the report is the one Magic reads back (`drc list style`); the reader
+  fails any other style. Every Magic script stops unless Magic runs the kit's tech
+  (`flow/kit.tcl`), and the layout is written only when it was drawn in full.
+- KLayout: the kit's `sky130A_mr.drc` with `-rd feol=1 -rd beol=1 -rd offgrid=1 -rd seal=1
+  -rd floating_met=1` (`flow/drc_klayout.sh GDS LYRDB TOPCELL`, default top cell `tah`;
+  density stays off, its rules are for a finished tile); the reader fails a report that
+  lacks the rule categories of any of the five groups (the deck checks nothing without
+  them and still reports 0).
+- LVS: netgen with the kit's `sky130A_setup.tcl`, judged from its `-json` report: device
+  counts by class, net counts, unmatched nets and devices first (FAIL, naming them, also
+  where netgen leaves out the pins of a pair that does not match), then property errors,
+  pins and black boxes; a pair that matched without pins is ERROR. Both netlists are
+  wrapped in the same positional subcircuit `tah_pos`, so two ports swapped in a
+  `.subckt` line fail LVS (netgen alone matches pins by name); the port order is also
   compared directly.
 - Extraction: Magic, flattened, R and C (`flow/extract.tcl`), simulated with the kit's models.
+- Benches: `benches/run.tcl` fails a run, and leaves no figure file, when ngspice reports a
+  singular matrix, failed gmin or source stepping, or a timestep too small (ngspice goes
+  on after the first three and prints figures that are not the circuit's).
 - Figures: `checks/figures.tcl` holds every figure against `spec/tah_spec.tcl` and prints
   row, corner, netlist, value, limit, margin and PASS / FAIL / ERROR; each figure is also
-  compared with a second, differently built simulation (`agree_*` rows).
+  compared with a second, differently built simulation (`agree_*` rows). It deletes the
+  last run's table and results first; a specification it cannot read (a limit that is not
+  a number) is an ERROR naming the row, with no table, and then `checks/summary.tcl`
+  writes no summary.
 
 ## Where things are
 
@@ -62,12 +95,13 @@ row, block, view and fault of the requirements that is not built yet.
 | `cells/` | the track-and-hold: schematic, sizing, layout |
 | `tech/rules.tcl` | the one rule table; every entry names the kit's rule |
 | `primitives/` | MOSFET, unit switch with abutting dummy, guard ring, n-well tap, MiM capacitor and via stack |
-| `flow/` | Magic layout, Magic DRC, KLayout DRC, LVS and extraction scripts |
+| `flow/` | Magic layout, Magic DRC, KLayout DRC, LVS and extraction scripts; the kit check of the Magic scripts |
 | `benches/` | the ngspice deck of all benches (`tah_bench.spice`), its runner, the sizing sweep |
 | `hand/` | the hand relations and their model-parameter bench |
 | `spec/` | specification rows, corner table, rows once met, what is not built yet |
-| `checks/` | tclsh checkers: figures, sign-off report readers, unmet list, summary |
-| `tests/` | `all.tcl` and the test files, ordered by level; `cases/` holds the project's own test inputs and the damages applied to copies |
+| `checks/` | tclsh checkers: figures, sign-off report readers, the verdicts of a run, unmet list, summary |
+| `tests/` | `all.tcl` and the test files, ordered by level; `cases/` holds the project's own test inputs and the deliberate test bugs applied to copies; `fixtures/` the copy of the requirements |
 | `docs/` | conventions, sizing, hand relations against simulation, post-layout figures |
 
-Everything generated goes to `build/` (not committed: no GDS, waveforms or extraction output).
+Everything generated goes to `build/` (not committed: no GDS, waveforms or extraction
+output); the gate verdicts of a run to `build/gates/`.

@@ -14,6 +14,7 @@ Paths are relative to the repository root. Everything generated goes under `buil
 | specification, corners | `spec/` |
 | checkers | `checks/` (tclsh) |
 | tests | `tests/all.tcl`, `tests/*.test`, `tests/cases/` (own inputs), `tests/fixtures/` (taken from elsewhere) |
+| gate verdicts | `build/gates/<gate>.verdict`, one per gate of a run (below) |
 
 ## Netlists the benches run on
 - `schematic`: `cells/tah.spice`
@@ -41,3 +42,10 @@ One record a line, whitespace separated, `#` starts a comment:
 | META `temp` | | temperature read back from the running deck (from a resistor with a known tc1), degC |
 
 Any line that is not one of these is an unparsed line, and the checker reports ERROR.
+
+## Gate verdict files (`build/gates/<gate>.verdict`)
+Gates: `magic-drc`, `klayout-drc`, `lvs`, `port-order` (written by `checks/gate.tcl -gates DIR`)
+and `figures` (`checks/figures.tcl -gates DIR`). First line the verdict, `PASS`, `FAIL` or
+`ERROR`; then one message a line. `make all` deletes `build/gates/` before it runs anything,
+and each gate deletes its own file before it runs; `make gates` (`checks/verdicts.tcl`) passes
+only when every file is there and says `PASS`.

@@ -2,7 +2,9 @@
 # (tests/cases/damage/*.tcl, each a deliberate test bug applied to a copy under
 # build/cases/, never to the project). Each copy is built and checked by the
 # project's own flow scripts: Magic layout, Magic DRC in drc(full), the kit's
-# KLayout deck with feol/beol/offgrid, netgen LVS through the positional wrapper.
+# KLayout deck with feol/beol/offgrid/seal/floating_met, netgen LVS through the
+# positional wrapper. Flow-level faults are planted the same way into a copy of a flow
+# script (tests/cases/flow/*.tcl): Magic DRC run in drc(fast) must read as ERROR.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root checks signoff.tcl]
 
@@ -33,7 +35,9 @@ proc run_in {dir log args} {
     return -1
 }
 # Build and check a copy; returns a dict: layout drc_magic drc_klayout lvs
-# (PASS | FAIL | ERROR; layout is PASS when the GDS was written).
+# (PASS | FAIL | ERROR; layout is PASS when the GDS was written) and lvs_msgs (the
+# messages of the LVS reader). lvs is the readers' verdict, held against the flow's
+# exit status: FAIL only when a reader says FAIL (never ERROR) and the flow failed.
 proc check_copy {d {steps {drc lvs}}} {
     set old [pwd]
     cd $d
@@ -49,10 +53,19 @@ proc check_copy {d {steps {drc lvs}}} {
     }
     if {"lvs" in $steps} {
         set rc [run_in $d lvs.out sh flow/lvs.sh]
-        set j [dict get [deskim::signoff::lvs_json build/lvs/tah.json tah_pos] verdict]
+        set jr [deskim::signoff::lvs_json build/lvs/tah.json tah_pos]
+        set j [dict get $jr verdict]
         set o [dict get [deskim::signoff::port_order build/lvs/tah_lvs.spice cells/tah.spice tah] verdict]
-        # the flow's exit status and the two readers must agree
-        dict set r lvs [expr {$j eq "PASS" && $o eq "PASS" ? ($rc == 0 ? "PASS" : "ERROR") : ($rc != 0 ? "FAIL" : "ERROR")}]
+        dict set r lvs_msgs [dict get $jr messages]
+        # the flow's exit status and the two readers must agree; a reader's ERROR
+        # (a report missing a section) is never counted as a FAIL
+        if {$j eq "ERROR" || $o eq "ERROR"} {
+            dict set r lvs ERROR
+        } elseif {$j eq "FAIL" || $o eq "FAIL"} {
+            dict set r lvs [expr {$rc != 0 ? "FAIL" : "ERROR"}]
+        } else {
+            dict set r lvs [expr {$rc == 0 ? "PASS" : "ERROR"}]
+        }
     }
     cd $old
     return $r
@@ -62,7 +75,7 @@ proc check_copy {d {steps {drc lvs}}} {
 test layout-1.1 {Magic DRC in drc(full) of the track-and-hold: 0 errors} -body {
     dict get [deskim::signoff::magic_drc [file join $::build drc magic.rpt]] verdict
 } -result PASS
-test layout-1.2 {KLayout DRC (kit deck, feol beol offgrid on) of the track-and-hold: 0 violations, groups checked} -body {
+test layout-1.2 {KLayout DRC (kit deck, feol beol offgrid seal floating_met on) of the track-and-hold: 0 violations, groups checked} -body {
     dict get [deskim::signoff::klayout_drc [file join $::build drc klayout.lyrdb]] verdict
 } -result PASS
 test layout-1.3 {LVS of the track-and-hold (netgen JSON, through the positional wrapper)} -body {
@@ -145,9 +158,24 @@ set lvscases {
     lvs_short         FAIL
     lvs_open          FAIL
 }
+# A short and an open change the connectivity: netgen's pair `tah` then does not
+# match and has no 'pins' entry; their FAIL must come from the mismatch (messages on
+# devices or nets), not from a missing section.
+proc mismatch_named {r} {
+    set m [dict get $r lvs_msgs]
+    expr {[llength $m] > 0 && [regexp {(device count differs|net count differs|unmatched nets|unmatched devices)} [join $m \n]]
+          && ![regexp {has no '} [join $m \n]]}
+}
 set i 0
 foreach {name want} $lvscases {
     incr i
+    if {$name in {lvs_short lvs_open}} {
+        test layout-3.$i "$name: LVS $want from the mismatch logic (messages on devices or nets), Magic and KLayout DRC of the same copy clean" -body {
+            set r [check_copy [damaged_copy $name]]
+            list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout] [dict get $r lvs] [mismatch_named $r]
+        } -result [list PASS PASS PASS $want 1]
+        continue
+    }
     test layout-3.$i "$name: LVS $want, Magic and KLayout DRC of the same copy clean" -body {
         set r [check_copy [damaged_copy $name]]
         list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout] [dict get $r lvs]
@@ -158,5 +186,44 @@ test layout-3.20 {LVS with the extracted netlist missing: the flow fails and the
     set rc [run_in $d lvs.out sh -c "cd [file join $d] && mkdir -p cells && touch cells/tah.spice && sh [file join $::root flow lvs.sh]"]
     list [expr {$rc != 0}] [dict get [deskim::signoff::lvs_json [file join $d build lvs tah.json] tah_pos] verdict]
 } -result {1 ERROR}
+
+# ---- the flow scripts themselves: Magic DRC style read back, KLayout top cell ----
+# A copy of the flow with build/layout from the main job (no layout rebuilt); `patch`
+# names a deliberate test bug in tests/cases/flow/ applied to the copy.
+proc flow_copy {name {patch ""}} {
+    set d [case_dir layout/$name]
+    foreach sub {flow checks} { file copy [file join $::root $sub] [file join $d $sub] }
+    file mkdir [file join $d build layout]
+    foreach f {tah.mag tah.gds} {
+        file copy [file join $::build layout $f] [file join $d build layout $f]
+    }
+    set ::copy $d
+    if {$patch ne ""} { source [file join $::cases flow $patch.tcl] }
+    return $d
+}
+test layout-4.1 {Magic DRC run in drc(fast) by a patched copy of flow/drc_magic.tcl: the report reads the style back, the reader says ERROR} -body {
+    set d [flow_copy drc_fast drc_fast]
+    set old [pwd]; cd $d
+    run_in $d drc.out {*}$::magic flow/drc_magic.tcl
+    cd $old
+    set rpt [file join $d build drc magic.rpt]
+    list [regexp -line {^style drc\(fast\)$} [slurp $rpt]] [dict get [deskim::signoff::magic_drc $rpt] verdict]
+} -result {1 ERROR}
+test layout-4.2 {Magic DRC by the unpatched copy: style drc(full) read back, PASS (the control of layout-4.1)} -body {
+    set d [flow_copy drc_full]
+    set old [pwd]; cd $d
+    run_in $d drc.out {*}$::magic flow/drc_magic.tcl
+    cd $old
+    set rpt [file join $d build drc magic.rpt]
+    list [regexp -line {^style drc\(full\)$} [slurp $rpt]] [dict get [deskim::signoff::magic_drc $rpt] verdict]
+} -result {1 PASS}
+test layout-4.3 {KLayout DRC of the track-and-hold GDS with a top cell it does not hold: the flow fails, ERROR; with tah: PASS} -body {
+    set d [case_dir layout/klayout_top]
+    set gds [file join $::build layout tah.gds]
+    set rc1 [run_in $d k1.out sh [file join $::root flow drc_klayout.sh] $gds [file join $d k1.lyrdb] nosuchcell]
+    set rc2 [run_in $d k2.out sh [file join $::root flow drc_klayout.sh] $gds [file join $d k2.lyrdb] tah]
+    list [expr {$rc1 != 0}] [dict get [deskim::signoff::klayout_drc [file join $d k1.lyrdb]] verdict] \
+         $rc2 [dict get [deskim::signoff::klayout_drc [file join $d k2.lyrdb]] verdict]
+} -result {1 ERROR 0 PASS}
 
 cleanupTests

@@ -1,6 +1,9 @@
 # The figures of the track-and-hold from the main job (make all: benches on the
-# schematic and on the extracted netlist at every corner run), and the bench runner's
-# own failures: a run that cannot give a figure must fail, never leave a figure file.
+# schematic and on the extracted netlist at every corner run), the figure gate's
+# verdict on them with a limit tightened, and the bench runner's own failures: a run
+# that cannot give a figure, or whose ngspice output shows a singular matrix, failed
+# gmin or source stepping or a timestep too small (stand-in netlists in
+# tests/cases/runner/), must fail and never leave a figure file.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root spec corners.tcl]
 source [file join $::root spec tah_spec.tcl]
@@ -41,6 +44,14 @@ test figures-1.4 {the list of unmet figures is made and names every entry of spe
     }
     list [regexp {^List of unmet figures \(([0-9]+) entries} $out -> n] $missing
 } -result {1 {}}
+test figures-1.4b {the list of unmet figures no longer names what is built: the split-dummy switch, the guard ring, the ring check of guard rings, the faults "guard ring deleted" and "dummy doubled"} -body {
+    set out [exec tclsh [file join $::root checks unmet.tcl]]
+    set named {}
+    foreach w {{unit switch} {guard ring (Milestone 1)} {layout check that fails when a guard ring} {guard ring deleted} {dummy doubled}} {
+        if {[string first $w $out] >= 0} { lappend named $w }
+    }
+    set named
+} -result {}
 test figures-1.5 {the specification's rows each appear in the figure table of both netlists at every corner run} -body {
     set t [slurp [file join $::build report figures.txt]]
     set bad {}
@@ -55,6 +66,16 @@ test figures-1.5 {the specification's rows each appear in the figure table of bo
     }
     set bad
 } -result {}
+
+test figures-1.6 {the on-resistance limit tightened to 600 ohm in a spec copy: the figure gate verdict is FAIL and make gates exits non-zero} -body {
+    set d [case_dir figures-600]
+    spit [file join $d spec.tcl] [replace_once [slurp [file join $::root spec tah_spec.tcl]] {max 1500.0} {max 600.0}]
+    set rc [catch {exec tclsh [file join $::root checks figures.tcl] -spec [file join $d spec.tcl] \
+        -out [file join $d report] -gates $d} out]
+    foreach g {magic-drc klayout-drc lvs port-order} { spit [file join $d $g.verdict] "PASS\n" }
+    set mrc [catch {exec env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make --no-print-directory -C $::root gates G=$d 2>@1} mout]
+    list $rc [lindex [split [slurp [file join $d figures.verdict]] \n] 0] $mrc [regexp -line {^  figures +FAIL +ron_worst} $mout]
+} -result {1 FAIL 1 1}
 
 # The runner: a run that cannot give a figure fails and leaves no figure file.
 proc run_bench {case args} {
@@ -82,5 +103,38 @@ test figures-2.5 {runner: a corner missing from the table without its process, s
         -netlist [file join $::root cells tah.spice] -build [case_dir runner/nocorner]} out]
     set rc
 } -result 1
+
+test figures-2.6 {runner: a clean stand-in netlist (plain RC) runs and gives its figure file (the control of 2.7 to 2.9)} -body {
+    run_bench clean -netlist [file join $::cases runner clean.spice]
+} -result {0 1}
+# The runner's messages on ngspice's convergence trouble, as {exit-status fig-left named...}.
+proc run_trouble {case} {
+    set d [case_dir runner/$case]
+    set rc [catch {exec tclsh [file join $::root benches run.tcl] -name $case -corner tt_3v3_27 \
+        -build $d -netlist [file join $::cases runner $case.spice]} out]
+    set named {}
+    foreach what {{singular matrix} {gmin stepping failed} {source stepping failed} {timestep too small}} {
+        if {[regexp -line "^  ngspice: $what \\(" $out]} { lappend named $what }
+    }
+    list $rc [file exists [file join $d figures $case tt_3v3_27.fig]] $named
+}
+test figures-2.7 {runner: a node tied only through capacitors (singular matrix, gmin and source stepping failed, then figures printed) fails, no figure file} -body {
+    run_trouble singular
+} -result {1 0 {{singular matrix} {gmin stepping failed} {source stepping failed}}}
+test figures-2.8 {runner: a loop of voltage sources (singular matrix, stepping failed, timestep too small in the operating point) fails, no figure file} -body {
+    run_trouble vloop
+} -result {1 0 {{singular matrix} {gmin stepping failed} {source stepping failed} {timestep too small}}}
+test figures-2.9 {runner: a transient stopped by "Timestep too small" fails, names it, no figure file} -body {
+    run_trouble timestep
+} -result {1 0 {{timestep too small}}}
+test figures-2.10 {runner: ngspice missing from PATH fails before running, no figure file} -body {
+    set d [case_dir runner/nongspice]
+    set bin [file join $d bin]
+    file mkdir $bin
+    file link -symbolic [file join $bin timeout] [lindex [auto_execok timeout] 0]
+    set rc [catch {exec env PATH=$bin [info nameofexecutable] [file join $::root benches run.tcl] -name nongspice \
+        -corner tt_3v3_27 -build $d -netlist [file join $::cases runner clean.spice]} out]
+    list $rc [regexp {ngspice is not on PATH} $out] [file exists [file join $d figures nongspice tt_3v3_27.fig]]
+} -result {1 1 0}
 
 cleanupTests

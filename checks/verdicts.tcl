@@ -2,7 +2,7 @@
 # The closing step of `make all` (`make gates`): prints the verdict of every gate of
 # this run and exits 1 unless each one is PASS. The verdicts are the files
 # DIR/<gate>.verdict written by checks/gate.tcl (magic-drc, klayout-drc, lvs,
-# port-order) and checks/figures.tcl (figures); `make all` deletes DIR before it runs
+# port-order, ring, primitives) and checks/figures.tcl (figures); `make all` deletes DIR before it runs
 # anything. A missing file is a gate that did not run (NOT RUN), a file whose first
 # line is not PASS, FAIL or ERROR is unreadable (ERROR); both fail.
 # Usage: tclsh checks/verdicts.tcl ?-dir build/gates? ?GATE ...?
@@ -14,7 +14,7 @@ if {[lindex $argv 0] eq "-dir"} {
     set dir [lindex $argv 1]
     set argv [lrange $argv 2 end]
 }
-set gates [expr {[llength $argv] ? $argv : {magic-drc klayout-drc lvs port-order figures}}]
+set gates [expr {[llength $argv] ? $argv : {magic-drc klayout-drc lvs port-order ring primitives figures}}]
 
 set bad {}
 puts "Gates of this run ($dir):"

@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root checks signoff.tcl]
 
-set ::gates {magic-drc klayout-drc lvs port-order figures}
+set ::gates {magic-drc klayout-drc lvs port-order ring primitives figures}
 
 # Run make in `dir` without the variables of a make this test may run under, with
 # PATH replaced when `path` is given. Returns {exit-status output}.
@@ -79,7 +79,7 @@ test gates-1.5 {make gates: an empty folder (nothing ran) exits non-zero, every 
     set d [verdict_dir none {}]
     lassign [make_in $::root "" gates G=$d] rc out
     list [expr {$rc != 0}] [regexp -all -line {^  \S+ +NOT RUN} $out]
-} -result {1 5}
+} -result [list 1 [llength $::gates]]
 
 # ---- make all with no EDA tool on PATH (ngspice missing among them) ----
 test gates-2.1 {make all with magic, klayout, netgen and ngspice missing: runs every step, prints every gate, exits non-zero} -body {
@@ -159,5 +159,38 @@ test gates-3.4 {flow/drc_magic.tcl in Magic without the kit: no report (the old 
     list $rc [file exists [file join $d build drc magic.rpt]] \
          [dict get [deskim::signoff::magic_drc [file join $d build drc magic.rpt]] verdict]
 } -result {1 0 ERROR}
+
+
+# ---- the ring and primitives gates through checks/gate.tcl ----
+# Reports written here in the ring check's and the sweep table's formats.
+proc gate_run {d args} {
+    set rc [catch {exec tclsh [file join $::root checks gate.tcl] -gates $d {*}$args 2>@1} out opts]
+    if {$rc} { set rc [lindex [dict get $opts -errorcode] 2] }
+    set v [expr {[file exists [file join $d [lindex $args 0].verdict]] ? [string trim [lindex [split [slurp [file join $d [lindex $args 0].verdict]] \n] 0]] : "none"}]
+    list $rc $v
+}
+test gates-4.1 {ring gate: a PASS report passes; a report with one FAIL device fails; a missing report and a PASS report with a non-zero exit status are ERROR} -body {
+    set d [case_dir gates/ring]
+    spit [file join $d pass.txt] "# ringcheck gds x top t\nDEVICE 1 PASS nmos diff (0,0)-(1,1) gates 1 hvi: closed p-tap ring contacted on b t l r\nSUMMARY PASS devices 1 pass 1 fail 0\n"
+    spit [file join $d fail.txt] "# ringcheck gds x top t\nDEVICE 1 PASS nmos diff (0,0)-(1,1) gates 1 hvi: closed p-tap ring contacted on b t l r\nDEVICE 2 FAIL nmos diff (5,0)-(6,1) gates 1 hvi: no closed p-tap ring encloses the diffusion\nSUMMARY FAIL devices 2 pass 1 fail 1\n"
+    list [gate_run $d ring [file join $d pass.txt] 0] [gate_run $d ring [file join $d fail.txt] 1] \
+         [gate_run $d ring [file join $d nothere.txt] 2] [gate_run $d ring [file join $d pass.txt] 1]
+} -result {{0 PASS} {1 FAIL} {1 ERROR} {1 ERROR}}
+test gates-4.2 {primitives gate: the main job's table passes; a table with one point FAIL fails; a cut table is ERROR} -body {
+    set d [case_dir gates/prims]
+    set t [slurp [file join $::build primitives signoff.txt]]
+    set lines [split [string trimright $t \n] \n]
+    # one point's LVS verdict FAIL (the fifth field of the first point's record)
+    set k [lsearch -regexp $lines {^unitswitch }]
+    set l [lindex $lines $k]
+    set l [regsub {^(\S+\s+\S+\s+\S+\s+\S+\s+)PASS} $l {\1FAIL}]
+    if {![string match "*FAIL*" $l]} { error "test setup: no verdict replaced in '$l'" }
+    set last [lindex $lines end]
+    regexp {^total ([0-9]+) notpass 0$} $last -> n
+    spit [file join $d fail.txt] "[join [lreplace [lreplace $lines $k $k $l] end end "total $n notpass 1"] \n]\n"
+    spit [file join $d cut.txt] "[join [lrange $lines 0 3] \n]\n"
+    list [gate_run $d primitives [file join $::build primitives signoff.txt]] \
+         [gate_run $d primitives [file join $d fail.txt]] [gate_run $d primitives [file join $d cut.txt]]
+} -result {{0 PASS} {1 FAIL} {1 ERROR}}
 
 cleanupTests

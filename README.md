@@ -12,7 +12,8 @@ extraction and post-layout benches at all nine corners of the specification.
 
     make all      # the main job, a fresh run: deletes the last run's outputs and gate
                   # verdicts, then layout, DRC (Magic drc(full) and the kit's KLayout deck),
-                  # LVS (netgen), R+C extraction, the benches on the schematic and the
+                  # LVS (netgen), the ring check, the primitive sweep (make primitives),
+                  # R+C extraction, the benches on the schematic and the
                   # extracted netlist at every corner, the figure table, the post-layout
                   # summary (build/report/summary.md), the list of unmet figures, and last
                   # `make gates`: every gate's verdict; exit 1 unless all are PASS
@@ -21,7 +22,8 @@ extraction and post-layout benches at all nine corners of the specification.
 
 Each step of `make all` runs whatever the one before it said, so every gate is printed;
 the verdict of the run is the closing step. Each gate writes its verdict of this run to
-`build/gates/<gate>.verdict` (`magic-drc`, `klayout-drc`, `lvs`, `port-order`, `figures`);
+`build/gates/<gate>.verdict` (`magic-drc`, `klayout-drc`, `lvs`, `port-order`, `ring`,
+`primitives`, `figures`);
 `make gates` (`checks/verdicts.tcl`) prints them all and fails on any FAIL or ERROR, and on
 a missing file (a gate that did not run). The kit is checked by name before anything runs:
 `PDK` (default `sky130A`, the only kit of the rule table) must be a kit of the project and
@@ -35,23 +37,23 @@ that the image's tools are there (magic, netgen, klayout, ngspice, the sky130A k
 missing file is one more failure in the closing count), runs `make test` and repeats its
 closing count as its last line. Nothing else is fetched. The tests read only the committed
 copy of the requirements, so `make test` runs in a clone anywhere. Other targets:
-`make layout drc lvs extract figures report gates`, and `make hand` (the hand relations
+`make layout drc lvs ring primitives extract figures report gates`, and `make hand` (the hand relations
 beside the bench figures, rewriting `docs/hand-vs-sim.md`).
 
 ## The track-and-hold
 
 | | |
 | --- | --- |
-| circuit | `cells/tah.spice`: M1 nfet 2 × 3.2 µm (two fingers), MD nfet 3.2 µm (drain and source on `out`, gate `clkb`), MI1 nfet 1 µm / MI2 pfet 2 µm making `clkb`, all L = 0.5 µm; C_H cap_mim_m3_1 29.8 × 29.8 µm (1.80 pF); ports `in out clk vdd vss` |
+| circuit | `cells/tah.spice`: M1 nfet 6.4 µm (two units, four fingers of 1.6 µm), MD nfet 3.2 µm (one unit: two fingers, one at each end of M1; drain and source on `out`, gate `clkb`), MI1 nfet 1 µm / MI2 pfet 2 µm making `clkb`, all L = 0.5 µm; C_H cap_mim_m3_1 29.8 × 29.8 µm (1.80 pF); ports `in out clk vdd vss` |
 | sizing | `cells/tah_params.tcl`; the sweep and the reasons in `docs/sizing.md` |
 | hand relations | `hand/relations.tcl` (model parameters from the bench `hand/model.spice`); `docs/hand-vs-sim.md` |
-| layout | `cells/tah_layout.tcl` from the project's own procs in `primitives/` and the rule table `tech/rules.tcl`; 35.8 × 30.1 µm (bounding box printed by `make layout`) |
+| layout | `cells/tah_layout.tcl` from the project's own procs in `primitives/` and the rule table `tech/rules.tcl`: the split-dummy switch in its p-tap ring, MI1 in a p-tap ring, MI2 in an n-tap ring in its nwell, the MiM to the left; 38.2 × 30.1 µm (bounding box printed by `make layout`); extracted wiring couplings clk-out and clkb-out and in-out printed with the figures against the layout targets of `spec/tah_targets.tcl` |
 | figures after extraction | `docs/tah-figures.md` (every corner, both netlists, with the run that made them) |
 
 Every binding row of the specification (Deskim requirements, Milestone 2) is met at all
 nine corners on the schematic and on the extracted netlist, and is recorded in
 `spec/met.tcl`, so CI fails when one of them misses. The stretch row "bandwidth
-≥ 120 MHz" is not met (worst 69.2 MHz extracted at ss, 3.0 V, 125 °C); the stretch row
+≥ 120 MHz" is not met (worst 65.9 MHz extracted at ss, 3.0 V, 125 °C, `docs/tah-figures.md`); the stretch row
 "sampled noise" has no bench yet. `make all` prints the list of unmet figures, with every
 row, block, view and fault of the requirements that is not built yet.
 
@@ -77,7 +79,12 @@ ERROR, never a pass.
   wrapped in the same positional subcircuit `tah_pos`, so two ports swapped in a
   `.subckt` line fail LVS (netgen alone matches pins by name); the port order is also
   compared directly.
-- Extraction: Magic, flattened, R and C (`flow/extract.tcl`), simulated with the kit's models.
+- Ring check of the track-and-hold (`make ring`): every MOS device in a closed, contacted
+  ring of its kind (see below), verdict `ring`.
+- Primitive sweep (`make primitives`, below), verdict `primitives`.
+- Extraction: Magic, flattened, R and C (`flow/extract.tcl`; wire resistance on the
+  signal nets, not on the supplies, which the benches drive from ideal sources), simulated
+  with the kit's models.
 - Benches: `benches/run.tcl` fails a run, and leaves no figure file, when ngspice reports a
   singular matrix, failed gmin or source stepping, or a timestep too small (ngspice goes
   on after the first three and prints figures that are not the circuit's).
@@ -121,11 +128,11 @@ report says so in a `NOTBUILT` line.
 | --- | --- |
 | `cells/` | the track-and-hold: schematic, sizing, layout |
 | `tech/rules.tcl` | the one rule table; every entry names the kit's rule |
-| `primitives/` | MOSFET, unit switch with abutting dummy, guard ring, n-well tap, MiM capacitor and via stack |
+| `primitives/` | MOSFET, unit switch with an abutting split dummy, guard ring (p-tap or n-tap), a MOS in its ring (sweep point), n-well tap, MiM capacitor and via stack |
 | `flow/` | Magic layout, Magic DRC, KLayout DRC, LVS and extraction scripts; the kit check of the Magic scripts |
 | `benches/` | the ngspice deck of all benches (`tah_bench.spice`), its runner, the sizing sweep |
 | `hand/` | the hand relations and their model-parameter bench |
-| `spec/` | specification rows, corner table, rows once met, what is not built yet |
+| `spec/` | specification rows, corner table, rows once met, what is not built yet, the primitive sweep, the layout targets of the couplings |
 | `checks/` | tclsh checkers: figures, sign-off report readers, the verdicts of a run, unmet list, summary |
 | `tests/` | `all.tcl` and the test files, ordered by level; `cases/` holds the project's own test inputs and the deliberate test bugs applied to copies; `fixtures/` the copy of the requirements |
 | `docs/` | conventions, sizing, hand relations against simulation, post-layout figures |

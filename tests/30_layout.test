@@ -34,25 +34,71 @@ proc run_in {dir log args} {
     if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
     return -1
 }
-# Build and check a copy; returns a dict: layout drc_magic drc_klayout lvs
-# (PASS | FAIL | ERROR; layout is PASS when the GDS was written) and lvs_msgs (the
-# messages of the LVS reader). lvs is the readers' verdict, held against the flow's
-# exit status: FAIL only when a reader says FAIL (never ERROR) and the flow failed.
+# The flow steps of one copy, as one shell command run in the copy's folder: Magic
+# layout, Magic DRC, KLayout DRC (one thread), LVS; each step's output in a log, the
+# LVS flow's exit status in lvs.rc, and the file `done` written last.
+proc copy_steps {steps} {
+    set m [join $::magic " "]
+    set c "mkdir -p build/layout build/drc; $m flow/layout.tcl > layout.out 2>&1"
+    if {"drc" in $steps} {
+        append c "; $m flow/drc_magic.tcl > drc_magic.out 2>&1"
+        append c "; DESKIM_THREADS=1 sh flow/drc_klayout.sh > drc_klayout.out 2>&1"
+    }
+    if {"lvs" in $steps} { append c "; sh flow/lvs.sh > lvs.out 2>&1; echo \$? > lvs.rc" }
+    return "$c; touch done"
+}
+# Build every damaged copy of `cases` ({name steps ...}) up front, DESKIM_TEST_JOBS
+# (default 2) at a time in the background; the tests then read what each copy's flow
+# wrote (check_copy). Waiting is bounded by a count of one-second polls.
+proc prebuild {cases} {
+    set jobs [expr {[info exists ::env(DESKIM_TEST_JOBS)] ? $::env(DESKIM_TEST_JOBS) : 2}]
+    set queue {}
+    foreach {name steps} $cases {
+        # a damage that does not apply is kept for its test to report (check_copy)
+        if {[catch {damaged_copy $name} d]} {
+            set ::copy_error([file join $::build cases layout $name]) $d
+            continue
+        }
+        lappend queue [list $d $steps]
+    }
+    set running {}
+    set polls 0
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $queue]} {
+            lassign [lindex $queue 0] d steps
+            set queue [lrange $queue 1 end]
+            exec sh -c "cd '$d' && ([copy_steps $steps])" > [file join $d steps.out] 2>@1 &
+            lappend running $d
+        }
+        after 1000
+        if {[incr polls] > 3600} { error "prebuild: copies not done after 3600 polls: $running" }
+        set still {}
+        foreach d $running { if {![file exists [file join $d done]]} { lappend still $d } }
+        set running $still
+    }
+}
+# Check a copy built by prebuild (or, when it was not, build it here); returns a dict:
+# layout drc_magic drc_klayout lvs (PASS | FAIL | ERROR; layout is PASS when the GDS
+# was written) and lvs_msgs (the messages of the LVS reader). lvs is the readers'
+# verdict, held against the flow's exit status: FAIL only when a reader says FAIL
+# (never ERROR) and the flow failed.
 proc check_copy {d {steps {drc lvs}}} {
+    if {[info exists ::copy_error($d)]} { error "damaged copy $d: $::copy_error($d)" }
+    if {![file exists [file join $d done]]} {
+        exec sh -c "cd '$d' && ([copy_steps $steps])" > [file join $d steps.out] 2>@1
+    }
     set old [pwd]
     cd $d
     set r [dict create]
-    file mkdir build/layout build/drc
-    run_in $d layout.out {*}$::magic flow/layout.tcl
-    dict set r layout [expr {[file size [file join $d build layout tah.gds]] > 0 ? "PASS" : "ERROR"}]
+    set gds [file join $d build layout tah.gds]
+    dict set r layout [expr {[file exists $gds] && [file size $gds] > 0 ? "PASS" : "ERROR"}]
     if {"drc" in $steps} {
-        run_in $d drc_magic.out {*}$::magic flow/drc_magic.tcl
         dict set r drc_magic [dict get [deskim::signoff::magic_drc build/drc/magic.rpt] verdict]
-        run_in $d drc_klayout.out sh flow/drc_klayout.sh
         dict set r drc_klayout [dict get [deskim::signoff::klayout_drc build/drc/klayout.lyrdb] verdict]
     }
     if {"lvs" in $steps} {
-        set rc [run_in $d lvs.out sh flow/lvs.sh]
+        set rc [expr {[file readable lvs.rc] ? [string trim [slurp lvs.rc]] : -1}]
+        if {![string is integer -strict $rc]} { set rc -1 }
         set jr [deskim::signoff::lvs_json build/lvs/tah.json tah_pos]
         set j [dict get $jr verdict]
         set o [dict get [deskim::signoff::port_order build/lvs/tah_lvs.spice cells/tah.spice tah] verdict]
@@ -116,9 +162,17 @@ test layout-1.6 {the R+C netlist for simulation: the MiM at its drawn size, and 
     list $ok [expr {abs($cw - [dict get $tah_params chw]) < 1e-6 && abs($cl - [dict get $tah_params chl]) < 1e-6}] {*}$c
 } -result {1 1 1 1}
 
+# ---- every damaged copy of the DRC and LVS cases below, built up front ----
+set ::prebuilt {drc_met1_space drc}
+foreach name {lvs_w_up_past lvs_w_up_inside lvs_w_down_past lvs_w_down_inside lvs_l_up_past
+              lvs_l_up_inside lvs_l_down_past lvs_l_down_inside lvs_port_swap lvs_short lvs_open} {
+    lappend ::prebuilt $name {drc lvs}
+}
+if {[catch {prebuild $::prebuilt} err]} { puts "30_layout.test: prebuild: $err" }
+
 # ---- DRC: a spacing cut just under a rule; missing and garbled input ----
 test layout-2.1 {metal1 spacing cut 5 nm under met1.2: Magic and KLayout both fail} -body {
-    set r [check_copy [damaged_copy drc_met1_space] drc]
+    set r [check_copy [file join $::build cases layout drc_met1_space] drc]
     list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout]
 } -result {PASS FAIL FAIL}
 test layout-2.2 {KLayout DRC of a missing GDS, and of a GDS cut in half: the flow fails, no pass} -body {
@@ -171,13 +225,13 @@ foreach {name want} $lvscases {
     incr i
     if {$name in {lvs_short lvs_open}} {
         test layout-3.$i "$name: LVS $want from the mismatch logic (messages on devices or nets), Magic and KLayout DRC of the same copy clean" -body {
-            set r [check_copy [damaged_copy $name]]
+            set r [check_copy [file join $::build cases layout $name]]
             list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout] [dict get $r lvs] [mismatch_named $r]
         } -result [list PASS PASS PASS $want 1]
         continue
     }
     test layout-3.$i "$name: LVS $want, Magic and KLayout DRC of the same copy clean" -body {
-        set r [check_copy [damaged_copy $name]]
+        set r [check_copy [file join $::build cases layout $name]]
         list [dict get $r layout] [dict get $r drc_magic] [dict get $r drc_klayout] [dict get $r lvs]
     } -result [list PASS PASS PASS $want]
 }

@@ -1,6 +1,6 @@
 # Hand relations beside simulation (track-and-hold, schematic)
 
-Written by `tclsh hand/report.tcl` on 2026-12-17 07:55:52 UTC. The relations are those of the reference
+Written by `tclsh hand/report.tcl` on 2026-12-17 12:34:55 UTC. The relations are those of the reference
 "NMOS track-and-hold, dummy switch", section "Key relations", re-derived as Tcl code in
 `hand/relations.tcl` as "Deskim requirements", section "Anchor" asks. Limits named
 here are the specification's ("Deskim requirements", Milestone 2).
@@ -9,9 +9,9 @@ here are the specification's ("Deskim requirements", Milestone 2).
 
 | tag | what | command | date |
 | --- | --- | --- | --- |
-| H | hand relations, tt_3v3_27, model parameters from the bench `hand/model.spice` | `tclsh hand/relations.tcl` | 2026-12-17 07:44:49 UTC |
-| Hs | hand relations, ss_3v0_125 (same bench at ss, 3.0 V, 125 °C) | `tclsh hand/relations.tcl` | 2026-12-17 07:44:57 UTC |
-| F | benches' figure file `build/figures/schematic/tt_3v3_27.fig`, read as found by this report | benches/run.tcl (docs/conventions.md); the file records no command | 2026-12-17 07:42:25 UTC (file time) |
+| H | hand relations, tt_3v3_27, model parameters from the bench `hand/model.spice` | `tclsh hand/relations.tcl` | 2026-12-17 12:34:43 UTC |
+| Hs | hand relations, ss_3v0_125 (same bench at ss, 3.0 V, 125 °C) | `tclsh hand/relations.tcl` | 2026-12-17 12:34:55 UTC |
+| F | benches' figure file `build/figures/schematic/tt_3v3_27.fig`, read as found by this report | benches/run.tcl (docs/conventions.md); the file records no command | 2026-12-17 12:34:33 UTC (file time) |
 
 No direct simulation was asked for (option -direct), so there is no column D.
 
@@ -22,12 +22,12 @@ L as given), from `hand/model.spice` (ngspice, kit's combined library, section t
 
 | parameter | M1 | MD | how |
 | --- | --- | --- | --- |
-| k' = µn Cox, linear-region slope (A/V²) | 8.516e-05 | 8.516e-05 | least-squares slope of Id(Vgs) from the gm maximum to VDD, Vds 50 mV, × L/(W Vds) |
-| k' at the gm maximum (A/V²) | 0.0001473 | 0.0001473 | peak slope |
-| k0 (A/V²), θ (1/V) | 0.0001704, 0.3372 | 0.0001704, 0.3372 | fit of k'(Vov) = Id L/(W Vds Vov) to k0/(1+θ Vov), Vov ≥ 0.5 V |
-| Cox (fF/µm², per drawn area) | 2.108 | 2.108 | (Cgg at Vgs = VDD − Cgs−Cgd at Vgs = 0)/(W L) |
-| C_ov per width, one side (fF/µm) | 0.3257 | 0.3257 | (Cgs+Cgd at Vgs = 0, S = D = B = 0)/(2 W) |
-| Vth(Vsb = v_in), gm-max extrapolation | 0.830 V at 0·VDD, 0.884 V at 0.0667·VDD, 0.932 V at 0.1333·VDD, 0.975 V at 0.2·VDD, 1.015 V at 0.2667·VDD, 1.052 V at 0.3333·VDD, 1.086 V at 0.4·VDD | same | Vgs(gm max) − Id/gm − Vds/2 |
+| k' = µn Cox, linear-region slope (A/V²) | 8.466e-05 | 8.466e-05 | least-squares slope of Id(Vgs) from the gm maximum to VDD, Vds 50 mV, × L/(W Vds) |
+| k' at the gm maximum (A/V²) | 0.0001436 | 0.0001436 | peak slope |
+| k0 (A/V²), θ (1/V) | 0.0001655, 0.3222 | 0.0001655, 0.3222 | fit of k'(Vov) = Id L/(W Vds Vov) to k0/(1+θ Vov), Vov ≥ 0.5 V |
+| Cox (fF/µm², per drawn area) | 2.103 | 2.103 | (Cgg at Vgs = VDD − Cgs−Cgd at Vgs = 0)/(W L) |
+| C_ov per width, one side (fF/µm) | 0.327 | 0.327 | (Cgs+Cgd at Vgs = 0, S = D = B = 0)/(2 W) |
+| Vth(Vsb = v_in), gm-max extrapolation | 0.830 V at 0·VDD, 0.884 V at 0.0667·VDD, 0.933 V at 0.1333·VDD, 0.977 V at 0.2·VDD, 1.017 V at 0.2667·VDD, 1.054 V at 0.3333·VDD, 1.089 V at 0.4·VDD | same | Vgs(gm max) − Id/gm − Vds/2 |
 
 Source: H (table of sources).
 
@@ -44,15 +44,15 @@ and with k'(Vov) = k0/(1 + θ Vov) ("with θ"). Differences are hand against D (
 
 | level | v_in (V) | H as written (Ω) | H with θ (Ω) | F ron (Ω) | as written vs sim | with θ vs sim |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 0.000 | 371.4 | 340.2 | 337.5 | +10.0% | +0.8% |
-| 0.0667 | 0.220 | 417.7 | 363.4 | 361.3 | +15.6% | +0.6% |
-| 0.1333 | 0.440 | 475.7 | 392.3 | 390.5 | +21.8% | +0.5% |
-| 0.2 | 0.660 | 551.0 | 430.0 | 428.1 | +28.7% | +0.4% |
-| 0.2667 | 0.880 | 652.9 | 480.9 | 478.9 | +36.4% | +0.4% |
-| 0.3333 | 1.100 | 798.8 | 553.8 | 551.6 | +44.8% | +0.4% |
-| 0.4 | 1.320 | 1026.2 | 667.5 | 665.6 | +54.2% | +0.3% |
+| 0 | 0.000 | 373.6 | 343.3 | 340.6 | +9.7% | +0.8% |
+| 0.0667 | 0.220 | 420.3 | 367.2 | 365.1 | +15.1% | +0.6% |
+| 0.1333 | 0.440 | 478.8 | 397.1 | 395.3 | +21.1% | +0.5% |
+| 0.2 | 0.660 | 554.8 | 436.0 | 434.2 | +27.8% | +0.4% |
+| 0.2667 | 0.880 | 657.8 | 488.7 | 486.6 | +35.2% | +0.4% |
+| 0.3333 | 1.100 | 805.3 | 564.2 | 561.9 | +43.3% | +0.4% |
+| 0.4 | 1.320 | 1035.7 | 682.1 | 680.0 | +52.3% | +0.3% |
 
-Agreement: with θ the hand R_on is within 0.8 % of the simulation at every level; as written (one constant k', the linear-region slope) it is off by up to 54 %, most at the top of the range, because µn Cox is not constant: it falls with overdrive (mobility degradation and the series resistance inside the model), so one k' fitted over the whole overdrive span is too low at small overdrive and too high at large. The relation as written is the reference's first-order trend; the reference itself says to use the model sweep for numbers. Sources: H, F.
+Agreement: with θ the hand R_on is within 0.8 % of the simulation at every level; as written (one constant k', the linear-region slope) it is off by up to 52 %, most at the top of the range, because µn Cox is not constant: it falls with overdrive (mobility degradation and the series resistance inside the model), so one k' fitted over the whole overdrive span is too low at small overdrive and too high at large. The relation as written is the reference's first-order trend; the reference itself says to use the model sweep for numbers. Sources: H, F.
 
 ## Track bandwidth, tt_3v3_27
 
@@ -60,31 +60,31 @@ Hand: 1/(2π R_on C_H) with C_H = 1.7987 pF only (no junction or wiring capacita
 
 | level | H as written (MHz) | H with θ (MHz) | F bw (MHz) | with θ vs sim |
 | --- | --- | --- | --- | --- |
-| 0 | 238.3 | 260.1 | 261.4 | -0.5% |
-| 0.0667 | 211.8 | 243.5 | 244.3 | -0.3% |
-| 0.1333 | 186.0 | 225.5 | 226.0 | -0.2% |
-| 0.2 | 160.6 | 205.8 | 206.2 | -0.2% |
-| 0.2667 | 135.5 | 184.0 | 184.3 | -0.2% |
-| 0.3333 | 110.8 | 159.8 | 159.9 | -0.1% |
-| 0.4 | 86.2 | 132.6 | 132.4 | +0.2% |
+| 0 | 236.9 | 257.8 | 259.4 | -0.6% |
+| 0.0667 | 210.5 | 241.0 | 242.1 | -0.5% |
+| 0.1333 | 184.8 | 222.8 | 223.6 | -0.4% |
+| 0.2 | 159.5 | 202.9 | 203.6 | -0.3% |
+| 0.2667 | 134.5 | 181.1 | 181.6 | -0.3% |
+| 0.3333 | 109.9 | 156.8 | 157.2 | -0.2% |
+| 0.4 | 85.4 | 129.7 | 129.7 | +0.0% |
 
-Agreement: with θ the hand bandwidth is -0.5 % to +0.2 % from the simulation. The hand figure counts only C_H, from the area and perimeter capacitance (1.7987 pF against the cap_mim_m3_1 subcircuit's 1.7940 pF), and leaves out the drain/source junctions and overlaps of M1 and MD that the simulated node also carries; these two small terms act in opposite directions, and the rest of the difference follows that of R_on. Sources: H, F.
+Agreement: with θ the hand bandwidth is -0.6 % to +0.0 % from the simulation. The hand figure counts only C_H, from the area and perimeter capacitance (1.7987 pF against the cap_mim_m3_1 subcircuit's 1.7940 pF), and leaves out the drain/source junctions and overlaps of M1 and MD that the simulated node also carries; these two small terms act in opposite directions, and the rest of the difference follows that of R_on. Sources: H, F.
 
 ## Injected charge and pedestal, tt_3v3_27
 
 Hand: Q = (W L Cox)(VDD − v − Vth(v)); ΔV_M1 = −Q_M1/(2 C_H) − C_ov,M1 VDD/C_H;
 ΔV_MD = +Q_MD/C_H + 2 C_ov,MD VDD/C_H (v_out = v_in); net = ΔV_M1 + ΔV_MD.
-C_ov,M1 = 2.084 fF, C_ov,MD = 1.042 fF.
+C_ov,M1 = 2.093 fF, C_ov,MD = 1.047 fF.
 
 | level | Q_M1 (fC) | Q_MD (fC) | H ΔV_M1 (mV) | H ΔV_MD (mV) | H net (µV) | F ped (µV) | sim / abs(ΔV_M1) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 16.666 | 8.333 | -8.457 | 8.457 | 0 | 203.8 | +2.4% |
-| 0.0667 | 14.816 | 7.408 | -7.943 | 7.943 | 0 | 147.7 | +1.9% |
-| 0.1333 | 13.010 | 6.505 | -7.441 | 7.441 | 0 | 102.9 | +1.4% |
-| 0.2 | 11.232 | 5.616 | -6.946 | 6.946 | 0 | 68.2 | +1.0% |
-| 0.2667 | 9.479 | 4.739 | -6.459 | 6.459 | 0 | 42.0 | +0.7% |
-| 0.3333 | 7.748 | 3.874 | -5.978 | 5.978 | 0 | 23.4 | +0.4% |
-| 0.4 | 6.031 | 3.015 | -5.501 | 5.501 | 0 | 11.4 | +0.2% |
+| 0 | 16.621 | 8.311 | -8.460 | 8.460 | 0 | 200.9 | +2.4% |
+| 0.0667 | 14.773 | 7.386 | -7.947 | 7.947 | 0 | 145.3 | +1.8% |
+| 0.1333 | 12.968 | 6.484 | -7.445 | 7.445 | 0 | 101.1 | +1.4% |
+| 0.2 | 11.192 | 5.596 | -6.951 | 6.951 | 0 | 66.8 | +1.0% |
+| 0.2667 | 9.440 | 4.720 | -6.464 | 6.464 | 0 | 41.1 | +0.6% |
+| 0.3333 | 7.710 | 3.855 | -5.983 | 5.983 | 0 | 22.8 | +0.4% |
+| 0.4 | 5.995 | 2.998 | -5.507 | 5.507 | 0 | 11.0 | +0.2% |
 
 Why the pedestal differs: the two first-order relations are equal and opposite by
 construction when MD is half of M1 (same L, same Cox and C_ov per width, v_out = v_in), so the hand
@@ -110,13 +110,13 @@ sqrt(kT/C_H) at 27 °C with C_H = 1.7987 pF: **48.00 µV rms** (H). With the sub
 
 | level | Hs R_on as written (Ω) | Hs R_on with θ (Ω) | Hs bw with θ (MHz) |
 | --- | --- | --- | --- |
-| 0 | 558.4 | 521.6 | 169.6 |
-| 0.0667 | 629.5 | 565.2 | 156.5 |
-| 0.1333 | 718.9 | 620.0 | 142.7 |
-| 0.2 | 835.7 | 691.6 | 127.9 |
-| 0.2667 | 995.2 | 789.4 | 112.1 |
-| 0.3333 | 1226.3 | 931.1 | 95.0 |
-| 0.4 | 1593.2 | 1156.0 | 76.5 |
+| 0 | 570.5 | 533.3 | 165.9 |
+| 0.0667 | 643.3 | 578.3 | 153.0 |
+| 0.1333 | 734.8 | 635.0 | 139.3 |
+| 0.2 | 854.6 | 709.0 | 124.8 |
+| 0.2667 | 1018.2 | 810.2 | 109.2 |
+| 0.3333 | 1255.5 | 957.0 | 92.5 |
+| 0.4 | 1633.0 | 1190.6 | 74.3 |
 
 Sources: Hs.
 
@@ -129,15 +129,15 @@ the source/drain and wiring resistance that extraction adds, and the capacitance
 
 | item | value |
 | --- | --- |
-| worst R_on at W_u = 3.2 µm, with θ / as written | 1156 Ω / 1593 Ω (at 0.4·VDD) |
-| R_on ≤ 1500 Ω (specification) with the margin: R_on,hand ≤ 1250 Ω | W_u ≥ **2.96 µm** (θ); 4.08 µm from the relation as written |
+| worst R_on at W_u = 3.2 µm, with θ / as written | 1191 Ω / 1633 Ω (at 0.4·VDD) |
+| R_on ≤ 1500 Ω (specification) with the margin: R_on,hand ≤ 1250 Ω | W_u ≥ **3.05 µm** (θ); 4.18 µm from the relation as written |
 | sqrt(kT/C_H) ≤ 51.7 µV at 27 °C | C_H ≥ **1.5504 pF**, a square MiM of ≥ 27.65 µm side |
-| bandwidth ≥ 60 MHz at the chosen C_H = 1.7987 pF, with the margin | W_u ≥ 3.01 µm; at W_u = 3.2 µm C_H may go up to 1.912 pF |
-| stretch bandwidth ≥ 120 MHz at C_H = 1.7987 pF, with the margin | W_u ≥ 6.02 µm |
+| bandwidth ≥ 60 MHz at the chosen C_H = 1.7987 pF, with the margin | W_u ≥ 3.10 µm; at W_u = 3.2 µm C_H may go up to 1.857 pF |
+| stretch bandwidth ≥ 120 MHz at C_H = 1.7987 pF, with the margin | W_u ≥ 6.20 µm |
 
 The sizing in `cells/tah_params.tcl` (W_u = 3.2 µm, L = 0.5 µm, C_H 29.8 × 29.8 µm = 1.7987 pF) meets the binding R_on and bandwidth rows and the noise bound by these relations (R_on with θ) with the margin; it does not meet the stretch bandwidth by the hand estimate at ss_3v0_125 (Hs, the bench run at ss, 3.0 V, 125 °C). These are hand estimates; the specification's rows are judged on the benches' figures, not on this note.
 
-By the relation as written (one constant k', which overstates R_on at the top of the range, see the tables above) W_u = 3.2 µm falls short of the 4.08 µm it asks for with the 20 % margin; without the margin it gives a worst R_on of 1593 Ω, over the 1500 Ω limit.
+By the relation as written (one constant k', which overstates R_on at the top of the range, see the tables above) W_u = 3.2 µm falls short of the 4.18 µm it asks for with the 20 % margin; without the margin it gives a worst R_on of 1633 Ω, over the 1500 Ω limit.
 
 Sources: Hs, H (commands and dates in the table of sources).
 

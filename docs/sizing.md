@@ -97,8 +97,8 @@ fingers of 1.6 µm, one at each end of M1, so M1 : MD = 2 : 1 by construction. T
 says `M1 W=6.4 nf=4`, `MD W=3.2 nf=2`, with the drawn strip's diffusion areas.
 
 Wiring couplings of the whole cell, Magic R+C extraction (`flow/extract.tcl`,
-`build/extract/summary.txt`, run of `make all` on 2026-12-17 whose figures are in
-`docs/tah-figures.md`): clk-out 352.5 aF, clkb-out 337.9 aF (14.6 aF apart; target 30 aF),
+`build/extract/summary.txt`; the run of `.ci/run` on commit 22148c9, 2026-12-17, whose
+figures are in `docs/tah-figures.md`): clk-out 352.5 aF, clkb-out 337.9 aF (14.6 aF apart; target 30 aF),
 in-out 743.3 aF (target 300 aF: missed). The earlier layout had clk-out 454 aF against
 clkb-out 313 aF, which set its extracted pedestal (−223 µV mid-range at tt); with the clock
 couplings now within 15 aF the extracted pedestal has the schematic's sign (+114 µV worst at
@@ -136,8 +136,8 @@ None reaches 300 aF; the full metal1 columns are kept: the extracted bandwidth m
 gives a hold feedthrough of about 743 aF / 1.89 pF = 3.9e-4 (0.52 mV for a 1.32 V input move
 during hold); it is not a row of the specification.
 
-The extracted R_on is 62 Ω over the schematic's at tt (741.7 against 680.0 Ω at 0.4 VDD); the
-earlier layout added 39 Ω. Most of it is what Magic's `extresist` gives each column from its
+The extracted R_on is 62 Ω over the schematic's at tt (741.7 against 680.0 Ω at 0.4 VDD; 57
+to 70 Ω at the other corners); the earlier layout added 39 Ω at tt. Most of it is what Magic's `extresist` gives each column from its
 middle to its end (53 to 57 Ω per column, as if through the li: the metal1 columns lie over
 the whole contact strips); this is the sign-off extraction and is kept as it is.
 

@@ -1,60 +1,82 @@
 # Track-and-hold: figures after extraction, every corner
 
-The tables below are `build/report/summary.md` as written by `make all` (through
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 46e8a12, 2026-12-17), copied
-here unchanged. A second such run on commit a627541 (same layout and schematic; run on
-two cores with `taskset -c 0,1`, 507 s for the whole of `.ci/run`) gave the same values
-in its summary. Values are those of `checks/figures.tcl`: the worst over the seven input
-levels (0 to 40 % of each corner's VDD) for on-resistance, |pedestal| and bandwidth, the
-value at 20 % of VDD for the mid-range pedestal, the worst over both input ends and seven
-output levels for leakage, and worst leakage over the capacitance measured at `out` for
-droop. Limits are the specification's (Deskim requirements, Milestone 2). The
-"extracted" netlist is Magic's flattened R+C extraction of the layout
-(`build/extract/tah_rc.spice`), simulated with the kit's models; "schematic" is
-`cells/tah.spice`.
+The tables below are `build/report/summary.md` as written by `make all`, run by
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 22148c9 beside a
+copy of `shared/` (2026-12-17; two cores; `.ci/run` took 1063 s in all, `make all` about
+600 s of it, and closed `220 passed, 0 failed`), copied here unchanged. The layout is the
+one rebuilt on the split-dummy switch (`primitives/switch.tcl`: M1 four fingers of 1.6 µm,
+MD one finger of 1.6 µm at each end of M1, each device in its own guard ring). Values are
+those of `checks/figures.tcl`: the worst over the seven input levels (0 to 40 % of each
+corner's VDD) for on-resistance, |pedestal| and bandwidth, the value at 20 % of VDD for the
+mid-range pedestal, the worst over both input ends and seven output levels for leakage,
+and worst leakage over the capacitance measured at `out` for droop. Limits are the
+specification's (Deskim requirements, Milestone 2). The "extracted" netlist is Magic's
+flattened R+C extraction of the layout (`build/extract/tah_rc.spice`: wire resistance on
+the signal nets in, out, clk and clkb; capacitance on every net), simulated with the kit's
+models; "schematic" is `cells/tah.spice`.
 
 Notes on the extracted figures:
-- The pedestal is negative after extraction (about -90 to -270 µV) and positive on the
-  schematic (+1 to +350 µV). The extraction adds wiring couplings to `out`: clk 0.45 fF
-  (0.33 fF of it from the source/drain columns beside M1's own gates) against clkb
-  0.31 fF, a net clk step of about 0.14 fF × VDD / 1.89 pF. A vss metal1 shield between
-  the clk trunk and the out column brought clk-to-out down from 0.94 fF, which had put the
-  pedestal at -1.8 mV.
+- The extracted wiring couplings to `out` are clk 352.5 aF and clkb 337.9 aF (14.6 aF
+  apart, within the layout's 30 aF target), so the extracted pedestal keeps the
+  schematic's sign: +114 µV worst at tt against +201 µV on the schematic. The earlier
+  layout had clk-out 454 aF against clkb-out 313 aF and an extracted pedestal of about
+  −223 µV mid-range at tt. How the couplings were balanced: `docs/sizing.md`, "Layout on
+  the split-dummy switch".
+- The in-out wiring coupling is 743.3 aF, over the layout's 300 aF target; the reason and
+  the drawn alternatives measured are in the coupling table below and in `docs/sizing.md`.
+- The extracted R_on is 57 to 70 Ω over the schematic's at each corner (wire and contact
+  resistance of the switch's columns, as Magic's `extresist` gives it), so the extracted
+  bandwidth is 10 to 17 % under the schematic's (most at the fast corners, where R_on is
+  small); the worst, 65.85 MHz at ss, 3.0 V, 125 °C, passes the binding 60 MHz row with
+  9.7 % margin.
 - The extraction puts 84 fF of wiring capacitance from `out` to vss, most of it metal4
-  over metal3 across the MiM area, on top of the MiM model's 1.80 pF. Whether Magic counts
-  part of it twice with the model was not settled. With the extracted wire resistance it
-  is why the extracted bandwidth is 8 to 10 % under the schematic's at each corner.
+  over metal3 across the MiM area, on top of the MiM model's 1.80 pF; part of it
+  duplicates the model's own plate capacitance and is not corrected yet, which lowers the
+  extracted bandwidth a little.
 - Below about 3e-13 A the extracted DC leakage is the simulator's numerical floor (out
-  reaches the devices through milliohm extraction resistors): the 227 fA at -40 degC is
+  reaches the devices through milliohm extraction resistors): the 227 fA at −40 °C is
   that floor, not a device current.
 
-Run: make all, commit 46e8a12, 2026-12-17
+Run: make all, commit 22148c9, 2026-12-17
 
 ### extracted netlist
 
 | corner | ron_worst (<= 1.5 kohm) | ped_worst (<= 500 uV) | ped_mid (>= -500 uV, <= 500 uV) | leak_worst (<= 10 nA) | droop (<= 10 kV/s) | bw_worst (>= 60 MHz) | bw_stretch (>= 120 MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_3v3_27 | 705.4 ohm PASS | 248.3 uV PASS | -223.3 uV PASS | 5.002 pA PASS | 2.646 V/s PASS | 118.8 MHz PASS | 118.8 MHz FAIL |
-| ss_3v0_125 | 1.211 kohm PASS | 225.1 uV PASS | -212.4 uV PASS | 333.8 pA PASS | 176.5 V/s PASS | 69.17 MHz PASS | 69.17 MHz FAIL |
-| ss_3v0_m40 | 724 ohm PASS | 226.7 uV PASS | -212.3 uV PASS | 227.4 fA PASS | 120.3 mV/s PASS | 115.6 MHz PASS | 115.6 MHz FAIL |
-| ss_3v6_125 | 928.4 ohm PASS | 269.3 uV PASS | -245.6 uV PASS | 369.5 pA PASS | 195.4 V/s PASS | 90.39 MHz PASS | 90.39 MHz FAIL |
-| ss_3v6_m40 | 534.6 ohm PASS | 272.5 uV PASS | -238.7 uV PASS | 227.4 fA PASS | 120.3 mV/s PASS | 156.8 MHz PASS | 156.8 MHz PASS |
-| ff_3v0_125 | 981.6 ohm PASS | 224.6 uV PASS | -205.8 uV PASS | 1.474 nA PASS | 779.5 V/s PASS | 85.44 MHz PASS | 85.44 MHz FAIL |
-| ff_3v0_m40 | 580.3 ohm PASS | 227.1 uV PASS | -203.2 uV PASS | 227.4 fA PASS | 120.3 mV/s PASS | 144.4 MHz PASS | 144.4 MHz PASS |
-| ff_3v6_125 | 784.7 ohm PASS | 268 uV PASS | -235.9 uV PASS | 1.667 nA PASS | 881.7 V/s PASS | 107 MHz PASS | 107 MHz FAIL |
-| ff_3v6_m40 | 457 ohm PASS | 271.2 uV PASS | -223.9 uV PASS | 227.4 fA PASS | 120.3 mV/s PASS | 183.4 MHz PASS | 183.4 MHz PASS |
+| tt_3v3_27 | 741.7 ohm PASS | 114 uV PASS | 16.03 uV PASS | 7.731 pA PASS | 4.093 V/s PASS | 113.5 MHz PASS | 113.5 MHz FAIL |
+| ss_3v0_125 | 1.276 kohm PASS | 55.84 uV PASS | -1.785 uV PASS | 416.8 pA PASS | 220.7 V/s PASS | 65.85 MHz PASS | 65.85 MHz FAIL |
+| ss_3v0_m40 | 776.6 ohm PASS | 87.69 uV PASS | 3.36 uV PASS | 28.42 fA PASS | 15.05 mV/s PASS | 108.2 MHz PASS | 108.2 MHz FAIL |
+| ss_3v6_125 | 980.5 ohm PASS | 97.37 uV PASS | 10.93 uV PASS | 464.8 pA PASS | 246.1 V/s PASS | 85.91 MHz PASS | 85.91 MHz FAIL |
+| ss_3v6_m40 | 573.7 ohm PASS | 154.9 uV PASS | 26.02 uV PASS | 227.4 fA PASS | 120.4 mV/s PASS | 146.9 MHz PASS | 146.9 MHz PASS |
+| ff_3v0_125 | 1.005 kohm PASS | 81.59 uV PASS | 8.849 uV PASS | 2.074 nA PASS | 1.098 kV/s PASS | 83.76 MHz PASS | 83.76 MHz FAIL |
+| ff_3v0_m40 | 607.7 ohm PASS | 122.7 uV PASS | 18.36 uV PASS | 113.7 fA PASS | 60.2 mV/s PASS | 138.6 MHz PASS | 138.6 MHz PASS |
+| ff_3v6_125 | 808.9 ohm PASS | 131 uV PASS | 26.2 uV PASS | 2.349 nA PASS | 1.244 kV/s PASS | 104.2 MHz PASS | 104.2 MHz FAIL |
+| ff_3v6_m40 | 481.8 ohm PASS | 200.4 uV PASS | 47.8 uV PASS | 227.4 fA PASS | 120.4 mV/s PASS | 175.1 MHz PASS | 175.1 MHz PASS |
 
 ### schematic netlist
 
 | corner | ron_worst (<= 1.5 kohm) | ped_worst (<= 500 uV) | ped_mid (>= -500 uV, <= 500 uV) | leak_worst (<= 10 nA) | droop (<= 10 kV/s) | bw_worst (>= 60 MHz) | bw_stretch (>= 120 MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_3v3_27 | 665.6 ohm PASS | 203.8 uV PASS | 68.15 uV PASS | 4.667 pA PASS | 2.583 V/s PASS | 132.4 MHz PASS | 132.4 MHz PASS |
-| ss_3v0_125 | 1.169 kohm PASS | 108.2 uV PASS | 30.65 uV PASS | 388 pA PASS | 214.6 V/s PASS | 75.15 MHz PASS | 75.15 MHz FAIL |
-| ss_3v0_m40 | 682.5 ohm PASS | 167.4 uV PASS | 45.84 uV PASS | 7.133 fA PASS | 3.946 mV/s PASS | 128.8 MHz PASS | 128.8 MHz PASS |
-| ss_3v6_125 | 887.1 ohm PASS | 174 uV PASS | 57.2 uV PASS | 424.7 pA PASS | 234.9 V/s PASS | 99.25 MHz PASS | 99.25 MHz FAIL |
-| ss_3v6_m40 | 494 ohm PASS | 277.9 uV PASS | 90.93 uV PASS | 8.382 fA PASS | 4.637 mV/s PASS | 178.6 MHz PASS | 178.6 MHz PASS |
-| ff_3v0_125 | 943.6 ohm PASS | 145 uV PASS | 51.02 uV PASS | 1.487 nA PASS | 823.1 V/s PASS | 93.27 MHz PASS | 93.27 MHz FAIL |
-| ff_3v0_m40 | 541.7 ohm PASS | 221.3 uV PASS | 73.59 uV PASS | 49.61 fA PASS | 27.47 mV/s PASS | 162.8 MHz PASS | 162.8 MHz PASS |
-| ff_3v6_125 | 745.9 ohm PASS | 221.6 uV PASS | 83.91 uV PASS | 1.676 nA PASS | 927.6 V/s PASS | 118.2 MHz PASS | 118.2 MHz FAIL |
-| ff_3v6_m40 | 417.8 ohm PASS | 348.6 uV PASS | 129.4 uV PASS | 57.95 fA PASS | 32.08 mV/s PASS | 211.5 MHz PASS | 211.5 MHz PASS |
+| tt_3v3_27 | 680 ohm PASS | 200.9 uV PASS | 66.8 uV PASS | 7.538 pA PASS | 4.178 V/s PASS | 129.7 MHz PASS | 129.7 MHz PASS |
+| ss_3v0_125 | 1.206 kohm PASS | 105.9 uV PASS | 30.15 uV PASS | 456.8 pA PASS | 253.1 V/s PASS | 72.92 MHz PASS | 72.92 MHz FAIL |
+| ss_3v0_m40 | 709.5 ohm PASS | 162.4 uV PASS | 43.89 uV PASS | 10.69 fA PASS | 5.921 mV/s PASS | 124.1 MHz PASS | 124.1 MHz PASS |
+| ss_3v6_125 | 914.4 ohm PASS | 170.4 uV PASS | 56.11 uV PASS | 508.4 pA PASS | 281.7 V/s PASS | 96.42 MHz PASS | 96.42 MHz FAIL |
+| ss_3v6_m40 | 509.7 ohm PASS | 270.9 uV PASS | 87.94 uV PASS | 12.5 fA PASS | 6.929 mV/s PASS | 173.3 MHz PASS | 173.3 MHz PASS |
+| ff_3v0_125 | 948.4 ohm PASS | 145.4 uV PASS | 51.44 uV PASS | 1.955 nA PASS | 1.083 kV/s PASS | 92.88 MHz PASS | 92.88 MHz FAIL |
+| ff_3v0_m40 | 549.3 ohm PASS | 219.4 uV PASS | 72.6 uV PASS | 91 fA PASS | 50.44 mV/s PASS | 160.6 MHz PASS | 160.6 MHz PASS |
+| ff_3v6_125 | 750.2 ohm PASS | 222.2 uV PASS | 84.37 uV PASS | 2.212 nA PASS | 1.226 kV/s PASS | 117.6 MHz PASS | 117.6 MHz FAIL |
+| ff_3v6_m40 | 421.8 ohm PASS | 346.3 uV PASS | 128 uV PASS | 106.2 fA PASS | 58.86 mV/s PASS | 209.6 MHz PASS | 209.6 MHz PASS |
+
+### extracted wiring couplings (layout targets, not specification rows)
+
+| coupling | aF |
+| --- | --- |
+| clk-out | 352.5 |
+| clkb-out | 337.9 |
+| in-out | 743.3 |
+
+| target | value | verdict |
+| --- | --- | --- |
+| clk-out and clkb-out couplings equal within 30.0 aF | 14.6 aF | met |
+| in-out wiring coupling under 300.0 aF | 743.3 aF | missed: the interdigitated switch puts 2*nu in columns beside out columns (4 of 1.6 um for nu = 2, li and metal1 0.52 to 0.61 um apart); Magic extracts 654 aF from these columns alone and 63 aF from the in via stacks (switch alone, 718 aF in all). Drawn alternatives measured on the switch alone: metal1 of in columns on their lower half and of out columns on their upper half 381 aF at +4.7 % R_on; li-only columns 330 aF at +7.5 % R_on; contact-to-gate spacing 0.4 um 561 aF. None reaches 300 aF; full metal1 columns are kept for R_on and bandwidth (docs/sizing.md) |
 

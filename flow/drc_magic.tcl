@@ -18,42 +18,13 @@ file delete -force $rpt $rpt.tmp
 set status 0
 if {[catch {
     source [file join $root flow kit.tcl]
+    source [file join $root flow drc_report.tcl]
     set tech [deskim_check_tech]
     if {![file exists $mag]} { error "no $mag: run flow/layout.tcl first" }
     cd [file join $root build layout]
     load tah
     cd $root
-    select top cell
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    # the style the check ran in, as Magic reports it (not as this script asked)
-    set style [drc list style]
-    set total [drc list count total]
-    if {$total eq ""} { set total 0 }
-    # the why-listing covers only the current box: "select top cell" sets
-    # the box to the whole cell
-    select top cell
-    set why [drc listall why]
-    # internal units per um, read back from Magic (no assumed grid)
-    box 0um 0um 1um 1um
-    set upm [lindex [box values] 2]
-    set f [open $rpt.tmp w]
-    puts $f "# Magic DRC of tah ([file tail $mag]), tech $tech"
-    puts $f "style $style"
-    puts $f "total $total"
-    set nlisted 0
-    foreach {rule boxes} $why {
-        puts $f "rule [llength $boxes] $rule"
-        incr nlisted [llength $boxes]
-        foreach b $boxes {
-            puts $f "#   at [lmap v $b {format %.3f [expr {double($v) / $upm}]}]"
-        }
-    }
-    puts $f "# boxes listed by drc listall why: $nlisted"
-    close $f
-    file rename -force $rpt.tmp $rpt
+    lassign [deskim_drc_report tah $rpt] style total
     puts "magic $style: total $total (report $rpt)"
     if {$total != 0} { set status 1 }
 } err opts]} {

@@ -23,6 +23,7 @@ if {[catch {
         source [file join $root primitives $f.tcl]
     }
     source [file join $root spec primitives.tcl]
+    source [file join $root flow drc_report.tcl]
 } err]} {
     puts stderr "primitives_magic: ERROR: $err"
     exit 2
@@ -32,32 +33,7 @@ if {[catch {
 set ports {unitswitch {in out clk clkb vss} guardring {d g s b}}
 
 proc write_drc_report {cell rpt} {
-    select top cell
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set total [drc list count total]
-    if {$total eq ""} { set total 0 }
-    select top cell
-    set why [drc listall why]
-    box 0um 0um 1um 1um
-    set upm [lindex [box values] 2]
-    set f [open $rpt w]
-    puts $f "# Magic DRC of $cell, tech [tech name]"
-    puts $f "style [drc list style]"
-    puts $f "total $total"
-    set nlisted 0
-    foreach {rule boxes} $why {
-        puts $f "rule [llength $boxes] $rule"
-        incr nlisted [llength $boxes]
-        foreach b $boxes {
-            puts $f "#   at [lmap v $b {format %.3f [expr {double($v) / $upm}]}]"
-        }
-    }
-    puts $f "# boxes listed by drc listall why: $nlisted"
-    close $f
-    return $total
+    return [lindex [deskim_drc_report $cell $rpt] 1]
 }
 
 set want {}

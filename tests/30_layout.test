@@ -255,7 +255,7 @@ proc flow_copy {name {patch ""}} {
     if {$patch ne ""} { source [file join $::cases flow $patch.tcl] }
     return $d
 }
-test layout-4.1 {Magic DRC run in drc(fast) by a patched copy of flow/drc_magic.tcl: the report reads the style back, the reader says ERROR} -body {
+test layout-4.1 {Magic DRC run in drc(fast) by a patched copy of flow/drc_report.tcl (called by flow/drc_magic.tcl): the report reads the style back, the reader says ERROR} -body {
     set d [flow_copy drc_fast drc_fast]
     set old [pwd]; cd $d
     run_in $d drc.out {*}$::magic flow/drc_magic.tcl

@@ -115,7 +115,6 @@ namespace eval deskim {
         set vlo [viasurround via1 lo]
         set vhi [viasurround via1 hi]
         set gw  [lindex [lsearch -inline -index 0 [paramtable guardring] w] 1]
-        set e   [expr {($gw - $c) / 2.0}]
 
         # ---- switch M1 + split dummy MD with its p-tap ring ----
         set sw [unitswitch -wf [expr {$wu / 2.0}] -l $l -nu $nu -kside r -x 0 -y 0]
@@ -130,7 +129,8 @@ namespace eval deskim {
         set gap [max [rule difftap.3] [rule li.3] [rule met1.2]]
         # ring_inner's top margin is at most the m1/poly/pc margin: place the
         # device so the ring's outer top lies `gap` under the switch's ring
-        set topm [max [rule poly.5] [rule licon.9] [expr {[rule met1.2] + [rule met1.4] - $e}]]
+        set mp [ring_margins p $gw]
+        set topm [max [dict get $mp poly] [dict get $mp pc] [dict get $mp m1]]
         set y1top [snap [expr {$sy1 - $gap - $gw - $topm}]]
         lassign [tah_inverter_device n $wi $li $xb $xk $y1top] mi1 m1a sc1 dc1
         set r1 [guardring -kind p -inner [ring_inner p [dict create diff [dict get $mi1 diff] \
@@ -151,7 +151,8 @@ namespace eval deskim {
 
         # ---- MI2 in an n-tap ring (vdd) in its nwell below ----
         set ntop [expr {$ay1 - [rule difftap.20]}]
-        set y2top [snap [expr {$ntop - $gw - $topm}]]
+        set mn [ring_margins n $gw]
+        set y2top [snap [expr {$ntop - $gw - [max [dict get $mn poly] [dict get $mn pc] [dict get $mn m1]]}]]
         lassign [tah_inverter_device p [expr {2 * $wi}] $li $xb $xk $y2top] mi2 m2a sc2 dc2
         set r2 [guardring -kind n -inner [ring_inner n [dict create diff [dict get $mi2 diff] \
             poly [bbox {*}[dict get $mi2 poly]] pc [bbox {*}[dict get $mi2 pc]] \

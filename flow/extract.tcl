@@ -76,17 +76,8 @@ if {[catch {
         regexp {camimc\s*=\s*([0-9.eE+-]+)} $t -> ca
         regexp {cpmimc\s*=\s*([0-9.eE+-]+)} $t -> cp
     }
-    # parasitic capacitors between out (out, out.*) and vss (vss, vss.*)
-    set cov 0.0; set ctot 0.0
-    foreach line [split $net \n] {
-        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(f?)} $line -> a b v u]} continue
-        set v [expr {$u eq "f" ? $v * 1e-15 : $v}]
-        set a [lindex [split $a .] 0]; set b [lindex [split $b .] 0]
-        if {[lsort [list $a $b]] eq {out vss}} { set cov [expr {$cov + $v}] }
-        if {"out" in [list $a $b]} { set ctot [expr {$ctot + $v}] }
-    }
-    # wiring couplings between nets (every C line between two nets, nodes n.* folded
-    # into net n), in aF: the clock couplings to out and the in-out coupling
+    # capacitance between each pair of nets (every C line, nodes n.* folded into
+    # net n): the clock couplings to out, the in-out coupling, out-vss and all of out
     set pairs [dict create]
     foreach line [split $net \n] {
         if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(f?)} $line -> a b v u]} continue
@@ -94,6 +85,9 @@ if {[catch {
         set k [lsort [list [lindex [split $a .] 0] [lindex [split $b .] 0]]]
         dict set pairs $k [expr {([dict exists $pairs $k] ? [dict get $pairs $k] : 0.0) + $v}]
     }
+    set cov [expr {[dict exists $pairs {out vss}] ? [dict get $pairs {out vss}] : 0.0}]
+    set ctot 0.0
+    dict for {k v} $pairs { if {"out" in $k} { set ctot [expr {$ctot + $v}] } }
     set s [open [file join $out summary.txt] w]
     foreach k {{clk out} {clkb out} {in out}} {
         set v [expr {[dict exists $pairs $k] ? [dict get $pairs $k] : 0.0}]

@@ -102,23 +102,39 @@ namespace eval deskim {
 }
 
 namespace eval deskim {
-    # ring_inner KIND SHAPES ?W? -- the smallest inner box (on the grid) of a
-    # guard ring of width W around the shapes, with every rule margin between
-    # the ring (tap, li ring, metal1 ring) and what it encloses. SHAPES is a dict
-    # of bounding boxes: diff, poly, pc, li, m1, other (other: shapes on
-    # metal2 and above that must stay inside; any key may be missing).
-    #   diff  difftap.15b (MV diffusion to MV tap of the other type; also
-    #         covers difftap.3, diffusion to tap)
+    # ring_margins KIND ?W? -- the rule margins (um) between the inner edge of a
+    # guard ring of kind KIND and width W and the extent of each enclosed layer:
+    #   diff  kind p: difftap.15b (MV n-diffusion to MV p-tap)
+    #         kind n: difftap.3 (MV diffusion to MV tap)
     #   poly  poly.5 (poly to tap)
-    #   pc    licon.9 (poly contact to p-diffusion, the p-tap; it covers licon.14)
+    #   pc    kind p: licon.9 (poly contact to p-diffusion: the p-tap)
+    #         kind n: licon.14 (poly contact to diffusion)
     #   li    li.3 from the li ring, which lies (w - licon.1)/2 inside the tap edge
     #   m1    met1.2 from the metal1 ring, met1.4 wider than the li ring
-    proc ring_inner {kind shapes {w ""}} {
+    #   other 0 (shapes on metal2 and above that must stay inside)
+    proc ring_margins {kind {w ""}} {
         if {$w eq ""} { set w [lindex [lsearch -inline -index 0 [paramtable guardring] w] 1] }
         set e [expr {($w - [rule licon.1]) / 2.0}]
-        set margin [dict create diff [rule difftap.15b] poly [rule poly.5] pc [rule licon.9] \
-                        li [expr {[rule li.3] - $e}] m1 [expr {[rule met1.2] + [rule met1.4] - $e}] \
-                        other 0]
+        if {$kind eq "p"} {
+            set dm [rule difftap.15b]; set pcm [rule licon.9]
+        } elseif {$kind eq "n"} {
+            set dm [rule difftap.3];   set pcm [rule licon.14]
+        } else {
+            return -code error -errorcode [list DESKIM PARAM kind] "deskim::ring_margins: unknown kind \"$kind\""
+        }
+        return [dict create diff $dm poly [rule poly.5] pc $pcm \
+                    li [expr {[rule li.3] - $e}] m1 [expr {[rule met1.2] + [rule met1.4] - $e}] \
+                    other 0]
+    }
+
+    # ring_inner KIND SHAPES ?W? -- the smallest inner box (on the grid) of a
+    # guard ring of kind KIND and width W around the shapes, with the margins of
+    # ring_margins, and at least the guard ring's own least inner side (one
+    # contact a side: 2*licon.1 + 2*licon.2 - w). SHAPES is a dict of bounding
+    # boxes with the keys of ring_margins (any may be missing).
+    proc ring_inner {kind shapes {w ""}} {
+        if {$w eq ""} { set w [lindex [lsearch -inline -index 0 [paramtable guardring] w] 1] }
+        set margin [ring_margins $kind $w]
         set need {}
         dict for {k bb} $shapes {
             if {![dict exists $margin $k]} {
@@ -128,6 +144,16 @@ namespace eval deskim {
             lappend need [grow $bb [dict get $margin $k]]
         }
         lassign [bbox {*}$need] x1 y1 x2 y2
-        return [list [snap $x1] [snap $y1] [expr {-[snap [expr {-$x2}]]}] [expr {-[snap [expr {-$y2}]]}]]
+        set x1 [snap $x1]; set y1 [snap $y1]
+        set x2 [expr {-[snap [expr {-$x2}]]}]; set y2 [expr {-[snap [expr {-$y2}]]}]
+        set least [expr {2 * [rule licon.1] + 2 * [rule licon.2] - $w}]
+        foreach {a b} {x1 x2 y1 y2} {
+            set short [expr {$least - ([set $b] - [set $a])}]
+            if {$short > 1e-9} {
+                set h [expr {-[snap [expr {-$short / 2.0}]]}]
+                set $a [expr {[set $a] - $h}]; set $b [expr {[set $b] + $h}]
+            }
+        }
+        return [list $x1 $y1 $x2 $y2]
     }
 }

@@ -6,15 +6,9 @@
 # One finger, its gate contacted above the diffusion (deskim::mos -gc t).
 #
 # Inner box of the ring: with -size {} the smallest box on the grid that holds the
-# device with each rule margin between the ring and what it encloses:
-#   diffusion  kind p: difftap.15b (MV n-diffusion to MV p-tap)
-#              kind n: difftap.3   (diffusion to tap; MV p-diffusion to MV n-tap)
-#   poly       poly.5   (poly to tap)
-#   poly contact  kind p: licon.9 (poly licon to p-diffusion: the p-tap)
-#                 kind n: licon.14 (poly licon to diffusion)
-#   li         li.3 from the ring's li, which lies (w - licon.1)/2 inside the tap edge
-#   metal1     met1.2 from the ring's metal1, met1.4 wider than its li
-# and, each side, at least the guardring's own minimum inner size.
+# device with each rule margin between the ring and what it encloses, and at least
+# the guardring's own least inner side (deskim::ring_inner, deskim::ring_margins in
+# primitives/guard.tcl).
 # With -size {W H} the inner box is W x H, the device centred in it; W and H
 # must be at least the smallest box's.
 #
@@ -34,19 +28,6 @@ namespace eval deskim {
         {dl    0.5  "device length L, um; checked by deskim::mos's table (poly.13 the least)" {1}}
         {size  {}   "inner box size {W H}, um, device centred; empty = the smallest box that holds the device"
             {[llength $v] == 0 || ([llength $v] == 2 && [ongrid [lindex $v 0]] && [ongrid [lindex $v 1]])}}
-    }
-
-    # ringmos_margins KIND W -- the rule margins (um) between the ring's inner
-    # edge and each enclosed layer's extent, for a ring of width W.
-    proc ringmos_margins {kind w} {
-        set e [expr {($w - [rule licon.1]) / 2.0}]
-        if {$kind eq "p"} {
-            set dm [rule difftap.15b]; set pcm [rule licon.9]
-        } else {
-            set dm [rule difftap.3];   set pcm [rule licon.14]
-        }
-        return [dict create diff $dm poly [rule poly.5] pc $pcm \
-                    li [expr {[rule li.3] - $e}] m1 [expr {[rule met1.2] + [rule met1.4] - $e}]]
     }
 
     # ringmos_check ARGS -- every parameter, including those of deskim::mos and
@@ -78,31 +59,12 @@ namespace eval deskim {
 
     # ringmos_mininner KIND W MOS -- the smallest inner box around the mos dict MOS.
     proc ringmos_mininner {kind w mosd} {
-        set mg [ringmos_margins $kind $w]
-        set shapes [dict create \
+        return [ring_inner $kind [dict create \
             diff [dict get $mosd diff] \
             poly [bbox {*}[dict get $mosd poly]] \
             pc   [bbox {*}[dict get $mosd pc]] \
             li   [bbox {*}[dict get $mosd li] {*}[dict get $mosd lipad]] \
-            m1   [bbox {*}[dict get $mosd m1]]]
-        set need {}
-        dict for {k bb} $shapes {
-            if {[llength $bb] != 4} continue
-            lappend need [grow $bb [dict get $mg $k]]
-        }
-        lassign [bbox {*}$need] x1 y1 x2 y2
-        set x1 [snap $x1]; set y1 [snap $y1]
-        set x2 [expr {-[snap [expr {-$x2}]]}]; set y2 [expr {-[snap [expr {-$y2}]]}]
-        # the guardring's own least inner side (one contact a side)
-        set least [expr {2 * [rule licon.1] + 2 * [rule licon.2] - $w}]
-        foreach {a b} {x1 x2 y1 y2} {
-            set short [expr {$least - ([set $b] - [set $a])}]
-            if {$short > 1e-9} {
-                set h [expr {-[snap [expr {-$short / 2.0}]]}]
-                set $a [expr {[set $a] - $h}]; set $b [expr {[set $b] + $h}]
-            }
-        }
-        return [list $x1 $y1 $x2 $y2]
+            m1   [bbox {*}[dict get $mosd m1]]] $w]
     }
 
     proc ringmos {args} {

@@ -35,5 +35,5 @@ set rows [list \
         figure bw agg min min 120e6 unit Hz bench bandwidth levels $levels7 corners all built 1] \
     noise [list kind stretch text "sampled noise, from trnoise sized against .noise" \
         figure noise agg max max 51.7e-6 unit V bench noise levels {} corners all built 0 \
-        why "no trnoise/.noise bench yet (issue 2 builds the four deterministic benches only)"] \
+        why "no trnoise/.noise bench yet (the benches are the four deterministic ones: ron, pedestal, leakage, bandwidth)"] \
 ]

@@ -1,6 +1,6 @@
 # Layout targets of the track-and-hold's wiring couplings (not rows of the
-# specification: they gate nothing). Set by the issue that rebuilt the layout on the
-# split-dummy switch ("Milestone 1, part 1", item 5): the extracted clk-out and
+# specification: they gate nothing), set for the layout on the split-dummy switch
+# (Deskim requirements, Milestone 1: "unit switch with an abutting split dummy"): the extracted clk-out and
 # clkb-out couplings equal within 30 aF (1 aF of net clock coupling is about 1.8 uV of
 # pedestal at 3.3 V), and the in-out wiring coupling under 0.3 fF (hold feedthrough).
 # checks/summary.tcl prints each with the value of build/extract/summary.txt, met or

@@ -53,7 +53,7 @@ beside the bench figures, rewriting `docs/hand-vs-sim.md`).
 Every binding row of the specification (Deskim requirements, Milestone 2) is met at all
 nine corners on the schematic and on the extracted netlist, and is recorded in
 `spec/met.tcl`, so CI fails when one of them misses. The stretch row "bandwidth
-≥ 120 MHz" is not met (worst 65.9 MHz extracted at ss, 3.0 V, 125 °C, `docs/tah-figures.md`); the stretch row
+≥ 120 MHz" is not met (worst 65.86 MHz extracted at ss, 3.0 V, 125 °C, `docs/tah-figures.md`); the stretch row
 "sampled noise" has no bench yet. `make all` prints the list of unmet figures, with every
 row, block, view and fault of the requirements that is not built yet.
 

@@ -97,8 +97,8 @@ fingers of 1.6 µm, one at each end of M1, so M1 : MD = 2 : 1 by construction. T
 says `M1 W=6.4 nf=4`, `MD W=3.2 nf=2`, with the drawn strip's diffusion areas.
 
 Wiring couplings of the whole cell, Magic R+C extraction (`flow/extract.tcl`,
-`build/extract/summary.txt`; the run of `.ci/run` on commit 22148c9, 2026-12-17, whose
-figures are in `docs/tah-figures.md`): clk-out 352.5 aF, clkb-out 337.9 aF (14.6 aF apart; target 30 aF),
+`build/extract/summary.txt`; the run of `.ci/run` on commit 0a49c9b, 2026-12-17, whose
+figures are in `docs/tah-figures.md`): clk-out 352.4 aF, clkb-out 337.8 aF (14.6 aF apart; target 30 aF),
 in-out 743.3 aF (target 300 aF: missed). The earlier layout had clk-out 454 aF against
 clkb-out 313 aF, which set its extracted pedestal (−223 µV mid-range at tt); with the clock
 couplings now within 15 aF the extracted pedestal has the schematic's sign (+114 µV worst at

@@ -1,9 +1,11 @@
 # Track-and-hold: figures after extraction, every corner
 
 The tables below are `build/report/summary.md` as written by `make all`, run by
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 22148c9 beside a
-copy of `shared/` (2026-12-17; two cores; `.ci/run` took 1063 s in all, `make all` about
-600 s of it, and closed `220 passed, 0 failed`), copied here unchanged. The layout is the
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of commit 0a49c9b
+beside a read-only copy of `shared/` (2026-12-17; two cores; `.ci/run` took 943 s in all
+and closed `220 passed, 0 failed`), copied here unchanged. (Runs on 22148c9 and a2973c8,
+before MI2's n-tap ring took the n-kind margins, gave the same figures within 0.3 µV of
+pedestal and 0.1 aF of coupling.) The layout is the
 one rebuilt on the split-dummy switch (`primitives/switch.tcl`: M1 four fingers of 1.6 µm,
 MD one finger of 1.6 µm at each end of M1, each device in its own guard ring). Values are
 those of `checks/figures.tcl`: the worst over the seven input levels (0 to 40 % of each
@@ -16,9 +18,9 @@ the signal nets in, out, clk and clkb; capacitance on every net), simulated with
 models; "schematic" is `cells/tah.spice`.
 
 Notes on the extracted figures:
-- The extracted wiring couplings to `out` are clk 352.5 aF and clkb 337.9 aF (14.6 aF
+- The extracted wiring couplings to `out` are clk 352.4 aF and clkb 337.8 aF (14.6 aF
   apart, within the layout's 30 aF target), so the extracted pedestal keeps the
-  schematic's sign: +114 µV worst at tt against +201 µV on the schematic. The earlier
+  schematic's sign: +114.3 µV worst at tt against +200.9 µV on the schematic. The earlier
   layout had clk-out 454 aF against clkb-out 313 aF and an extracted pedestal of about
   −223 µV mid-range at tt. How the couplings were balanced: `docs/sizing.md`, "Layout on
   the split-dummy switch".
@@ -27,8 +29,8 @@ Notes on the extracted figures:
 - The extracted R_on is 57 to 70 Ω over the schematic's at each corner (wire and contact
   resistance of the switch's columns, as Magic's `extresist` gives it), so the extracted
   bandwidth is 10 to 17 % under the schematic's (most at the fast corners, where R_on is
-  small); the worst, 65.85 MHz at ss, 3.0 V, 125 °C, passes the binding 60 MHz row with
-  9.7 % margin.
+  small); the worst, 65.86 MHz at ss, 3.0 V, 125 °C, passes the binding 60 MHz row with
+  9.8 % margin.
 - The extraction puts 84 fF of wiring capacitance from `out` to vss, most of it metal4
   over metal3 across the MiM area, on top of the MiM model's 1.80 pF; part of it
   duplicates the model's own plate capacitance and is not corrected yet, which lowers the
@@ -37,21 +39,21 @@ Notes on the extracted figures:
   reaches the devices through milliohm extraction resistors): the 227 fA at −40 °C is
   that floor, not a device current.
 
-Run: make all, commit 22148c9, 2026-12-17
+Run: make all, commit 0a49c9b, 2026-12-17
 
 ### extracted netlist
 
 | corner | ron_worst (<= 1.5 kohm) | ped_worst (<= 500 uV) | ped_mid (>= -500 uV, <= 500 uV) | leak_worst (<= 10 nA) | droop (<= 10 kV/s) | bw_worst (>= 60 MHz) | bw_stretch (>= 120 MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_3v3_27 | 741.7 ohm PASS | 114 uV PASS | 16.03 uV PASS | 7.731 pA PASS | 4.093 V/s PASS | 113.5 MHz PASS | 113.5 MHz FAIL |
-| ss_3v0_125 | 1.276 kohm PASS | 55.84 uV PASS | -1.785 uV PASS | 416.8 pA PASS | 220.7 V/s PASS | 65.85 MHz PASS | 65.85 MHz FAIL |
-| ss_3v0_m40 | 776.6 ohm PASS | 87.69 uV PASS | 3.36 uV PASS | 28.42 fA PASS | 15.05 mV/s PASS | 108.2 MHz PASS | 108.2 MHz FAIL |
-| ss_3v6_125 | 980.5 ohm PASS | 97.37 uV PASS | 10.93 uV PASS | 464.8 pA PASS | 246.1 V/s PASS | 85.91 MHz PASS | 85.91 MHz FAIL |
-| ss_3v6_m40 | 573.7 ohm PASS | 154.9 uV PASS | 26.02 uV PASS | 227.4 fA PASS | 120.4 mV/s PASS | 146.9 MHz PASS | 146.9 MHz PASS |
-| ff_3v0_125 | 1.005 kohm PASS | 81.59 uV PASS | 8.849 uV PASS | 2.074 nA PASS | 1.098 kV/s PASS | 83.76 MHz PASS | 83.76 MHz FAIL |
-| ff_3v0_m40 | 607.7 ohm PASS | 122.7 uV PASS | 18.36 uV PASS | 113.7 fA PASS | 60.2 mV/s PASS | 138.6 MHz PASS | 138.6 MHz PASS |
-| ff_3v6_125 | 808.9 ohm PASS | 131 uV PASS | 26.2 uV PASS | 2.349 nA PASS | 1.244 kV/s PASS | 104.2 MHz PASS | 104.2 MHz FAIL |
-| ff_3v6_m40 | 481.8 ohm PASS | 200.4 uV PASS | 47.8 uV PASS | 227.4 fA PASS | 120.4 mV/s PASS | 175.1 MHz PASS | 175.1 MHz PASS |
+| tt_3v3_27 | 741.7 ohm PASS | 114.3 uV PASS | 16.22 uV PASS | 7.731 pA PASS | 4.093 V/s PASS | 113.5 MHz PASS | 113.5 MHz FAIL |
+| ss_3v0_125 | 1.276 kohm PASS | 56.02 uV PASS | -1.658 uV PASS | 416.8 pA PASS | 220.7 V/s PASS | 65.86 MHz PASS | 65.86 MHz FAIL |
+| ss_3v0_m40 | 776.6 ohm PASS | 87.94 uV PASS | 3.523 uV PASS | 28.42 fA PASS | 15.05 mV/s PASS | 108.2 MHz PASS | 108.2 MHz FAIL |
+| ss_3v6_125 | 980.5 ohm PASS | 97.63 uV PASS | 11.1 uV PASS | 464.8 pA PASS | 246.1 V/s PASS | 85.92 MHz PASS | 85.92 MHz FAIL |
+| ss_3v6_m40 | 573.7 ohm PASS | 155.2 uV PASS | 26.26 uV PASS | 227.4 fA PASS | 120.4 mV/s PASS | 147 MHz PASS | 147 MHz PASS |
+| ff_3v0_125 | 1.005 kohm PASS | 81.79 uV PASS | 8.989 uV PASS | 2.074 nA PASS | 1.098 kV/s PASS | 83.76 MHz PASS | 83.76 MHz FAIL |
+| ff_3v0_m40 | 607.7 ohm PASS | 123 uV PASS | 18.54 uV PASS | 113.7 fA PASS | 60.2 mV/s PASS | 138.6 MHz PASS | 138.6 MHz PASS |
+| ff_3v6_125 | 808.9 ohm PASS | 131.3 uV PASS | 26.4 uV PASS | 2.349 nA PASS | 1.244 kV/s PASS | 104.2 MHz PASS | 104.2 MHz FAIL |
+| ff_3v6_m40 | 481.8 ohm PASS | 200.9 uV PASS | 48.08 uV PASS | 227.4 fA PASS | 120.4 mV/s PASS | 175.1 MHz PASS | 175.1 MHz PASS |
 
 ### schematic netlist
 
@@ -71,8 +73,8 @@ Run: make all, commit 22148c9, 2026-12-17
 
 | coupling | aF |
 | --- | --- |
-| clk-out | 352.5 |
-| clkb-out | 337.9 |
+| clk-out | 352.4 |
+| clkb-out | 337.8 |
 | in-out | 743.3 |
 
 | target | value | verdict |

@@ -132,7 +132,7 @@ netlist at tt, 27 °C, input 0.2 VDD (486.7 Ω as drawn):
 | li only on the columns (metal1 kept at the via stacks and the out bar) | 330 aF | 523.2 Ω (+7.5 %) |
 
 None reaches 300 aF; the full metal1 columns are kept: the extracted bandwidth margin is
-9.7 % at ss 3.0 V 125 °C and would shrink by about the R_on increase. The in-out coupling
+9.8 % at ss 3.0 V 125 °C and would shrink by about the R_on increase. The in-out coupling
 gives a hold feedthrough of about 743 aF / 1.89 pF = 3.9e-4 (0.52 mV for a 1.32 V input move
 during hold); it is not a row of the specification.
 

@@ -101,7 +101,9 @@ $(B)/extract/tah_rc.spice: $(B)/layout/tah.gds flow/extract.tcl flow/kit.tcl
 
 # One figure file per netlist and corner (docs/conventions.md); benches/run.tcl
 # deletes the old file first and writes a new one only from a clean ngspice run.
-FIGS := $(foreach c,$(CORNERS),$(B)/figures/schematic/$(c).fig $(B)/figures/extracted/$(c).fig)
+# The extracted benches (the longer runs) come first in the list, so that with -j they
+# start first and the short schematic runs fill in beside them.
+FIGS := $(foreach c,$(CORNERS),$(B)/figures/extracted/$(c).fig) $(foreach c,$(CORNERS),$(B)/figures/schematic/$(c).fig)
 figures: $(FIGS)
 $(B)/figures/schematic/%.fig: cells/tah.spice $(wildcard benches/*)
 	tclsh benches/run.tcl -netlist cells/tah.spice -name schematic -corner $*

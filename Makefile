@@ -1,8 +1,10 @@
 # Deskim: the track-and-hold from Magic layout through sign-off to post-layout figures.
-#   make all    a fresh run: deletes the last run's outputs and verdicts, then layout,
-#               Magic and KLayout DRC, LVS, extraction, benches on the schematic and the
-#               extracted netlist at every corner run, figure table, summary, unmet list,
-#               and last `make gates`: every gate's verdict, exit 1 unless all are PASS
+#   make all    a fresh run: deletes the last run's outputs and verdicts, then the stages
+#               (STAGES) layout, Magic and KLayout DRC, LVS, ring check, primitives,
+#               extraction with the MiM counted once (gate mim), and the report: benches
+#               on the schematic and the extracted netlist at every corner run, figure
+#               table, summary, unmet list; prints the time of each stage, and last
+#               `make gates`: every gate's verdict, exit 1 unless all are PASS
 #   make test   make all, then every test (tests/all.tcl), closing "N passed, N failed";
 #               exit 1 when make all or a test failed
 # Outputs go to build/, gate verdicts to build/gates/<gate>.verdict. Needs $PDK_ROOT
@@ -35,7 +37,9 @@ JOBS     ?= 2
 B        := build
 # gate verdicts of this run (checks/gate.tcl and checks/figures.tcl write them)
 G        := $(B)/gates
-GATES    := magic-drc klayout-drc lvs port-order ring primitives figures
+GATES    := magic-drc klayout-drc lvs port-order ring primitives mim figures
+# the stages of make all, in order (each runs whatever the one before it left)
+STAGES   := layout drc lvs ring primitives extract report
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 
 LAYOUT_SRC := tech/rules.tcl $(wildcard primitives/*.tcl) cells/tah_layout.tcl cells/tah_params.tcl flow/layout.tcl flow/kit.tcl
@@ -48,13 +52,12 @@ CORNERS    := $(shell tclsh flow/corners.tcl)
 # files that this run's gates wrote (deleted first, with every report of the last run).
 all:
 	rm -rf $(G) $(B)/layout $(B)/drc $(B)/lvs $(B)/ring $(B)/extract $(B)/figures $(B)/report $(B)/primitives
-	mkdir -p $(G)
-	-$(MAKE) --no-print-directory layout
-	-$(MAKE) --no-print-directory drc
-	-$(MAKE) --no-print-directory lvs
-	-$(MAKE) --no-print-directory ring
-	-$(MAKE) --no-print-directory primitives
-	-$(MAKE) --no-print-directory report
+	mkdir -p $(G) $(B)
+	@rm -f $(B)/stages.txt; for s in $(STAGES); do \
+	    t=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$s || echo "make all: stage $$s failed (its gate says so below)"; \
+	    echo "stage $$s $$(( $$(date +%s) - t )) s" >> $(B)/stages.txt; \
+	done; echo "Time per stage (s, JOBS=$(JOBS)):"; cat $(B)/stages.txt
 	@$(MAKE) --no-print-directory gates
 
 # flow/layout.tcl deletes the old pair first and writes both files only on success.
@@ -92,9 +95,16 @@ ring: $(B)/layout/tah.gds
 	rc=$$?; cat $(B)/ring/ringcheck.out; \
 	tclsh checks/gate.tcl -gates $(G) ring $(B)/ring/tah.txt $$([ $$rc -le 1 ] && echo $$rc || echo 2)
 
-extract: $(B)/extract/tah_rc.spice
-$(B)/extract/tah_rc.spice: $(B)/layout/tah.gds flow/extract.tcl flow/kit.tcl
-	rm -f $@
+# Extraction, and the check that the MiM is counted once (checks/mimcheck.tcl, gate
+# mim). flow/extract.tcl replaces tah_rc.spice only when its content changed, so
+# that make does not rerun the extracted benches for an unchanged netlist; on an
+# error it leaves no netlist behind.
+extract:
+	rm -f $(G)/mim.verdict $(B)/extract/mimcheck.txt
+	mkdir -p $(G)
+	-$(MAKE) --no-print-directory $(B)/extract/tah_rc.spice
+	tclsh checks/mimcheck.tcl -gates $(G)
+$(B)/extract/tah_rc.spice: $(B)/layout/tah.gds flow/extract.tcl flow/kit.tcl flow/mimbare.tcl flow/mimfix.tcl primitives/mimcap.tcl
 	mkdir -p $(B)/extract
 	$(MAGIC) flow/extract.tcl > $(B)/extract/extract.log 2>&1 || { tail -20 $(B)/extract/extract.log; exit 1; }
 	test -s $@

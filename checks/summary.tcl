@@ -93,6 +93,34 @@ if {![file readable [dict get $opt -couplings]]} {
         lappend out "| [dict get $t text] [dict get $t max] aF | [format %.1f $v] aF | $verdict |"
     }
     lappend out ""
+    # the hold node with the MiM counted once (flow/extract.tcl, checks/mimcheck.tcl)
+    lappend out "### hold node: MiM counted once (gate mim)" ""
+    foreach {re label} {
+        {^mim device (\S+) top (\S+) bot (\S+) w (\S+) l (\S+) bare (\S+) fF$} device
+        {^parasitic C out-vss raw = (\S+) fF$} raw
+        {^parasitic C out-vss corrected = (\S+) fF$} corrected
+        {^parasitic C on out, all raw = (\S+) fF$} allraw
+        {^parasitic C on out, all corrected = (\S+) fF$} allcorr
+    } {
+        set m [regexp -line -inline $re $ct]
+        set val($label) [expr {[llength $m] ? [lrange $m 1 end] : "not found"}]
+    }
+    lappend out "| figure | fF |" "| --- | --- |" \
+        "| bare-MiM top-to-bottom capacitance taken off ([lindex $val(device) 0], [lindex $val(device) 3] x [lindex $val(device) 4] um) | [lindex $val(device) 5] |" \
+        "| out-vss parasitic, raw (Magic's netlist) | $val(raw) |" \
+        "| out-vss parasitic, corrected | $val(corrected) |" \
+        "| all parasitic C on out, raw | $val(allraw) |" \
+        "| all parasitic C on out, corrected | $val(allcorr) |"
+    set mc [file join [file dirname [dict get $opt -couplings]] mimcheck.txt]
+    if {[file readable $mc]} {
+        set fm [open $mc]; set mt [read $fm]; close $fm
+        if {[regexp -line {^(\S+)\s+hold\s+out\s+(.*)$} $mt -> v text]} {
+            lappend out "" "Hold node ($v): $text"
+        }
+    } else {
+        lappend out "" "no $mc: the MiM check did not run"
+    }
+    lappend out ""
 }
 file mkdir [file dirname [dict get $opt -out]]
 set f [open [dict get $opt -out] w]

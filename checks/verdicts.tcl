@@ -14,7 +14,7 @@ if {[lindex $argv 0] eq "-dir"} {
     set dir [lindex $argv 1]
     set argv [lrange $argv 2 end]
 }
-set gates [expr {[llength $argv] ? $argv : {magic-drc klayout-drc lvs port-order ring primitives figures}}]
+set gates [expr {[llength $argv] ? $argv : {magic-drc klayout-drc lvs port-order ring primitives mim figures}}]
 
 set bad {}
 puts "Gates of this run ($dir):"

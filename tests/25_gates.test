@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root checks signoff.tcl]
 
-set ::gates {magic-drc klayout-drc lvs port-order ring primitives figures}
+set ::gates {magic-drc klayout-drc lvs port-order ring primitives mim figures}
 
 # Run make in `dir` without the variables of a make this test may run under, with
 # PATH replaced when `path` is given. Returns {exit-status output}.

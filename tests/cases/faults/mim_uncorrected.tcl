@@ -1,0 +1,7 @@
+# DELIBERATE TEST BUG (the MiM counted twice), applied by tests/35_mim.test to a copy
+# of flow/extract.tcl, never to the project: the netlist for simulation is Magic's
+# netlist as written, with no capacitance taken off between the MiM's plate nets, so
+# the metal4-over-metal3 area and rim fringe across the capm (75.86 fF at 29.8 um)
+# stand beside the model's own plate capacitance. checks/mimcheck.tcl must fail it.
+damage flow/extract.tcl {    lassign [deskim_mim_correct $raw [file join $out mimbare]] net mims corr} {    lassign [deskim_mim_correct $raw [file join $out mimbare]] net mims corr
+    set net $raw}

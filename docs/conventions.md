@@ -18,7 +18,9 @@ Paths are relative to the repository root. Everything generated goes under `buil
 
 ## Netlists the benches run on
 - `schematic`: `cells/tah.spice`
-- `extracted`: `build/extract/tah_rc.spice` (Magic, flattened, R and C), same subckt name and port order.
+- `extracted`: `build/extract/tah_rc.spice` (Magic, flattened, R and C, each MiM's double count
+  taken off: `flow/mimfix.tcl`), same subckt name and port order. Magic's netlist as written is
+  `build/extract/tah_rc_raw.spice`; the benches never run it.
 
 ## Corner names
 `<process>_<vdd>_<temp>`: `tt_3v3_27`, `ss_3v0_125`, `ff_3v6_m40`, ... (`m40` = -40 degC).
@@ -44,8 +46,9 @@ One record a line, whitespace separated, `#` starts a comment:
 Any line that is not one of these is an unparsed line, and the checker reports ERROR.
 
 ## Gate verdict files (`build/gates/<gate>.verdict`)
-Gates: `magic-drc`, `klayout-drc`, `lvs`, `port-order` (written by `checks/gate.tcl -gates DIR`)
-and `figures` (`checks/figures.tcl -gates DIR`). First line the verdict, `PASS`, `FAIL` or
+Gates: `magic-drc`, `klayout-drc`, `lvs`, `port-order`, `ring`, `primitives` (written by
+`checks/gate.tcl -gates DIR`), `mim` (`checks/mimcheck.tcl -gates DIR`: the MiM counted once in
+the extracted netlist) and `figures` (`checks/figures.tcl -gates DIR`). First line the verdict, `PASS`, `FAIL` or
 `ERROR`; then one message a line. `make all` deletes `build/gates/` before it runs anything,
 and each gate deletes its own file before it runs; `make gates` (`checks/verdicts.tcl`) passes
 only when every file is there and says `PASS`.

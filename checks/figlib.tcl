@@ -351,6 +351,8 @@ proc deskim::fig::evaluate {rows corners netlists loader} {
             }
             foreach {rname row} $rows {
                 if {![dict get $row built]} continue
+                # a row judged on some netlists only (e.g. the sampled noise, extracted)
+                if {[dict exists $row netlists] && $netlist ni [dict get $row netlists]} continue
                 set r [dict create row $rname corner $cname netlist $netlist]
                 set rv [row_value $row $parsed]
                 dict set r detail [dict get $rv detail]
@@ -377,10 +379,15 @@ proc deskim::fig::evaluate {rows corners netlists loader} {
             # the independent check of each figure, on the levels of its first row
             foreach first [dict keys $::deskim::fig::pairs] {
                 set levels {}
+                set skip 0
                 foreach {rname row} $rows {
-                    if {[dict get $row figure] eq $first} { set levels [dict get $row levels]; break }
+                    if {[dict get $row figure] eq $first} {
+                        set levels [dict get $row levels]
+                        set skip [expr {![dict get $row built] || ([dict exists $row netlists] && $netlist ni [dict get $row netlists])}]
+                        break
+                    }
                 }
-                if {$levels eq ""} continue
+                if {$levels eq "" || $skip} continue
                 set r [agreement $first $levels $parsed]
                 dict set r row "agree_$first"
                 dict set r corner $cname

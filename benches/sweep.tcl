@@ -2,8 +2,8 @@
 # (the same device lines and diffusion estimates as cells/tah.spice), runs benches/run.tcl
 # on it at the corners, and prints the worst figures per corner.
 #
-#   tclsh benches/sweep.tcl -tag <name> [-wu 3.2] [-nu 2] [-l 0.5] [-wi 1.0] [-li 0.5]
-#                           [-chw 29.8] [-chl 29.8] [-corners {...}] [-j 8]
+#   tclsh benches/sweep.tcl -tag <name> [-wu 3.79] [-nu 2] [-l 0.5] [-wi 1.0] [-li 0.5]
+#                           [-nc 2] [-chw 22.9] [-chl 22.9] [-corners {...}] [-j 8]
 #                           [-build /tmp/deskim_sweep]
 #   tclsh benches/sweep.tcl -table <figure folder>     (only print the table)
 #
@@ -25,7 +25,7 @@ set Li 0.28
 set Le 0.285
 set Lv 0.6
 
-proc cell_text {wu nu l wi li chw chl} {
+proc cell_text {wu nu l wi li chw chl {nc 1}} {
     global Li Le Lv
     set f {x {format %.4g $x}}
     set wf [expr {$wu / 2.0}]
@@ -49,7 +49,11 @@ proc cell_text {wu nu l wi li chw chl} {
     append s "XMI2 clkb clk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=[apply $f $w2] L=$li nf=1\
  ad=[apply $f [expr {$Lv*$w2}]] pd=[apply $f [expr {2*$Lv+2*$w2}]]\
  as=[apply $f [expr {$Lv*$w2}]] ps=[apply $f [expr {2*$Lv+2*$w2}]]\n"
-    append s "XCH  out vss sky130_fd_pr__cap_mim_m3_1 W=$chw L=$chl\n.ends tah\n"
+    # C_H: nc MiM units of chw x chl in parallel
+    for {set i 0} {$i < $nc} {incr i} {
+        append s "XCH$i out vss sky130_fd_pr__cap_mim_m3_1 W=$chw L=$chl\n"
+    }
+    append s ".ends tah\n"
     return $s
 }
 
@@ -112,7 +116,7 @@ proc table {dir corners} {
         [dict get $W ped] [dict get $W pedm] [dict get $W leak] [dict get $W droop] [dict get $W bw]]
 }
 
-array set opt {-tag {} -wu 3.2 -nu 2 -l 0.5 -wi 1.0 -li 0.5 -chw 29.8 -chl 29.8 -corners {} -j 8
+array set opt {-tag {} -wu 3.79 -nu 2 -l 0.5 -wi 1.0 -li 0.5 -nc 2 -chw 22.9 -chl 22.9 -corners {} -j 8
                -build /tmp/deskim_sweep -table {}}
 if {[llength $argv] % 2} { puts stderr "sweep.tcl: odd argument list"; exit 2 }
 foreach {k v} $argv {
@@ -137,7 +141,7 @@ set build [file normalize $opt(-build)]
 file mkdir [file join $build sweep]
 set net [file join $build sweep $opt(-tag).spice]
 set f [open $net w]
-puts -nonewline $f [cell_text $opt(-wu) $opt(-nu) $opt(-l) $opt(-wi) $opt(-li) $opt(-chw) $opt(-chl)]
+puts -nonewline $f [cell_text $opt(-wu) $opt(-nu) $opt(-l) $opt(-wi) $opt(-li) $opt(-chw) $opt(-chl) $opt(-nc)]
 close $f
 
 # run the corners, -j at a time
@@ -170,6 +174,6 @@ proc reap {ch} {
 set alldone 0
 start_next
 if {!$alldone} { vwait alldone }
-puts "sweep $opt(-tag): wu $opt(-wu) nu $opt(-nu) l $opt(-l) wi $opt(-wi) li $opt(-li) chw $opt(-chw) chl $opt(-chl)"
+puts "sweep $opt(-tag): wu $opt(-wu) nu $opt(-nu) l $opt(-l) wi $opt(-wi) li $opt(-li) nc $opt(-nc) chw $opt(-chw) chl $opt(-chl)"
 table [file join $build figures $opt(-tag)] $corners
 exit [expr {$failed ? 1 : 0}]

@@ -3,17 +3,17 @@
 #
 # Floorplan (x right, y up; every coordinate derived from rules/params):
 #
-#          metal4 strip (out) ========================+ landing (via2/via3)
-#   +----------------------+                          | out lead (metal2)
-#   |                      |   +-- p-tap ring (vss) --+-----------+
-#   |   C_H  MiM cap       |   |  out bar (metal2)                 |
-#   |   metal3 bottom      |   |  D | M1 M1 M1 M1 | D   (switch)   |
-#   |   plate (vss),       |tab|  clk row (li), clkb row (li)      |
-#   |   metal4 top (out)   |===|  in bar (metal3)                  |
-#   |                      |   +--- clk | clkb (metal2) ----------+  in (metal3)
-#   |                      |   +-- p-tap ring: MI1 (vss) ---------+  jogs right
-#   |                      |   +-- n-tap ring in nwell: MI2 (vdd)-+  and down
-#   +----------------------+        clk pin (metal2)          in pin (metal3)
+#                               metal4 strip (out) ===========+ landing (via2/via3)
+#   +-------------+ +-------------+                          | out lead (metal2)
+#   |             | |             |   +-- p-tap ring (vss) --+-----------+
+#   | C_H unit    | | C_H unit 0  |   |  out bar (metal2)                 |
+#   | nc-1 ...    | | MiM cap     |   |  D | M1 M1 M1 M1 | D   (switch)   |
+#   |             |=| metal3 bot- |tab|  clk row (li), clkb row (li)      |
+#   |             | | tom (vss),  |===|  in bar (metal3)                  |
+#   |             | | metal4 top  |   +--- clk | clkb (metal2) ----------+  in (metal3)
+#   +-------------+ | (out)       |   +-- p-tap ring: MI1 (vss) ---------+  jogs right
+#   one metal3      +-------------+   +-- n-tap ring in nwell: MI2 (vdd)-+  and down
+#   bottom plate                           clk pin (metal2)          in pin (metal3)
 #
 # Switch: deskim::unitswitch (split dummy, nu units of two fingers of wu/2)
 # with its own p-tap ring. Its leads: out (metal2) up to the landing and the
@@ -31,8 +31,13 @@
 # column and clkb's left (unitswitch -kside r), the clkb line the nearer of the
 # two to the MiM's top-plate edge. The couplings of the whole cell are printed
 # with its figures (docs/tah-figures.md).
-# C_H: deskim::mimcap left of the switch's ring; its metal3 bottom plate (vss)
-# reaches the ring's left side through a metal3 tab and a via2/via1 stack.
+# C_H: nc equal MiM units (deskim::mimcap, each chw x chl, under the kit
+# generator's 30 um a side) in a row left of the switch's ring, capm.2a apart;
+# their metal3 bottom plates are one plate (metal3 drawn across each gap: the
+# bottom-plate spacing capm.2b is then not needed), their metal4 top plates are
+# joined across each gap by a metal4 bridge. Unit 0, the nearest to the switch,
+# takes the out strip (metal4) from the landing; the bottom plate (vss) reaches
+# the ring's left side through a metal3 tab and a via2/via1 stack from unit 0.
 # The net clkb carries a plain label (no port): Magic's R+C extraction
 # (extresist) drops the coupling capacitors of an unlabelled net.
 # Ports are made in the order in out clk vdd vss.
@@ -47,8 +52,8 @@ unset _f _tah_here _tah_root
 
 namespace eval deskim {
     defparams tah_layout {
-        {params {} "the tah_params dict (keys wu nu l wi li chw chl, see tah_sizes)"
-            {[llength $v] % 2 == 0 && [llength [lmap k {wu nu l wi li chw chl} {if {[dict exists $v $k]} continue; set k}]] == 0}}
+        {params {} "the tah_params dict (keys wu nu l wi li nc chw chl, see tah_sizes)"
+            {[llength $v] % 2 == 0 && [llength [lmap k {wu nu l wi li nc chw chl} {if {[dict exists $v $k]} continue; set k}]] == 0}}
         {vss_cuts 3 "rows of via2 cuts joining the MiM bottom plate to the switch's ring"
             {[string is integer -strict $v] && $v >= 1}}
     }
@@ -62,9 +67,10 @@ namespace eval deskim {
         {wi  1.0  "inverter NMOS width, um (PMOS = 2*wi)"
             {[ongrid $v] && $v >= [rule difftap.2] && $v - 2 * [rule licon.5c] >= [viasize via1]}}
         {li  0.5  "inverter channel length, um" {[ongrid $v] && $v >= [rule poly.13]}}
-        {chw 28.0 "hold capacitor drawn width, um"
+        {nc  1    "MiM units of the hold capacitor (in parallel)" {[string is integer -strict $v] && $v >= 1}}
+        {chw 28.0 "hold capacitor unit drawn width, um"
             {[ongrid $v] && $v >= [rule capm.1] && $v - 2 * ([rule capm.4] - [rule via3.4]) >= [viasize via3]}}
-        {chl 28.0 "hold capacitor drawn length, um"
+        {chl 28.0 "hold capacitor unit drawn length, um"
             {[ongrid $v] && $v >= [rule capm.1] && $v - 2 * ([rule capm.4] - [rule via3.4]) >= [viasize via3]}}
     }
 
@@ -107,7 +113,7 @@ namespace eval deskim {
     proc tah_layout {args} {
         set p [getparams tah_layout $args]
         set tp [dict get $p params]
-        set sz [getparams tah_sizes [concat {*}[lmap k {wu nu l wi li chw chl} {list -$k [dict get $tp $k]}]]]
+        set sz [getparams tah_sizes [concat {*}[lmap k {wu nu l wi li nc chw chl} {list -$k [dict get $tp $k]}]]]
         dict with sz {}
 
         set c   [rule licon.1]
@@ -194,7 +200,7 @@ namespace eval deskim {
         set land [via_stack -r $R -levels {via2 via3}]
         set lm3 [dict get $land metal3]
 
-        # ---- MiM cap left of the switch's ring ----
+        # ---- C_H: nc MiM units in a row left of the switch's ring ----
         # capm.11 from the landing's metal3 and capm.2b from every other
         # metal3 hold by placing the bottom plate left of the ring
         set cx2 [min [expr {$sx1 - [rule capm.3] - [rule met3.2]}] \
@@ -205,6 +211,26 @@ namespace eval deskim {
         set cy1 [expr {$cy2 - $chl}]
         set cap [mimcap -w $chw -l $chl -x $cx1 -y $cy1]
         set capm3 [dict get $cap m3]
+        set caps [list $cap]
+        set cgap [rule capm.2a]
+        # the bridge joining two top plates, centred on the units: a fifth of the
+        # unit's length, and over 3 um (the kit's "large metal4" of met4.5a/b) so
+        # that it is large metal4 itself: a narrower bridge leaves two strips of the
+        # plates' 0.4 um halo on it, 0.04 um apart across the 0.84 um gap, which
+        # Magic's met4.5a flags (drc(full)); the whole length when the unit is shorter
+        set bh [snap [min $chl [max 3.1 [expr {$chl / 5.0}]]]]
+        set by [snap [expr {($cy1 + $cy2 - $bh) / 2.0}]]
+        for {set i 1} {$i < $nc} {incr i} {
+            set prev [lindex $caps end]
+            set ux2 [expr {[lindex [dict get $prev capm] 0] - $cgap}]
+            set u [mimcap -w $chw -l $chl -x [expr {$ux2 - $chw}] -y $cy1]
+            # one bottom plate: metal3 across the gap
+            rect metal3 [lindex [dict get $u m3] 2] [lindex [dict get $u m3] 1] \
+                        [lindex [dict get $prev m3] 0] [lindex [dict get $u m3] 3]
+            # top plates joined: metal4 bridge across the gap
+            rect metal4 [lindex [dict get $u capm] 2] $by [lindex [dict get $prev capm] 0] [expr {$by + $bh}]
+            lappend caps $u
+        }
         set m4s [rect metal4 [expr {$cx2 - [rule met4.1]}] [expr {[lindex $R 1] - $m4e}] \
                              [expr {[lindex $R 2] + $m4e}] [expr {[lindex $R 3] + $m4e}]]
 
@@ -230,8 +256,8 @@ namespace eval deskim {
         pin vdd metal1 [dict get $r2 m1 b] 4
         pin vss metal1 [dict get $sr m1 t] 5
 
-        return [dict create switch $sw mi1 $mi1 mi2 $mi2 ring $sr ring1 $r1 ring2 $r2 cap $cap \
+        return [dict create switch $sw mi1 $mi1 mi2 $mi2 ring $sr ring1 $r1 ring2 $r2 cap $cap caps $caps \
                     nwell $nwell landing $R tab $R2 \
-                    bbox [bbox [dict get $cap bbox] [dict get $sr bbox] [dict get $r2 bbox] $inl $m4s $clkl]]
+                    bbox [bbox {*}[lmap u $caps {dict get $u bbox}] [dict get $sr bbox] [dict get $r2 bbox] $inl $m4s $clkl]]
     }
 }

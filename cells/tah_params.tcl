@@ -8,14 +8,20 @@
 #   l     channel length of M1 and MD, um (kit minimum for g5v0d10v5 is 0.5)
 #   wi    inverter NMOS MI1 width, um (MI2 is 2*wi)
 #   li    inverter channel length, um
-#   chw, chl  hold capacitor cap_mim_m3_1 drawn width and length, um
-# Values chosen by the corner sweep in docs/sizing.md.
+#   nc    MiM units of the hold capacitor C_H: nc equal cap_mim_m3_1 in parallel
+#         (top plates on out, bottom plates on vss); the kit's Magic generator
+#         draws one cap_mim_m3_1 at most 30 x 30 um
+#   chw, chl  drawn width and length of one MiM unit of C_H, um
+# Values chosen by the corner sweep in docs/sizing.md; C_H and W_u resized
+# together (W/C kept) for the sampled-noise row, docs/sizing.md "Hold capacitor
+# of two MiM units".
 set tah_params [dict create \
-    wu  3.2 \
+    wu  3.79 \
     nu  2 \
     l   0.5 \
     wi  1.0 \
     li  0.5 \
-    chw 29.8 \
-    chl 29.8 \
+    nc  2 \
+    chw 22.9 \
+    chl 22.9 \
 ]

@@ -105,9 +105,16 @@ if {![file readable [dict get $opt -couplings]]} {
         set m [regexp -line -inline $re $ct]
         set val($label) [expr {[llength $m] ? [lrange $m 1 end] : "not found"}]
     }
-    lappend out "| figure | fF |" "| --- | --- |" \
-        "| bare-MiM top-to-bottom capacitance taken off ([lindex $val(device) 0], [lindex $val(device) 3] x [lindex $val(device) 4] um) | [lindex $val(device) 5] |" \
-        "| out-vss parasitic, raw (Magic's netlist) | $val(raw) |" \
+    lappend out "| figure | fF |" "| --- | --- |"
+    # one row per MiM device (C_H is nc MiM units)
+    set devs [regexp -all -line -inline {^mim device (\S+) top (\S+) bot (\S+) w (\S+) l (\S+) bare (\S+) fF$} $ct]
+    if {[llength $devs] == 0} {
+        lappend out "| bare-MiM top-to-bottom capacitance taken off (no MiM device line) | not found |"
+    }
+    foreach {- dn dt db dw dl dc} $devs {
+        lappend out "| bare-MiM top-to-bottom capacitance taken off ($dn, $dw x $dl um) | $dc |"
+    }
+    lappend out "| out-vss parasitic, raw (Magic's netlist) | $val(raw) |" \
         "| out-vss parasitic, corrected | $val(corrected) |" \
         "| all parasitic C on out, raw | $val(allraw) |" \
         "| all parasitic C on out, corrected | $val(allcorr) |"

@@ -139,6 +139,7 @@ if {[catch {
     }
     puts $s "mim drawn w=[dict get $tah_params chw] l=[dict get $tah_params chl] um"
     puts $s "mim extracted w=$mw l=$ml um"
+    puts $s "mim units nc=[dict get $tah_params nc] drawn (cells/tah_params.tcl), [llength $mims] MiM devices extracted; the lines above are one unit's"
     if {$ca ne "" && $mw ne ""} {
         set cmod [expr {$ca * $mw * $ml + $cp * 2 * ($mw + $ml)}]
         puts $s [format "mim model tt C = camimc*w*l + cpmimc*2(w+l) = %.3f fF (camimc %s F/um2, cpmimc %s F/um)" [expr {$cmod * 1e15}] $ca $cp]

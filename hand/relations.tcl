@@ -14,8 +14,9 @@
 # Model parameters (Vth against source-to-body voltage, k' = un Cox, Cox, overlap
 # capacitance per width) are not typed in: they come from the ngspice bench
 # hand/model.spice run on the kit's nfet_g5v0d10v5 at the sizing of cells/tah_params.tcl.
-# C_H comes from the drawn size and the kit's cap_mim_m3_1 area and perimeter
-# capacitance, read from the parameter files the kit's combined library includes.
+# C_H comes from the drawn size of one MiM unit (chw x chl), the number of units in
+# parallel (nc) and the kit's cap_mim_m3_1 area and perimeter capacitance, read from
+# the parameter files the kit's combined library includes.
 #
 # One refinement beside the relation as written: un Cox falls with overdrive (mobility
 # degradation and series resistance), so R_on is also given with
@@ -93,7 +94,10 @@ proc deskim::hand::sizing {} {
     } finally {
         interp delete $i
     }
-    foreach k {wu nu l chw chl} { need $p $k }
+    foreach k {wu nu l nc chw chl} { need $p $k }
+    if {![string is integer -strict [dict get $p nc]]} {
+        error "hand relations: parameter 'nc' is not a whole number: '[dict get $p nc]'"
+    }
     return $p
 }
 
@@ -188,7 +192,7 @@ proc deskim::hand::result_line {out marker log} {
 
 # Run the model bench at one corner; returns the checked parameter dict:
 #   corner vdd temp w1 w2 nf1 nf2 l, vth1/vth2 {vsb vth ...}, kp1 kpk1 k01 theta1 cox1 cov1
-#   cgg1 csd1 (and the same with 2), chsim
+#   cgg1 csd1 (and the same with 2), chsim (nc units of the bench's one MiM)
 proc deskim::hand::run_bench {corner outdir} {
     variable vsb_list
     set deck [render_bench $corner $outdir]
@@ -207,7 +211,8 @@ proc deskim::hand::run_bench {corner outdir} {
             dict set p $k$dev [need $d $k$dev]
         }
     }
-    dict set p chsim [need $d chsim]
+    # the bench measures one MiM unit; C_H is nc of them in parallel
+    dict set p chsim [expr {[dict get [sizing] nc] * [need $d chsim]}]
     return $p
 }
 
@@ -271,13 +276,14 @@ proc deskim::hand::mim_params {section} {
     return $r
 }
 
-# C_H of a drawn W x L (um): area and perimeter capacitance, and the model's formula.
-proc deskim::hand::chold {mim w l} {
+# C_H of n drawn W x L (um) MiM units in parallel: area and perimeter capacitance,
+# and the model's formula.
+proc deskim::hand::chold {mim w l {n 1}} {
     set ca [dict get $mim camimc]
     set cp [dict get $mim cpmimc]
-    set c_ap [expr {$ca * $w * $l + $cp * 2.0 * ($w + $l)}]
+    set c_ap [expr {$n * ($ca * $w * $l + $cp * 2.0 * ($w + $l))}]
     set dw [expr {[dict get $mim sw_cap_mim_dw] * 1e6}]
-    set c_mod [expr {[dict get $mim sw_cap_mim_ca] * ($w + $dw) * ($l + $dw)}]
+    set c_mod [expr {$n * [dict get $mim sw_cap_mim_ca] * ($w + $dw) * ($l + $dw)}]
     return [list $c_ap $c_mod]
 }
 
@@ -345,7 +351,7 @@ proc deskim::hand::figures {corner outdir} {
     set sz [sizing]
     set vdd [dict get $p vdd]
     set mim [mim_params [dict get $p process]]
-    lassign [chold $mim [dict get $sz chw] [dict get $sz chl]] ch ch_model
+    lassign [chold $mim [dict get $sz chw] [dict get $sz chl] [dict get $sz nc]] ch ch_model
     dict set p chold $ch
     dict set p chold_model $ch_model
     dict set p mim $mim

@@ -230,7 +230,7 @@ proc deskim::hand::report::main {argv} {
     set vts {}
     foreach lev $levels { lappend vts "[fmt [hv $ht vth_m1 $lev] 1 %.3f] V at $lev·VDD" }
     lappend L "| Vth(Vsb = v_in), gm-max extrapolation | [join $vts {, }] | same | Vgs(gm max) − Id/gm − Vds/2 |"
-    lappend L "" "Source: H (table of sources)." "" "C_H of the drawn [dict get [deskim::hand::sizing] chw] × [dict get [deskim::hand::sizing] chl] µm cap_mim_m3_1 (size from \`cells/tah_params.tcl\`):" \
+    lappend L "" "Source: H (table of sources)." "" "C_H of [dict get [deskim::hand::sizing] nc] drawn [dict get [deskim::hand::sizing] chw] × [dict get [deskim::hand::sizing] chl] µm cap_mim_m3_1 units in parallel (sizes from \`cells/tah_params.tcl\`):" \
         "[fmt [hv $ht chold] 1e12 %.4f] pF from the kit's area and perimeter capacitance (camimc, cpmimc)," \
         "[fmt [hv $ht chold_model] 1e12 %.4f] pF from the cap_mim_m3_1 subcircuit's own formula" \
         "(sw_cap_mim_ca, sw_cap_mim_dw), [fmt [hv $ht chsim] 1e12 %.4f] pF measured by the bench (AC)." \
@@ -367,7 +367,12 @@ between the hand net pedestal and the simulated one, not an error of the individ
     lappend L [format "sqrt(kT/C_H) at 27 °C with C_H = %.4f pF: **%.2f µV rms** (H). With the subcircuit's\
 %.4f pF it would be %.2f µV. This is the analytic estimate; no noise simulation (trnoise or .noise) was run for this report." \
         [expr {[hv $ht chold]*1e12}] [expr {[hv $ht ktc_noise]*1e6}] [expr {[hv $ht chold_model]*1e12}] \
-        [expr {sqrt(1.380649e-23*300.15/[hv $ht chold_model])*1e6}]] ""
+        [expr {sqrt(1.380649e-23*300.15/[hv $ht chold_model])*1e6}]]
+    lappend L [format "The row (≤ 51.7 µV) holds at every corner, so its bound is set at 125 °C: sqrt(kT/C_H) there is\
+**%.2f µV rms** with the same %.4f pF (%.2f µV with the subcircuit's %.4f pF); at −40 °C %.2f µV." \
+        [expr {[deskim::hand::ktc [hv $ht chold] 125.0]*1e6}] [expr {[hv $ht chold]*1e12}] \
+        [expr {[deskim::hand::ktc [hv $ht chold_model] 125.0]*1e6}] [expr {[hv $ht chold_model]*1e12}] \
+        [expr {[deskim::hand::ktc [hv $ht chold] -40.0]*1e6}]] ""
 
     # ---- other corners ----
     if {$hs ne ""} {
@@ -408,6 +413,10 @@ between the hand net pedestal and the simulated one, not an error of the individ
     set ch_noise [deskim::hand::c_noise $vn_max 27.0]
     set mimtxt [deskim::hand::mim_params tt]
     set side_noise [deskim::hand::mim_side $mimtxt $ch_noise]
+    # the row holds at every corner: its least C_H is set at the hottest, 125 degC
+    set ch_noise_hot [deskim::hand::c_noise $vn_max 125.0]
+    set nc [dict get $sz nc]
+    set side_noise_hot [deskim::hand::mim_side $mimtxt [expr {$ch_noise_hot / $nc}]]
     set rtarget [expr {$ron_max / (1.0 + $margin)}]
     set wu_th [expr {$wu * $rw_th / $rtarget}]
     set wu_aw [expr {$wu * $rw_aw / $rtarget}]
@@ -424,15 +433,16 @@ between the hand net pedestal and the simulated one, not an error of the individ
     lappend L [format "| worst R_on at W_u = %s µm, with θ / as written | %.0f Ω / %.0f Ω (at 0.4·VDD) |" $wu $rw_th $rw_aw]
     lappend L [format "| R_on ≤ %.0f Ω (specification) with the margin: R_on,hand ≤ %.0f Ω | W_u ≥ **%.2f µm** (θ); %.2f µm from the relation as written |" $ron_max $rtarget $wu_th $wu_aw]
     lappend L [format "| sqrt(kT/C_H) ≤ %.1f µV at 27 °C | C_H ≥ **%.4f pF**, a square MiM of ≥ %.2f µm side |" [expr {$vn_max*1e6}] [expr {$ch_noise*1e12}] $side_noise]
+    lappend L [format "| sqrt(kT/C_H) ≤ %.1f µV at 125 °C | C_H ≥ **%.4f pF**, %s square MiM units of ≥ %.2f µm side |" [expr {$vn_max*1e6}] [expr {$ch_noise_hot*1e12}] $nc $side_noise_hot]
     lappend L [format "| bandwidth ≥ %.0f MHz at the chosen C_H = %.4f pF, with the margin | W_u ≥ %.2f µm; at W_u = %s µm C_H may go up to %.3f pF |" [expr {$bw_min/1e6}] [expr {$ch*1e12}] $wu_bw60 $wu [expr {$ch_max_60*1e12}]]
     lappend L [format "| stretch bandwidth ≥ %.0f MHz at C_H = %.4f pF, with the margin | W_u ≥ %.2f µm |" [expr {$bw_stretch/1e6}] [expr {$ch*1e12}] $wu_bw120]
     lappend L ""
-    set ok [expr {$wu >= $wu_th && $wu >= $wu_bw60 && $ch >= $ch_noise}]
-    lappend L [format "The sizing in \`cells/tah_params.tcl\` (W_u = %s µm, L = %s µm, C_H %s × %s µm = %.4f pF) %s\
-the binding R_on and bandwidth rows and the noise bound by these relations (R_on with θ) with the margin; it %s the stretch\
+    set ok [expr {$wu >= $wu_th && $wu >= $wu_bw60 && $ch >= $ch_noise_hot}]
+    lappend L [format "The sizing in \`cells/tah_params.tcl\` (W_u = %s µm, L = %s µm, C_H %s × %s × %s µm = %.4f pF) %s\
+the binding R_on and bandwidth rows and the noise bound at 125 °C by these relations (R_on with θ) with the margin; it %s the stretch\
 bandwidth by the hand estimate at $wc. These are hand estimates; the specification's rows are judged on the\
 benches' figures, not on this note." \
-        $wu [dict get $sz l] [dict get $sz chw] [dict get $sz chl] [expr {$ch*1e12}] \
+        $wu [dict get $sz l] $nc [dict get $sz chw] [dict get $sz chl] [expr {$ch*1e12}] \
         [expr {$ok ? "meets" : "does not meet"}] [expr {$wu >= $wu_bw120 ? "meets" : "does not meet"}]]
     if {$wu < $wu_aw} {
         lappend L "" [format "By the relation as written (one constant k', which overstates R_on at the top of the range,\

@@ -19,7 +19,7 @@
 namespace eval deskim::sweep {
     variable points {
         {unitswitch min    {-wf 0.42 -l 0.5  -nu 2 -ring 1}}
-        {unitswitch tah    {-wf 1.6  -l 0.5  -nu 2 -ring 1}}
+        {unitswitch tah    {-wf 1.895 -l 0.5 -nu 2 -ring 1}}
         {unitswitch large  {-wf 5.0  -l 0.5  -nu 6 -ring 1}}
         {unitswitch off    {-wf 2.35 -l 0.65 -nu 4 -ring 1}}
         {guardring  p_min   {-kind p -w 0.41 -pitch 0.36  -size {}}}

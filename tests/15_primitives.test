@@ -137,7 +137,7 @@ test prim-2.8 {reader: a point with other arguments, a row not in the sweep, a r
     set t [clean_table]
     set extra [regsub {total 12} [string map [list "guardring  n_off " "guardring  n_more "] \
         [regexp -inline -line {^guardring  n_off .*\n} $t]] {}]
-    list [ptverdict [table_case args [replace_once $t {-wf 1.6 -l 0.5} {-wf 1.65 -l 0.5}]]] \
+    list [ptverdict [table_case args [replace_once $t {-wf 1.895 -l 0.5} {-wf 1.9 -l 0.5}]]] \
          [ptverdict [table_case extra [regsub {total 12} [string map [list "total" "${extra}total"] $t] {total 13}]]] \
          [ptverdict [table_case twice [regsub {total 12} [string map [list "total" "[regexp -inline -line {^guardring  n_off .*\n} $t]total"] $t] {total 13}]]] \
          [ptverdict [table_case nohead [replace_once $t "primitive point magic_drc klayout_drc lvs ring args\n" ""]]]

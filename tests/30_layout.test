@@ -131,12 +131,31 @@ test layout-1.4 {port order of the extracted and the schematic subcircuit} -body
     dict get [deskim::signoff::port_order [file join $::build lvs tah_lvs.spice] \
         [file join $::root cells tah.spice] tah] verdict
 } -result PASS
-test layout-1.5 {the extracted devices and their sizes are those of cells/tah_params.tcl (the switch as 3*nu fingers of wu/2)} -body {
+# Every MiM device line of a netlist: a list of {l w}, as Magic writes them.
+proc mim_sizes {net} {
+    lmap {- l w} [regexp -all -line -inline {sky130_fd_pr__cap_mim_m3_1 .*l=([0-9.]+) w=([0-9.]+)} $net] {list $l $w}
+}
+# 1 when there are exactly nc MiMs and every one is chw x chl (cells/tah_params.tcl).
+proc mims_drawn {sizes params} {
+    if {[llength $sizes] != [dict get $params nc]} { return 0 }
+    foreach s $sizes {
+        lassign $s cl cw
+        if {abs($cw - [dict get $params chw]) >= 1e-6 || abs($cl - [dict get $params chl]) >= 1e-6} { return 0 }
+    }
+    return 1
+}
+test layout-1.0 {the MiM size check: nc MiMs of the drawn size pass; one MiM missing, one too many, or one of them 5 nm off in w or in l (either one, the others right) fail} -body {
+    set p [dict create nc 2 chw 22.9 chl 22.9]
+    list [mims_drawn {{22.9 22.9} {22.9 22.9}} $p] [mims_drawn {{22.9 22.9}} $p] \
+         [mims_drawn {{22.9 22.9} {22.9 22.9} {22.9 22.9}} $p] \
+         [mims_drawn {{22.9 22.905} {22.9 22.9}} $p] [mims_drawn {{22.9 22.9} {22.9 22.895}} $p] \
+         [mims_drawn {{22.905 22.9} {22.9 22.9}} $p] [mims_drawn {{22.9 22.9} {22.895 22.9}} $p]
+} -result {1 0 0 0 0 0 0}
+test layout-1.5 {the extracted devices and their sizes are those of cells/tah_params.tcl (the switch as 3*nu fingers of wu/2, C_H as nc MiMs each chw x chl)} -body {
     source [file join $::root cells tah_params.tcl]
     set net [slurp [file join $::build lvs tah_lvs.spice]]
     set ws [lsort -real [lmap {- w} [regexp -all -line -inline {sky130_fd_pr__nfet_g5v0d10v5 .*w=([0-9.]+)} $net] {set w}]]
     set wp [lmap {- w} [regexp -all -line -inline {sky130_fd_pr__pfet_g5v0d10v5 .*w=([0-9.]+)} $net] {set w}]
-    regexp -line {sky130_fd_pr__cap_mim_m3_1 .*l=([0-9.]+) w=([0-9.]+)} $net -> cl cw
     set wf [expr {[dict get $tah_params wu] / 2.0}]
     set wi [dict get $tah_params wi]
     set want [lsort -real [concat [list $wi] [lrepeat [expr {3 * [dict get $tah_params nu]}] $wf]]]
@@ -144,13 +163,13 @@ test layout-1.5 {the extracted devices and their sizes are those of cells/tah_pa
     foreach a $ws b $want { if {$a eq "" || $b eq "" || abs($a - $b) > 1e-6} { set same 0 } }
     list $same \
          [expr {[llength $wp] == 1 && abs([lindex $wp 0] - 2 * $wi) < 1e-6}] \
-         [expr {abs($cw - [dict get $tah_params chw]) < 1e-6 && abs($cl - [dict get $tah_params chl]) < 1e-6}]
+         [mims_drawn [mim_sizes $net] $tah_params]
 } -result {1 1 1}
 
-test layout-1.6 {the R+C netlist for simulation: the MiM at its drawn size, and the clk and clkb couplings to out both kept} -body {
+test layout-1.6 {the R+C netlist for simulation: every MiM (nc of them) at its drawn size, and the clk and clkb couplings to out both kept} -body {
     source [file join $::root cells tah_params.tcl]
     set net [slurp [file join $::build extract tah_rc.spice]]
-    set ok [regexp -line {sky130_fd_pr__cap_mim_m3_1 .*l=([0-9.]+) w=([0-9.]+)} $net -> cl cw]
+    set ok [expr {[llength [mim_sizes $net]] > 0}]
     set c {}
     foreach pair {{clk out} {clkb out}} {
         set v 0
@@ -159,7 +178,7 @@ test layout-1.6 {the R+C netlist for simulation: the MiM at its drawn size, and 
         }
         lappend c [expr {$v > 0}]
     }
-    list $ok [expr {abs($cw - [dict get $tah_params chw]) < 1e-6 && abs($cl - [dict get $tah_params chl]) < 1e-6}] {*}$c
+    list $ok [mims_drawn [mim_sizes $net] $tah_params] {*}$c
 } -result {1 1 1 1}
 
 # ---- every damaged copy of the DRC and LVS cases below, built up front ----

@@ -1,7 +1,8 @@
 # The MiM counted once in the extracted netlist (flow/mimbare.tcl, flow/mimfix.tcl,
 # flow/extract.tcl) and its check (checks/mimcheck.tcl, gate mim):
-#   mim-1.*  the main job's extraction: the check passes; the correction term is the
-#            top-to-bottom capacitance of a bare MiM of the drawn size, extracted here
+#   mim-1.*  the main job's extraction: the check passes on every line of each of the
+#            nc MiM units; the correction term is nc times the
+#            top-to-bottom capacitance of a bare MiM of one unit's drawn size, extracted here
 #            by a Magic run of this test that reads ext2spice's netlist (not the
 #            flow's .ext reader); the hold-node capacitance raw and corrected
 #   mim-2.*  the checker on copies of committed inputs (tests/cases/mim: summary.txt,
@@ -66,21 +67,26 @@ proc damage {rel old new} {
 
 # ---- mim-1: the main job's extraction ----
 set ::ex [file join $::build extract]
-test mim-1.1 {the main job's MiM check: PASS on every line, its verdict file PASS} -body {
+test mim-1.1 {the main job's MiM check: PASS on every line (device and bare for each of the nc MiMs; applied once, all on out-vss; summary raw and corrected; hold), its verdict file PASS} -body {
     set t [slurp [file join $::ex mimcheck.txt]]
-    list [regexp -all -line {^PASS } $t] [regexp -all -line {^(FAIL|ERROR) } $t] \
+    set nc [dict get $::tah_params nc]
+    list [expr {[regexp -all -line {^PASS } $t] == 2 * $nc + 4}] [expr {[regexp -all -line {^PASS  device } $t] == $nc}] \
+        [expr {[regexp -all -line {^PASS  bare } $t] == $nc}] [regexp -all -line {^(FAIL|ERROR) } $t] \
         [string trim [lindex [split [slurp [file join $::build gates mim.verdict]] \n] 0]]
-} -result {6 0 PASS}
+} -result {1 1 1 0 PASS}
 
-test mim-1.2 {the correction taken off out-vss is the bare-MiM figure of the drawn size, extracted apart (within 0.01 %)} -body {
+test mim-1.2 {the correction taken off out-vss is nc times the bare-MiM figure of one unit's drawn size, extracted apart (within 0.01 %); that figure is 79 to 90 aF per drawn um2 (70 to 80 fF at 29.8 um)} -body {
     set raw [slurp [file join $::ex tah_rc_raw.spice]]
     set net [slurp [file join $::ex tah_rc.spice]]
     set taken [expr {[deskim::mim::pair_total $raw out vss] - [deskim::mim::pair_total $net out vss]}]
-    set here [bare_here bare_tah [dict get $::tah_params chw] [dict get $::tah_params chl]]
-    list [expr {[rel $taken $here] < 1e-4}] [expr {$here > 70e-15 && $here < 80e-15}]
+    set w [dict get $::tah_params chw]; set l [dict get $::tah_params chl]
+    set here [bare_here bare_tah $w $l]
+    set nc [dict get $::tah_params nc]
+    set pa [expr {$here / ($w * $l)}]
+    list [expr {[rel $taken [expr {$nc * $here}]] < 1e-4}] [expr {$pa > 79e-18 && $pa < 90e-18}]
 } -result {1 1}
 
-test mim-1.3 {hold node: raw out-vss over 80 fF, corrected under 10 fF; C_H corrected within 2 % of the estimate, raw not} -body {
+test mim-1.3 {hold node: raw out-vss over 4.4 %, corrected under 0.55 % of the MiMs' model capacitance (80 fF and 10 fF at the one 29.8 um MiM's 1.80 pF); C_H corrected within 2 % of the estimate, raw not} -body {
     set t [slurp [file join $::ex mimcheck.txt]]
     regexp -line {^PASS  hold .* = ([0-9.]+) fF; estimate ([0-9.]+) fF} $t -> ch est
     set s [slurp [file join $::ex summary.txt]]
@@ -88,8 +94,9 @@ test mim-1.3 {hold node: raw out-vss over 80 fF, corrected under 10 fF; C_H corr
     regexp -line {^parasitic C out-vss corrected = (\S+) fF} $s -> c
     regexp -line {^parasitic C on out, all raw = (\S+) fF} $s -> ar
     regexp -line {^parasitic C on out, all corrected = (\S+) fF} $s -> ac
+    regexp -line {^PASS  hold .*C_model ([0-9.]+) fF} $t -> cm
     set chraw [expr {$ch - $ac + $ar}]
-    list [expr {$r > 80}] [expr {$c < 10}] [expr {abs($ch / $est - 1) < 0.02}] [expr {abs($chraw / $est - 1) > 0.02}]
+    list [expr {$r > 0.044 * $cm}] [expr {$c < 0.0055 * $cm}] [expr {abs($ch / $est - 1) < 0.02}] [expr {abs($chraw / $est - 1) > 0.02}]
 } -result {1 1 1 1}
 
 # ---- mim-2: the checker on damaged copies ----
@@ -252,7 +259,7 @@ test mim-4.2 {fault "bare figure of the area term alone" (tests/cases/faults/mim
     set raw [slurp [file join $ex tah_rc_raw.spice]]
     set net [slurp [file join $ex tah_rc.spice]]
     set taken [expr {[deskim::mim::pair_total $raw out vss] - [deskim::mim::pair_total $net out vss]}]
-    set here [bare_here bare_tah_f [dict get $::tah_params chw] [dict get $::tah_params chl]]
+    set here [expr {[dict get $::tah_params nc] * [bare_here bare_tah_f [dict get $::tah_params chw] [dict get $::tah_params chl]]}]
     list [expr {[rel $taken $here] < 1e-4}] [expr {$taken < $here}]
 } -result {0 1}
 

@@ -3,7 +3,7 @@
 # An entry leaves this file in the commit that builds it (with its check).
 set todo {
     {primitive "MiM unit-cap array with a dummy ring (Milestone 1)"
-     "not built: the track-and-hold uses one MiM capacitor"}
+     "not built: the track-and-hold's C_H is two equal MiM units in parallel, with no dummy ring around them"}
     {primitive "common-centroid pair (Milestone 1)"
      "not built"}
     {primitive "resistor segment array, res_high_po (Milestone 1)"

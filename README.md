@@ -44,11 +44,11 @@ beside the bench figures, rewriting `docs/hand-vs-sim.md`).
 
 | | |
 | --- | --- |
-| circuit | `cells/tah.spice`: M1 nfet 6.4 µm (two units, four fingers of 1.6 µm), MD nfet 3.2 µm (one unit: two fingers, one at each end of M1; drain and source on `out`, gate `clkb`), MI1 nfet 1 µm / MI2 pfet 2 µm making `clkb`, all L = 0.5 µm; C_H cap_mim_m3_1 29.8 × 29.8 µm (1.80 pF); ports `in out clk vdd vss` |
+| circuit | `cells/tah.spice`: M1 nfet 7.58 µm (two units, four fingers of 1.895 µm), MD nfet 3.79 µm (one unit: two fingers, one at each end of M1; drain and source on `out`, gate `clkb`), MI1 nfet 1 µm / MI2 pfet 2 µm making `clkb`, all L = 0.5 µm; C_H two cap_mim_m3_1 units of 22.9 × 22.9 µm in parallel (2.13 pF); ports `in out clk vdd vss` |
 | sizing | `cells/tah_params.tcl`; the sweep and the reasons in `docs/sizing.md` |
 | hand relations | `hand/relations.tcl` (model parameters from the bench `hand/model.spice`); `docs/hand-vs-sim.md` |
-| layout | `cells/tah_layout.tcl` from the project's own procs in `primitives/` and the rule table `tech/rules.tcl`: the split-dummy switch in its p-tap ring, MI1 in a p-tap ring, MI2 in an n-tap ring in its nwell, the MiM to the left; 38.2 × 30.1 µm (bounding box printed by `make layout`); extracted wiring couplings clk-out and clkb-out and in-out printed with the figures against the layout targets of `spec/tah_targets.tcl` |
-| figures after extraction | `docs/tah-figures.md` (every corner, both netlists, with the run that made them) |
+| layout | `cells/tah_layout.tcl` from the project's own procs in `primitives/` and the rule table `tech/rules.tcl`: the split-dummy switch in its p-tap ring, MI1 in a p-tap ring, MI2 in an n-tap ring in its nwell, the two MiM units to the left (one metal3 bottom plate, top plates bridged on metal4); 55.1 × 23.2 µm (bounding box printed by `make layout`); extracted wiring couplings clk-out and clkb-out and in-out printed with the figures against the layout targets of `spec/tah_targets.tcl` |
+| figures after extraction | `docs/sizing.md`, "Hold capacitor of two MiM units" (the current sizing: every corner, both netlists, beside the earlier sizing); `docs/tah-figures.md` (the earlier sizing), each with the run that made them |
 
 Every binding row of the specification (Deskim requirements, Milestone 2) is met at all
 nine corners on the schematic and on the extracted netlist, and is recorded in

@@ -1,6 +1,6 @@
 # Hand relations beside simulation (track-and-hold, schematic)
 
-Written by `tclsh hand/report.tcl` on 2026-12-17 12:34:55 UTC. The relations are those of the reference
+Written by `tclsh hand/report.tcl` on 2026-12-17 15:02:02 UTC. The relations are those of the reference
 "NMOS track-and-hold, dummy switch", section "Key relations", re-derived as Tcl code in
 `hand/relations.tcl` as "Deskim requirements", section "Anchor" asks. Limits named
 here are the specification's ("Deskim requirements", Milestone 2).
@@ -9,9 +9,9 @@ here are the specification's ("Deskim requirements", Milestone 2).
 
 | tag | what | command | date |
 | --- | --- | --- | --- |
-| H | hand relations, tt_3v3_27, model parameters from the bench `hand/model.spice` | `tclsh hand/relations.tcl` | 2026-12-17 12:34:43 UTC |
-| Hs | hand relations, ss_3v0_125 (same bench at ss, 3.0 V, 125 °C) | `tclsh hand/relations.tcl` | 2026-12-17 12:34:55 UTC |
-| F | benches' figure file `build/figures/schematic/tt_3v3_27.fig`, read as found by this report | benches/run.tcl (docs/conventions.md); the file records no command | 2026-12-17 12:34:33 UTC (file time) |
+| H | hand relations, tt_3v3_27, model parameters from the bench `hand/model.spice` | `tclsh hand/relations.tcl` | 2026-12-17 15:01:54 UTC |
+| Hs | hand relations, ss_3v0_125 (same bench at ss, 3.0 V, 125 °C) | `tclsh hand/relations.tcl` | 2026-12-17 15:02:01 UTC |
+| F | benches' figure file `build/figures/schematic/tt_3v3_27.fig`, read as found by this report | benches/run.tcl (docs/conventions.md); the file records no command | 2026-12-17 15:01:04 UTC (file time) |
 
 No direct simulation was asked for (option -direct), so there is no column D.
 
@@ -22,19 +22,19 @@ L as given), from `hand/model.spice` (ngspice, kit's combined library, section t
 
 | parameter | M1 | MD | how |
 | --- | --- | --- | --- |
-| k' = µn Cox, linear-region slope (A/V²) | 8.466e-05 | 8.466e-05 | least-squares slope of Id(Vgs) from the gm maximum to VDD, Vds 50 mV, × L/(W Vds) |
-| k' at the gm maximum (A/V²) | 0.0001436 | 0.0001436 | peak slope |
-| k0 (A/V²), θ (1/V) | 0.0001655, 0.3222 | 0.0001655, 0.3222 | fit of k'(Vov) = Id L/(W Vds Vov) to k0/(1+θ Vov), Vov ≥ 0.5 V |
-| Cox (fF/µm², per drawn area) | 2.103 | 2.103 | (Cgg at Vgs = VDD − Cgs−Cgd at Vgs = 0)/(W L) |
-| C_ov per width, one side (fF/µm) | 0.327 | 0.327 | (Cgs+Cgd at Vgs = 0, S = D = B = 0)/(2 W) |
-| Vth(Vsb = v_in), gm-max extrapolation | 0.830 V at 0·VDD, 0.884 V at 0.0667·VDD, 0.933 V at 0.1333·VDD, 0.977 V at 0.2·VDD, 1.017 V at 0.2667·VDD, 1.054 V at 0.3333·VDD, 1.089 V at 0.4·VDD | same | Vgs(gm max) − Id/gm − Vds/2 |
+| k' = µn Cox, linear-region slope (A/V²) | 8.474e-05 | 8.474e-05 | least-squares slope of Id(Vgs) from the gm maximum to VDD, Vds 50 mV, × L/(W Vds) |
+| k' at the gm maximum (A/V²) | 0.0001446 | 0.0001446 | peak slope |
+| k0 (A/V²), θ (1/V) | 0.0001668, 0.3266 | 0.0001668, 0.3266 | fit of k'(Vov) = Id L/(W Vds Vov) to k0/(1+θ Vov), Vov ≥ 0.5 V |
+| Cox (fF/µm², per drawn area) | 2.104 | 2.104 | (Cgg at Vgs = VDD − Cgs−Cgd at Vgs = 0)/(W L) |
+| C_ov per width, one side (fF/µm) | 0.3266 | 0.3266 | (Cgs+Cgd at Vgs = 0, S = D = B = 0)/(2 W) |
+| Vth(Vsb = v_in), gm-max extrapolation | 0.830 V at 0·VDD, 0.884 V at 0.0667·VDD, 0.933 V at 0.1333·VDD, 0.976 V at 0.2·VDD, 1.017 V at 0.2667·VDD, 1.054 V at 0.3333·VDD, 1.088 V at 0.4·VDD | same | Vgs(gm max) − Id/gm − Vds/2 |
 
 Source: H (table of sources).
 
-C_H of the drawn 29.8 × 29.8 µm cap_mim_m3_1 (size from `cells/tah_params.tcl`):
-1.7987 pF from the kit's area and perimeter capacitance (camimc, cpmimc),
-1.7940 pF from the cap_mim_m3_1 subcircuit's own formula
-(sw_cap_mim_ca, sw_cap_mim_dw), 1.7940 pF measured by the bench (AC).
+C_H of 2 drawn 22.9 × 22.9 µm cap_mim_m3_1 units in parallel (sizes from `cells/tah_params.tcl`):
+2.1324 pF from the kit's area and perimeter capacitance (camimc, cpmimc),
+2.1252 pF from the cap_mim_m3_1 subcircuit's own formula
+(sw_cap_mim_ca, sw_cap_mim_dw), 2.1252 pF measured by the bench (AC).
 The hand figures use the first. Source: H.
 
 ## On-resistance, tt_3v3_27
@@ -44,52 +44,52 @@ and with k'(Vov) = k0/(1 + θ Vov) ("with θ"). Differences are hand against D (
 
 | level | v_in (V) | H as written (Ω) | H with θ (Ω) | F ron (Ω) | as written vs sim | with θ vs sim |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 0.000 | 373.6 | 343.3 | 340.6 | +9.7% | +0.8% |
-| 0.0667 | 0.220 | 420.3 | 367.2 | 365.1 | +15.1% | +0.6% |
-| 0.1333 | 0.440 | 478.8 | 397.1 | 395.3 | +21.1% | +0.5% |
-| 0.2 | 0.660 | 554.8 | 436.0 | 434.2 | +27.8% | +0.4% |
-| 0.2667 | 0.880 | 657.8 | 488.7 | 486.6 | +35.2% | +0.4% |
-| 0.3333 | 1.100 | 805.3 | 564.2 | 561.9 | +43.3% | +0.4% |
-| 0.4 | 1.320 | 1035.7 | 682.1 | 680.0 | +52.3% | +0.3% |
+| 0 | 0.000 | 315.1 | 289.2 | 287.0 | +9.8% | +0.8% |
+| 0.0667 | 0.220 | 354.5 | 309.2 | 307.5 | +15.3% | +0.6% |
+| 0.1333 | 0.440 | 403.9 | 334.3 | 332.8 | +21.4% | +0.5% |
+| 0.2 | 0.660 | 467.9 | 366.8 | 365.3 | +28.1% | +0.4% |
+| 0.2667 | 0.880 | 554.7 | 410.9 | 409.1 | +35.6% | +0.4% |
+| 0.3333 | 1.100 | 679.0 | 474.0 | 472.1 | +43.8% | +0.4% |
+| 0.4 | 1.320 | 872.9 | 572.6 | 570.8 | +52.9% | +0.3% |
 
-Agreement: with θ the hand R_on is within 0.8 % of the simulation at every level; as written (one constant k', the linear-region slope) it is off by up to 52 %, most at the top of the range, because µn Cox is not constant: it falls with overdrive (mobility degradation and the series resistance inside the model), so one k' fitted over the whole overdrive span is too low at small overdrive and too high at large. The relation as written is the reference's first-order trend; the reference itself says to use the model sweep for numbers. Sources: H, F.
+Agreement: with θ the hand R_on is within 0.8 % of the simulation at every level; as written (one constant k', the linear-region slope) it is off by up to 53 %, most at the top of the range, because µn Cox is not constant: it falls with overdrive (mobility degradation and the series resistance inside the model), so one k' fitted over the whole overdrive span is too low at small overdrive and too high at large. The relation as written is the reference's first-order trend; the reference itself says to use the model sweep for numbers. Sources: H, F.
 
 ## Track bandwidth, tt_3v3_27
 
-Hand: 1/(2π R_on C_H) with C_H = 1.7987 pF only (no junction or wiring capacitance at out).
+Hand: 1/(2π R_on C_H) with C_H = 2.1324 pF only (no junction or wiring capacitance at out).
 
 | level | H as written (MHz) | H with θ (MHz) | F bw (MHz) | with θ vs sim |
 | --- | --- | --- | --- | --- |
-| 0 | 236.9 | 257.8 | 259.4 | -0.6% |
-| 0.0667 | 210.5 | 241.0 | 242.1 | -0.5% |
-| 0.1333 | 184.8 | 222.8 | 223.6 | -0.4% |
-| 0.2 | 159.5 | 202.9 | 203.6 | -0.3% |
-| 0.2667 | 134.5 | 181.1 | 181.6 | -0.3% |
-| 0.3333 | 109.9 | 156.8 | 157.2 | -0.2% |
-| 0.4 | 85.4 | 129.7 | 129.7 | +0.0% |
+| 0 | 236.8 | 258.1 | 260.0 | -0.7% |
+| 0.0667 | 210.5 | 241.4 | 242.7 | -0.5% |
+| 0.1333 | 184.8 | 223.3 | 224.3 | -0.4% |
+| 0.2 | 159.5 | 203.5 | 204.3 | -0.4% |
+| 0.2667 | 134.6 | 181.6 | 182.3 | -0.4% |
+| 0.3333 | 109.9 | 157.4 | 157.9 | -0.3% |
+| 0.4 | 85.5 | 130.4 | 130.4 | -0.1% |
 
-Agreement: with θ the hand bandwidth is -0.6 % to +0.0 % from the simulation. The hand figure counts only C_H, from the area and perimeter capacitance (1.7987 pF against the cap_mim_m3_1 subcircuit's 1.7940 pF), and leaves out the drain/source junctions and overlaps of M1 and MD that the simulated node also carries; these two small terms act in opposite directions, and the rest of the difference follows that of R_on. Sources: H, F.
+Agreement: with θ the hand bandwidth is -0.7 % to -0.1 % from the simulation. The hand figure counts only C_H, from the area and perimeter capacitance (2.1324 pF against the cap_mim_m3_1 subcircuit's 2.1252 pF), and leaves out the drain/source junctions and overlaps of M1 and MD that the simulated node also carries; these two small terms act in opposite directions, and the rest of the difference follows that of R_on. Sources: H, F.
 
 ## Injected charge and pedestal, tt_3v3_27
 
 Hand: Q = (W L Cox)(VDD − v − Vth(v)); ΔV_M1 = −Q_M1/(2 C_H) − C_ov,M1 VDD/C_H;
 ΔV_MD = +Q_MD/C_H + 2 C_ov,MD VDD/C_H (v_out = v_in); net = ΔV_M1 + ΔV_MD.
-C_ov,M1 = 2.093 fF, C_ov,MD = 1.047 fF.
+C_ov,M1 = 2.476 fF, C_ov,MD = 1.238 fF.
 
 | level | Q_M1 (fC) | Q_MD (fC) | H ΔV_M1 (mV) | H ΔV_MD (mV) | H net (µV) | F ped (µV) | sim / abs(ΔV_M1) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 16.621 | 8.311 | -8.460 | 8.460 | 0 | 200.9 | +2.4% |
-| 0.0667 | 14.773 | 7.386 | -7.947 | 7.947 | 0 | 145.3 | +1.8% |
-| 0.1333 | 12.968 | 6.484 | -7.445 | 7.445 | 0 | 101.1 | +1.4% |
-| 0.2 | 11.192 | 5.596 | -6.951 | 6.951 | 0 | 66.8 | +1.0% |
-| 0.2667 | 9.440 | 4.720 | -6.464 | 6.464 | 0 | 41.1 | +0.6% |
-| 0.3333 | 7.710 | 3.855 | -5.983 | 5.983 | 0 | 22.8 | +0.4% |
-| 0.4 | 5.995 | 2.998 | -5.507 | 5.507 | 0 | 11.0 | +0.2% |
+| 0 | 19.701 | 9.850 | -8.451 | 8.451 | 0 | 201.4 | +2.4% |
+| 0.0667 | 17.511 | 8.755 | -7.937 | 7.937 | 0 | 145.6 | +1.8% |
+| 0.1333 | 15.373 | 7.687 | -7.436 | 7.436 | 0 | 101.3 | +1.4% |
+| 0.2 | 13.269 | 6.634 | -6.942 | 6.942 | 0 | 66.9 | +1.0% |
+| 0.2667 | 11.193 | 5.597 | -6.456 | 6.456 | 0 | 41.0 | +0.6% |
+| 0.3333 | 9.144 | 4.572 | -5.975 | 5.975 | 0 | 22.7 | +0.4% |
+| 0.4 | 7.112 | 3.556 | -5.499 | 5.499 | 0 | 11.0 | +0.2% |
 
 Why the pedestal differs: the two first-order relations are equal and opposite by
 construction when MD is half of M1 (same L, same Cox and C_ov per width, v_out = v_in), so the hand
 net pedestal is zero at tt (the bench gives M1 and MD the same per-width parameters there). At ss the
-kit's threshold shift depends on the drawn W (6.4 µm for M1, 3.2 µm for MD), so MD's per-width
+kit's threshold shift depends on the drawn W (7.58 µm for M1, 3.79 µm for MD), so MD's per-width
 parameters differ slightly from M1's, hence the few µV of hand net pedestal in Hs.
 The simulated pedestal (F) is the cancellation residual, which the first-order relations do not
 contain:
@@ -104,40 +104,42 @@ The simulated residual is 0.2 % to 2.4 % of |ΔV_M1| in magnitude and positive a
 
 ## Sampled thermal noise
 
-sqrt(kT/C_H) at 27 °C with C_H = 1.7987 pF: **48.00 µV rms** (H). With the subcircuit's 1.7940 pF it would be 48.06 µV. This is the analytic estimate; no noise simulation (trnoise or .noise) was run for this report.
+sqrt(kT/C_H) at 27 °C with C_H = 2.1324 pF: **44.08 µV rms** (H). With the subcircuit's 2.1252 pF it would be 44.16 µV. This is the analytic estimate; no noise simulation (trnoise or .noise) was run for this report.
+The row (≤ 51.7 µV) holds at every corner, so its bound is set at 125 °C: sqrt(kT/C_H) there is **50.77 µV rms** with the same 2.1324 pF (50.86 µV with the subcircuit's 2.1252 pF); at −40 °C 38.85 µV.
 
 ## ss_3v0_125 (the worst corner for R_on)
 
 | level | Hs R_on as written (Ω) | Hs R_on with θ (Ω) | Hs bw with θ (MHz) |
 | --- | --- | --- | --- |
-| 0 | 570.5 | 533.3 | 165.9 |
-| 0.0667 | 643.3 | 578.3 | 153.0 |
-| 0.1333 | 734.8 | 635.0 | 139.3 |
-| 0.2 | 854.6 | 709.0 | 124.8 |
-| 0.2667 | 1018.2 | 810.2 | 109.2 |
-| 0.3333 | 1255.5 | 957.0 | 92.5 |
-| 0.4 | 1633.0 | 1190.6 | 74.3 |
+| 0 | 478.8 | 447.4 | 166.8 |
+| 0.0667 | 539.8 | 485.0 | 153.9 |
+| 0.1333 | 616.6 | 532.4 | 140.2 |
+| 0.2 | 717.0 | 594.3 | 125.6 |
+| 0.2667 | 854.1 | 678.9 | 109.9 |
+| 0.3333 | 1053.0 | 801.6 | 93.1 |
+| 0.4 | 1369.1 | 996.7 | 74.9 |
 
 Sources: Hs.
 
 ## Sizing note: W_u and C_H from the relations
 
 Worst corner: ss_3v0_125 (Hs, the bench run at ss, 3.0 V, 125 °C). R_on scales as 1/W_u at L = 0.5 µm (the bench's per-width k0, θ, Vth
-at W_u = 3.2 µm; a different W_u changes the per-finger width and the model bin only slightly).
+at W_u = 3.79 µm; a different W_u changes the per-finger width and the model bin only slightly).
 Margin: 20 % on R_on, for the first-order relation's error (compare the θ column with D above),
 the source/drain and wiring resistance that extraction adds, and the capacitance at out beyond C_H.
 
 | item | value |
 | --- | --- |
-| worst R_on at W_u = 3.2 µm, with θ / as written | 1191 Ω / 1633 Ω (at 0.4·VDD) |
-| R_on ≤ 1500 Ω (specification) with the margin: R_on,hand ≤ 1250 Ω | W_u ≥ **3.05 µm** (θ); 4.18 µm from the relation as written |
+| worst R_on at W_u = 3.79 µm, with θ / as written | 997 Ω / 1369 Ω (at 0.4·VDD) |
+| R_on ≤ 1500 Ω (specification) with the margin: R_on,hand ≤ 1250 Ω | W_u ≥ **3.02 µm** (θ); 4.15 µm from the relation as written |
 | sqrt(kT/C_H) ≤ 51.7 µV at 27 °C | C_H ≥ **1.5504 pF**, a square MiM of ≥ 27.65 µm side |
-| bandwidth ≥ 60 MHz at the chosen C_H = 1.7987 pF, with the margin | W_u ≥ 3.10 µm; at W_u = 3.2 µm C_H may go up to 1.857 pF |
-| stretch bandwidth ≥ 120 MHz at C_H = 1.7987 pF, with the margin | W_u ≥ 6.20 µm |
+| sqrt(kT/C_H) ≤ 51.7 µV at 125 °C | C_H ≥ **2.0566 pF**, 2 square MiM units of ≥ 22.49 µm side |
+| bandwidth ≥ 60 MHz at the chosen C_H = 2.1324 pF, with the margin | W_u ≥ 3.64 µm; at W_u = 3.79 µm C_H may go up to 2.218 pF |
+| stretch bandwidth ≥ 120 MHz at C_H = 2.1324 pF, with the margin | W_u ≥ 7.29 µm |
 
-The sizing in `cells/tah_params.tcl` (W_u = 3.2 µm, L = 0.5 µm, C_H 29.8 × 29.8 µm = 1.7987 pF) meets the binding R_on and bandwidth rows and the noise bound by these relations (R_on with θ) with the margin; it does not meet the stretch bandwidth by the hand estimate at ss_3v0_125 (Hs, the bench run at ss, 3.0 V, 125 °C). These are hand estimates; the specification's rows are judged on the benches' figures, not on this note.
+The sizing in `cells/tah_params.tcl` (W_u = 3.79 µm, L = 0.5 µm, C_H 2 × 22.9 × 22.9 µm = 2.1324 pF) meets the binding R_on and bandwidth rows and the noise bound at 125 °C by these relations (R_on with θ) with the margin; it does not meet the stretch bandwidth by the hand estimate at ss_3v0_125 (Hs, the bench run at ss, 3.0 V, 125 °C). These are hand estimates; the specification's rows are judged on the benches' figures, not on this note.
 
-By the relation as written (one constant k', which overstates R_on at the top of the range, see the tables above) W_u = 3.2 µm falls short of the 4.18 µm it asks for with the 20 % margin; without the margin it gives a worst R_on of 1633 Ω, over the 1500 Ω limit.
+By the relation as written (one constant k', which overstates R_on at the top of the range, see the tables above) W_u = 3.79 µm falls short of the 4.15 µm it asks for with the 20 % margin; without the margin it gives a worst R_on of 1369 Ω, within the 1500 Ω limit.
 
 Sources: Hs, H (commands and dates in the table of sources).
 

@@ -1,16 +1,25 @@
 # Sizing of the track-and-hold
 
-Chosen: **W_u = 3.2 µm** (M1 W = 6.4 µm, MD W = 3.2 µm; drawn since the split-dummy layout as
-4 + 2 fingers of 1.6 µm, see "Layout on the split-dummy switch"), **L = 0.5 µm**,
-inverter **wi = 1.0 µm, li = 0.5 µm** (MI2 W = 2.0 µm), **C_H = cap_mim_m3_1 29.8 × 29.8 µm**
-(1.794 pF from the kit's model: 2 fF/µm² on (W + 0.15) × (L + 0.15); 1.807 pF measured at `out`
-with the switch open, junctions included). `cells/tah.spice` and `cells/tah_params.tcl` carry
-these numbers. sqrt(kT/C_H) at 27 °C = 48.0 µV (≤ 51.7 µV).
+Chosen: **W_u = 3.79 µm** (M1 W = 7.58 µm, MD W = 3.79 µm; drawn as 4 + 2 fingers of
+1.895 µm on the split-dummy switch), **L = 0.5 µm**, inverter **wi = 1.0 µm, li = 0.5 µm**
+(MI2 W = 2.0 µm), **C_H = two cap_mim_m3_1 of 22.9 × 22.9 µm in parallel** (`nc 2`;
+2.125 pF from the kit's model formula, 2.138 pF measured at `out` on the schematic and
+2.148 pF on the extracted netlist, switch open). `cells/tah.spice` and
+`cells/tah_params.tcl` carry these numbers. sqrt(kT/C_H) at 125 °C = 50.6 µV from the
+extracted C_H (≤ 51.7 µV); at 27 °C 43.9 µV. The resize from one 29.8 µm MiM and
+W_u = 3.2 µm, and the figures before and after, are in "Hold capacitor of two MiM units"
+at the end; the sections between here and there are the earlier sizing's (W_u 3.2 µm,
+one 29.8 × 29.8 µm MiM) and hold its sweep.
 
-Every binding row passes at all 9 corners on the schematic, the tightest being on-resistance
-(22 % margin, ss 3.0 V 125 °C), bandwidth (25 %, same corner) and pedestal (30 %, ff 3.6 V −40 °C).
-The 120 MHz bandwidth stretch is **not** met at 4 of the 9 corners (worst 75.2 MHz at
-ss 3.0 V 125 °C); see "Why this choice".
+Earlier sizing (W_u 3.2 µm, one MiM of 29.8 × 29.8 µm, 1.794 pF from the kit's model: 2 fF/µm²
+on (W + 0.15) × (L + 0.15); 1.807 pF measured at `out` with the switch open, junctions
+included): sqrt(kT/C_H) at 27 °C = 48.0 µV, at 125 °C 55.2 µV (over the 51.7 µV of the
+stretch row, which holds at every corner).
+
+Every binding row passed at all 9 corners on the schematic of the earlier sizing, the
+tightest being on-resistance (22 % margin, ss 3.0 V 125 °C), bandwidth (25 %, same corner)
+and pedestal (30 %, ff 3.6 V −40 °C). The 120 MHz bandwidth stretch is **not** met at 4 of
+the 9 corners (worst 75.2 MHz at ss 3.0 V 125 °C); see "Why this choice".
 
 ## Worst figures per corner, chosen sizing, schematic (`build/figures/schematic/`)
 
@@ -170,3 +179,132 @@ leak_slope on the same netlist reads up to 2.2e-13 A at −40 °C where the sche
 ≤ 6e-14 A, likely the same round-off in the transient. This shows only at −40 °C and is 4–5
 orders under the limit; any comparison of leak with leak_slope needs an absolute floor of
 ~1e-12 A.
+
+## Hold capacitor of two MiM units (sampled-noise row)
+
+**What changed.** C_H went from one cap_mim_m3_1 of 29.8 × 29.8 µm to **two equal units of
+22.9 × 22.9 µm in parallel** (`nc 2` in `cells/tah_params.tcl`; `chw`/`chl` are one unit's
+drawn size), and the switch unit from **W_u = 3.2 µm to 3.79 µm** (fingers of 1.895 µm; M1
+7.58 µm, MD 3.79 µm); nu 2, L 0.5 µm, wi 1.0 µm and li 0.5 µm are unchanged.
+
+**Why.** The stretch row "sampled noise ≤ 51.7 µV rms" holds at every corner, so its bound is
+set at 125 °C: C_H ≥ kT/(51.7 µV)² = 2.0566 pF (k = 1.380649e-23 J/K, T = 398.15 K). The
+earlier C_H, 1.813 pF on the extracted netlist (1.805 pF on the schematic), gives 55.1 µV
+there. One MiM cannot grow past 30 µm a side (the kit's Magic generator limits
+cap_mim_m3_1 to 30 × 30 µm; the kit's maximum capm area, capm.12, is checked by neither
+deck), so C_H is drawn as two equal units, aimed at about 2.14 pF in all (about 2 % inside
+the bound): 2 × 2 fF/µm² × (22.9 + 0.15)² µm² = 2.125 pF from the model's own formula
+(2.132 pF from camimc/cpmimc), plus junctions and wiring. W_u is scaled with C_H to keep
+W/C, on which both the pedestal and the bandwidth depend: 3.2 µm × 2.14 / 1.807 = 3.79 µm,
+whose half (1.895 µm) lies on the 5 nm grid.
+
+**Inverter.** Kept at wi 1.0 µm, li 0.5 µm. MD's larger gate slows clkb: one ngspice
+transient of the old and the new schematic side by side (the benches' 100 ps clock fall,
+input at 0.2 VDD; a scratch deck in /tmp, not kept) gave, old → new, clkb's 10–90 % rise
+129 → 143 ps and clk-fall-to-clkb-rise delay (50 % points) 84 → 90 ps at ss 3.0 V 125 °C,
+96 → 106 ps and 66 → 70 ps at tt 3.3 V 27 °C, 76 → 83 ps and 55 → 58 ps at ff 3.6 V
+−40 °C. The schematic's worst pedestal stays within 2.6 µV (1 %) of the old one at every
+corner and within 0.1 µV at the worst corner (ff 3.6 V −40 °C; table below), as the
+inverter sweep above leads one to expect (the pedestal is flat in the inverter's speed at
+these sizes), so the inverter is not resized.
+
+**Layout** (`cells/tah_layout.tcl`). The nc units stand in a row left of the switch's ring,
+capm.2a (0.84 µm) apart, unit 0 where the one MiM was (out strip and vss tab unchanged).
+Metal3 is drawn across each gap, so the bottom plates are one plate (capm.2b, 1.2 µm
+between bottom plates, then does not apply); a metal4 bridge joins the top plates across
+each gap, a fifth of the unit's length (4.58 µm) and over 3 µm wide: the first try, a
+2.29 µm bridge, drew two 0.36 µm strips of the plates' 0.4 µm large-metal4 halo on the
+bridge, 0.04 µm apart, and Magic's drc(full) reported them (2 errors, met4.5a). Cell
+bounding box 38.23 × 30.08 µm → 55.07 × 23.18 µm (1150 → 1277 µm²).
+
+### Figures, old and new
+
+Runs (both `taskset -c 6,7 make all JOBS=2`, two cores, 2026-12-17, every gate PASS):
+- **new**: commit 30cefe6 on branch `size` (14:56–15:02 UTC; `build/report/summary.md`
+  says "commit 30cefe6").
+- **old**: commit 0332e24 (the earlier sizing, with the MiM counted once in the extraction),
+  run on a `git archive` export of that commit in /tmp (its summary says "commit none": the
+  export holds no git repository).
+- docs/tah-figures.md holds the figures of commit 0a49c9b, made before the extraction took
+  the MiM's double count off; its extracted bandwidth (65.86 MHz) is 4 % under that of
+  0332e24 for that reason alone, so the comparison below is with the 0332e24 run.
+
+Worst over the 9 corners (corner of the worst in brackets; margins to the limit):
+
+| row (limit) | schematic old | schematic new | extracted old | extracted new |
+| --- | --- | --- | --- | --- |
+| R_on worst (≤ 1.5 kΩ) [ss_3v0_125] | 1206 Ω (19.6 %) | 1009 Ω (32.7 %) | 1276 Ω (14.9 %) | 1068 Ω (28.8 %) |
+| \|pedestal\| worst (≤ 500 µV) [ff_3v6_m40] | 346.4 µV (30.7 %) | 346.5 µV (30.7 %) | 222.1 µV (55.6 %) | 237.4 µV (52.5 %) |
+| pedestal mid-range (±500 µV) [ff_3v6_m40] | +128.0 µV | +127.7 µV | +54.89 µV | +63.31 µV |
+| leakage worst (≤ 10 nA) [ff_3v6_125] | 2.212 nA | 2.385 nA | 2.349 nA | 2.508 nA |
+| droop (≤ 10 kV/s) [ff_3v6_125] | 1.226 kV/s | 1.116 kV/s | 1.296 kV/s | 1.168 kV/s |
+| bandwidth worst (≥ 60 MHz) [ss_3v0_125] | 72.92 MHz (21.5 %) | 73.59 MHz (22.7 %) | 68.61 MHz (14.4 %) | 69.20 MHz (15.3 %) |
+| bandwidth stretch (≥ 120 MHz) | fails at 4 of 9 | fails at 4 of 9 | fails at 6 of 9 | fails at 6 of 9 |
+| C_H, `chold` at `out` [ss_3v0_125] | 1.8047 pF | 2.1379 pF | 1.8130 pF | 2.1486 pF |
+
+Every binding row passes at every corner with both netlists. R_on falls as 1/W_u or a
+little faster (1009/1206 = 0.837 against 3.2/3.79 = 0.844) and the bandwidth stays (W/C
+kept; about 1 % higher with both netlists). The schematic's pedestal is unchanged; the
+extracted worst pedestal rises 15 µV (margin 55.6 → 52.5 %, still above the schematic's
+30.7 %); the clock couplings to out grew with the wider switch (below), and the cause of
+the 15 µV was not isolated further. Leakage rises with the larger junctions (+7 to 8 %);
+droop falls (leakage over a larger C_H).
+
+**Noise expected**, sqrt(kT/C_H) from the `chold` figure of
+`build/figures/extracted/*.fig` at each corner's temperature (analytic; no noise
+simulation was run, see below):
+
+| temperature | old (extracted C_H 1.8125–1.8130 pF) | new (extracted C_H 2.1482–2.1486 pF) | limit |
+| --- | --- | --- | --- |
+| 125 °C (ss/ff, 3.0 and 3.6 V) | 55.06–55.07 µV | **50.58–50.59 µV** | 51.7 µV |
+| 27 °C (tt 3.3 V) | 47.81 µV | 43.92 µV | 51.7 µV |
+| −40 °C (ss/ff, 3.0 and 3.6 V) | 42.14 µV | 38.71 µV | 51.7 µV |
+
+On the schematic (C_H 2.1371–2.1379 pF) the new figures are 50.71–50.72 µV at 125 °C,
+44.03 µV at 27 °C and 38.80–38.81 µV at −40 °C.
+
+Extracted wiring (`build/extract/summary.txt`, old → new): clk-out 352.4 → 400.6 aF,
+clkb-out 337.8 → 382.2 aF (18.4 aF apart, inside the 30 aF target), in-out 743.3 →
+853.2 aF (the 300 aF target stays missed: the in/out columns are wu/2 long); hold
+feedthrough 853.2 aF / 2.148 pF = 4.0e-4. Hold node (gate mim): the bare-MiM figure of one
+22.9 µm unit, 45.02 fF, is taken off once per unit (90.03 fF); C_model 2132.45 fF +
+11.70 fF of parasitics on out = 2144.15 fF, 0.10 % over the check's estimate (tolerance 2 %).
+
+Tests: `taskset -c 6,7 tclsh tests/all.tcl` after the new `make all`, 2026-12-17
+(15:02–15:08 UTC): 236 passed, 0 failed.
+
+**Not run or not met.** No trnoise or .noise simulation exists yet (the row `noise` of
+`spec/tah_spec.tcl` is `built 0` and stays NOT BUILT in the unmet list); the noise figures
+above are kT/C on the extracted C_H, not a simulated figure. No Monte Carlo was run. The
+120 MHz bandwidth stretch stays unmet (69.2 MHz worst, extracted, ss 3.0 V 125 °C).
+
+Per corner, the new run (commit 30cefe6, `build/report/summary.md`):
+
+#### extracted netlist
+
+| corner | ron_worst (<= 1.5 kohm) | ped_worst (<= 500 uV) | ped_mid (>= -500 uV, <= 500 uV) | leak_worst (<= 10 nA) | droop (<= 10 kV/s) | bw_worst (>= 60 MHz) | bw_stretch (>= 120 MHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_3v3_27 | 623.6 ohm PASS | 136.6 uV PASS | 24.01 uV PASS | 7.905 pA PASS | 3.679 V/s PASS | 118.7 MHz PASS | 118.7 MHz FAIL |
+| ss_3v0_125 | 1.068 kohm PASS | 68.09 uV PASS | 1.506 uV PASS | 452.9 pA PASS | 210.8 V/s PASS | 69.2 MHz PASS | 69.2 MHz FAIL |
+| ss_3v0_m40 | 648.8 ohm PASS | 107.4 uV PASS | 9.179 uV PASS | 213.6 fA PASS | 99.44 mV/s PASS | 113.9 MHz PASS | 113.9 MHz FAIL |
+| ss_3v6_125 | 821.1 ohm PASS | 116.9 uV PASS | 17.56 uV PASS | 504.8 pA PASS | 235 V/s PASS | 90.2 MHz PASS | 90.2 MHz FAIL |
+| ss_3v6_m40 | 480.8 ohm PASS | 186.1 uV PASS | 37.66 uV PASS | 213.6 fA PASS | 99.44 mV/s PASS | 154.1 MHz PASS | 154.1 MHz PASS |
+| ff_3v0_125 | 849.8 ohm PASS | 96.48 uV PASS | 13.71 uV PASS | 2.214 nA PASS | 1.031 kV/s PASS | 87.07 MHz PASS | 87.07 MHz FAIL |
+| ff_3v0_m40 | 512.5 ohm PASS | 146.9 uV PASS | 26.86 uV PASS | 213.6 fA PASS | 99.45 mV/s PASS | 144.5 MHz PASS | 144.5 MHz PASS |
+| ff_3v6_125 | 683.8 ohm PASS | 154.1 uV PASS | 35.2 uV PASS | 2.508 nA PASS | 1.168 kV/s PASS | 108.4 MHz PASS | 108.4 MHz FAIL |
+| ff_3v6_m40 | 406.9 ohm PASS | 237.4 uV PASS | 63.31 uV PASS | 213.6 fA PASS | 99.46 mV/s PASS | 182.3 MHz PASS | 182.3 MHz PASS |
+
+#### schematic netlist
+
+| corner | ron_worst (<= 1.5 kohm) | ped_worst (<= 500 uV) | ped_mid (>= -500 uV, <= 500 uV) | leak_worst (<= 10 nA) | droop (<= 10 kV/s) | bw_worst (>= 60 MHz) | bw_stretch (>= 120 MHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_3v3_27 | 570.8 ohm PASS | 201.4 uV PASS | 66.85 uV PASS | 7.744 pA PASS | 3.623 V/s PASS | 130.4 MHz PASS | 130.4 MHz PASS |
+| ss_3v0_125 | 1.009 kohm PASS | 106.8 uV PASS | 30.8 uV PASS | 493 pA PASS | 230.6 V/s PASS | 73.59 MHz PASS | 73.59 MHz FAIL |
+| ss_3v0_m40 | 592.2 ohm PASS | 164.1 uV PASS | 44.68 uV PASS | 10.41 fA PASS | 4.869 mV/s PASS | 125.5 MHz PASS | 125.5 MHz PASS |
+| ss_3v6_125 | 765.1 ohm PASS | 171.9 uV PASS | 56.96 uV PASS | 548.2 pA PASS | 256.4 V/s PASS | 97.28 MHz PASS | 97.28 MHz FAIL |
+| ss_3v6_m40 | 426.4 ohm PASS | 273.5 uV PASS | 89.16 uV PASS | 12.2 fA PASS | 5.707 mV/s PASS | 174.9 MHz PASS | 174.9 MHz PASS |
+| ff_3v0_125 | 800.8 ohm PASS | 144.5 uV PASS | 50.86 uV PASS | 2.107 nA PASS | 985.8 V/s PASS | 92.87 MHz PASS | 92.87 MHz FAIL |
+| ff_3v0_m40 | 462.2 ohm PASS | 219.1 uV PASS | 72.15 uV PASS | 89.48 fA PASS | 41.87 mV/s PASS | 161.2 MHz PASS | 161.2 MHz PASS |
+| ff_3v6_125 | 633.2 ohm PASS | 221.3 uV PASS | 83.65 uV PASS | 2.385 nA PASS | 1.116 kV/s PASS | 117.7 MHz PASS | 117.7 MHz FAIL |
+| ff_3v6_m40 | 355.3 ohm PASS | 346.5 uV PASS | 127.7 uV PASS | 104.4 fA PASS | 48.87 mV/s PASS | 210.1 MHz PASS | 210.1 MHz PASS |
+

@@ -1,5 +1,10 @@
 # Track-and-hold: figures after extraction, every corner
 
+These are the figures of the earlier sizing (W_u 3.2 µm, C_H one 29.8 × 29.8 µm MiM). The
+sizing from commit 30cefe6 on (W_u 3.79 µm, C_H two 22.9 × 22.9 µm MiM units) and its
+figures, beside those of the earlier sizing on the same flow, are in `docs/sizing.md`,
+"Hold capacitor of two MiM units".
+
 The tables below are `build/report/summary.md` as written by `make all`, run by
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of commit 0a49c9b
 beside a read-only copy of `shared/` (2026-12-17; two cores; `.ci/run` took 943 s in all

@@ -1,0 +1,332 @@
+# Fixed-seed Monte Carlo of the track-and-hold's pedestal at one corner on one netlist
+# (Deskim requirements, Milestone 2: "Add a 40-sample fixed-seed Monte Carlo on the
+# pedestal").
+#
+#   tclsh benches/mc.tcl -netlist <path> -name <schematic|extracted> -corner <corner>
+#                        -samples <N> -seed <S>
+#                        [-vdd <V>] [-temp <degC>] [-process <tt|ss|ff|sf|fs>]
+#                        [-section <kit section>] [-timeout <s>] [-gmin <S>] [-build <dir>]
+#                        [-tfall <s>] [-tmeas <s>] [-tstop <s>] [-tstep <s>] [-tmax <s>|none]
+#                        [-klu 0|1]
+#
+# Arguments, corner table (spec/corners.tcl), .spiceinit, failure rules and run-folder
+# layout as benches/run.tcl. Mismatch comes from the kit's Monte Carlo section
+# <process>_mm of $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice (MC_MM_SWITCH=1;
+# -section may name another section of the same process, e.g. the nominal `tt`, for
+# the comparison runs of docs/monte-carlo.md; the section is written in the result).
+#
+# One ngspice process: a control script (mc_control.spice) runs `setseed <S>` and then
+# `source`s the deck (benches/mc_bench.spice filled in) with N instances of the cell,
+# so each instance draws its own mismatch; the op reads back v(vdd) and the temperature,
+# then each of the seven levels k/15 of VDD (k = 0..6) runs as `alter` of the input
+# source and one transient. Pedestal = v(out)-v(in) at -tmeas after the clock's fall
+# (VDD->0 in 100 ps at -tfall). The instances are never split over several processes
+# (that would change the draws). Default transient: fall at 2 ns, measured at 10 ns,
+# `tran 10p 12n 0 50p` with `.option klu` (docs/monte-carlo.md: what this was compared
+# with and the differences found).
+#
+# Writes build/figures/mc/<name>/<corner>.mc (deleted first, written only from a clean
+# run; format in docs/monte-carlo.md and checks/mclib.tcl), one record a line:
+#   META seed <S> / META samples <N> / META vdd <read back> / META temp <read back> /
+#   META section <kit section> / MC ped <sample 1..N> <level> <V>
+# Everything of the run (deck, control script, .spiceinit, ngspice stdout/stderr, the
+# run's log) is kept under build/sim/mc_<name>/<corner>/. Exit status non-zero, and no
+# .mc file left behind, when ngspice fails or times out, when a sample or level is
+# missing, duplicated or not a number, when v(vdd) or the temperature read back is not
+# the corner's, or when ngspice's output shows a singular matrix, failed gmin or source
+# stepping, or a timestep too small (the words of benches/run.tcl).
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root checks mclib.tcl]
+
+proc die {msg} {
+    puts stderr "mc.tcl: $msg"
+    exit 1
+}
+
+# ---- arguments ----
+array set opt {-netlist {} -name {} -corner {} -samples {} -seed {} -vdd {} -temp {} -process {}
+    -section {} -timeout 900 -gmin 1e-15 -build {}
+    -tfall 2e-9 -tmeas 10e-9 -tstop 12e-9 -tstep 10e-12 -tmax 50e-12 -klu 1}
+if {[llength $argv] % 2} { die "odd argument list: $argv" }
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { die "unknown option $k" }
+    set opt($k) $v
+}
+foreach k {-netlist -name -corner -samples -seed} {
+    if {$opt($k) eq ""} { die "$k is required" }
+}
+if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-name)]} { die "bad -name '$opt(-name)'" }
+if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-corner)]} { die "bad -corner '$opt(-corner)'" }
+if {![string is integer -strict $opt(-samples)] || $opt(-samples) < 2} {
+    die "bad -samples '$opt(-samples)' (an integer, at least 2: sigma needs two samples)"
+}
+if {![string is integer -strict $opt(-seed)] || $opt(-seed) < 1} {
+    die "bad -seed '$opt(-seed)' (a positive integer)"
+}
+foreach k {-tfall -tmeas -tstop -tstep -timeout -gmin} {
+    if {![string is double -strict $opt($k)] || $opt($k) <= 0} { die "bad $k '$opt($k)'" }
+}
+if {$opt(-tmax) ne "none" && (![string is double -strict $opt(-tmax)] || $opt(-tmax) <= 0)} {
+    die "bad -tmax '$opt(-tmax)' (seconds, or none for ngspice's default)"
+}
+if {$opt(-klu) ni {0 1}} { die "bad -klu '$opt(-klu)' (0 or 1)" }
+# the clock must have fallen (100 ps edge) before the measurement, which is inside the run
+if {!($opt(-tfall) + 100e-12 < $opt(-tmeas) && $opt(-tmeas) <= $opt(-tstop))} {
+    die "need -tfall + 100 ps < -tmeas <= -tstop (got $opt(-tfall), $opt(-tmeas), $opt(-tstop))"
+}
+set N $opt(-samples)
+set seed $opt(-seed)
+
+set netlist [file normalize $opt(-netlist)]
+if {![file readable $netlist]} { die "netlist $netlist not readable" }
+
+# ---- the corner row (as benches/run.tcl) ----
+set row {}
+set ctab [file join $root spec corners.tcl]
+if {[file readable $ctab]} {
+    set ci [interp create -safe]
+    set f [open $ctab r]; set txt [read $f]; close $f
+    if {[catch {$ci eval $txt} err]} { die "spec/corners.tcl: $err" }
+    if {[$ci eval {info exists corners}]} {
+        set corners [$ci eval {set corners}]
+        if {[dict exists $corners $opt(-corner)]} {
+            set row [dict get $corners $opt(-corner)]
+        }
+    }
+    interp delete $ci
+}
+foreach k {process vdd temp} {
+    set given $opt(-$k)
+    if {[dict exists $row $k]} {
+        set tv [dict get $row $k]
+        if {$given ne "" && $given != $tv && $given ne $tv} {
+            die "-$k $given disagrees with spec/corners.tcl ($opt(-corner): $k $tv)"
+        }
+        set $k $tv
+    } elseif {$given ne ""} {
+        set $k $given
+    } else {
+        die "corner $opt(-corner) is not in spec/corners.tcl: give -$k"
+    }
+}
+if {$process ni {tt ss ff sf fs}} { die "process '$process' unknown" }
+if {![string is double -strict $vdd] || $vdd <= 0} { die "bad vdd '$vdd'" }
+if {![string is double -strict $temp]} { die "bad temp '$temp'" }
+set section [expr {$opt(-section) eq "" ? "${process}_mm" : $opt(-section)}]
+if {$section ni [list ${process}_mm $process]} {
+    die "-section $section is not a section of process $process (${process}_mm, or $process without mismatch)"
+}
+
+foreach tool {ngspice timeout} {
+    if {[auto_execok $tool] eq ""} { die "$tool is not on PATH" }
+}
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
+set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+set lib [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+if {![file readable $lib]} { die "kit library $lib not readable" }
+# the section must be in the library, and a _mm section must switch mismatch on
+set f [open $lib r]; set libtext [read $f]; close $f
+if {![regexp -line "^\\.lib\\s+[string map {. \\.} $section]\\s*$" $libtext]} {
+    die "section $section not found in $lib"
+}
+if {[string match *_mm $section]} {
+    set body {}
+    regexp "\\.lib\\s+${section}\\s*\\n(.*?)\\.endl" $libtext - body
+    if {![regexp -line {^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$} $body]} {
+        die "section $section of $lib does not set MC_MM_SWITCH=1"
+    }
+}
+
+# ---- the run folder ----
+set build [expr {$opt(-build) eq "" ? [file join $root build] : [file normalize $opt(-build)]}]
+set simdir [file join $build sim mc_$opt(-name) $opt(-corner)]
+set mcdir [file join $build figures mc $opt(-name)]
+set result [file join $mcdir $opt(-corner).mc]
+file mkdir $simdir $mcdir
+file delete -force $result $result.tmp
+foreach old {mc_bench.spice mc_control.spice stdout.txt stderr.txt run.log} {
+    file delete -force [file join $simdir $old]
+}
+
+# ---- the deck and its control script ----
+proc num {x} { return [format %.10g $x] }
+set insts {}
+for {set i 1} {$i <= $N} {incr i} { lappend insts "X$i inp o$i clk vdd 0 tah" }
+set options [expr {$opt(-klu) ? ".option klu" : "* (no solver option: ngspice's default)"}]
+set f [open [file join $here mc_bench.spice] r]; set tpl [read $f]; close $f
+set deck [string map [list @NETLIST@ $netlist @LIB@ $lib @SECTION@ $section \
+    @VDD@ $vdd @TEMP@ $temp @GMIN@ $opt(-gmin) @OPTIONS@ $options \
+    @TFALL@ [num $opt(-tfall)] @TFALLEND@ [num [expr {$opt(-tfall) + 100e-12}]] \
+    @INSTANCES@ [join $insts \n]] $tpl]
+if {[regexp {@[A-Z]+@} $deck m]} { die "placeholder $m left in the deck" }
+set f [open [file join $simdir mc_bench.spice] w]; puts -nonewline $f $deck; close $f
+
+set tranline "tran [num $opt(-tstep)] [num $opt(-tstop)]"
+if {$opt(-tmax) ne "none"} { append tranline " 0 [num $opt(-tmax)]" }
+set levels $deskim::mc::levels
+set c {}
+lappend c "* Deskim Monte Carlo of the pedestal: control script written by benches/mc.tcl" \
+    "* seed $seed, $N samples, section $section, corner $opt(-corner)" \
+    ".control" "set noaskquit" "set num_threads=1" "setseed $seed" "source mc_bench.spice" \
+    "op" "let vdd_rb = v(vdd)" {echo META vdd $&vdd_rb} \
+    "let temp_rb = 27 + ((-1/i(vtrb))/1000 - 1)/1e-3" {echo META temp $&temp_rb}
+set k 0
+foreach lev $levels {
+    lappend c "* ---- level $lev = $k/15 of VDD ----" \
+        "alter vinp dc = [num [expr {$vdd * $k / 15.0}]]" $tranline
+    for {set i 1} {$i <= $N} {incr i} {
+        lappend c "let d$i = v(o$i)-v(inp)" "meas tran p$i find d$i at=[num $opt(-tmeas)]" \
+            "echo MC ped $i $lev \$&p$i"
+    }
+    incr k
+}
+lappend c "echo BENCH done" ".endc" ".end"
+set f [open [file join $simdir mc_control.spice] w]; puts $f [join $c \n]; close $f
+
+# ngspice reads .spiceinit from the working folder first (as benches/run.tcl)
+set f [open [file join $simdir .spiceinit] w]
+puts $f "* written by benches/mc.tcl (mirrors \$PDK_ROOT/sky130A/libs.tech/ngspice/spinit)"
+puts $f "set ngbehavior=hsa"
+puts $f "set ng_nomodcheck"
+puts $f "set num_threads=1"
+close $f
+
+set log [open [file join $simdir run.log] w]
+proc logp {s} { global log; puts $log $s; flush $log }
+logp "netlist $netlist"
+logp "name $opt(-name) corner $opt(-corner) process $process vdd $vdd temp $temp gmin $opt(-gmin)"
+logp "section $section seed $seed samples $N"
+logp "transient: clock falls at $opt(-tfall) s, measured at $opt(-tmeas) s, '$tranline', klu $opt(-klu)"
+logp "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
+
+# ---- run ngspice (overall time-out on the process) ----
+set t0 [clock milliseconds]
+set cwd [pwd]
+cd $simdir
+set rc [catch {
+    exec timeout -k 10 $opt(-timeout) ngspice -b mc_control.spice >stdout.txt 2>stderr.txt
+} err opts]
+cd $cwd
+set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+logp "ngspice [format %.1f $secs] s"
+set status "ngspice ran"
+if {$rc} {
+    set ec [lindex [dict get $opts -errorcode] end]
+    if {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} {
+        if {$ec == 124 || $ec == 137} {
+            set status "time-out after $opt(-timeout) s"
+        } else {
+            set status "ngspice exit status $ec"
+        }
+    } else {
+        set status "ngspice failed: $err"
+    }
+}
+
+# ---- collect and check the lines ----
+set f [open [file join $simdir stdout.txt] r]; set out [read $f]; close $f
+set f [open [file join $simdir stderr.txt] r]; set err_text [read $f]; close $f
+set problems {}
+set done 0
+set seen [dict create]
+set meta [dict create]
+foreach line [split $out \n] {
+    set line [string trim $line]
+    if {$line eq "BENCH done"} { set done 1; continue }
+    if {![regexp {^(MC|META) } $line]} continue
+    if {[catch {llength $line} n]} { lappend problems "unparsed: $line"; continue }
+    if {[lindex $line 0] eq "META"} {
+        if {$n != 3} { lappend problems "meta line without a value: $line"; continue }
+        lassign $line - name value
+        if {$name ni {vdd temp} || ![deskim::mc::isnum $value]} { lappend problems "unparsed: $line"; continue }
+        if {[dict exists $meta $name]} { lappend problems "duplicate: $line"; continue }
+        dict set meta $name $value
+        continue
+    }
+    if {$n != 5 || [lindex $line 1] ne "ped"} { lappend problems "unparsed: $line"; continue }
+    lassign $line - - s lev value
+    if {![string is integer -strict $s] || $s < 1 || $s > $N} { lappend problems "sample out of 1..$N: $line"; continue }
+    if {$lev ni $levels} { lappend problems "level not one of the seven: $line"; continue }
+    if {![deskim::mc::isnum $value]} { lappend problems "not a number: $line"; continue }
+    if {[dict exists $seen "$s $lev"]} { lappend problems "duplicate: $line"; continue }
+    dict set seen "$s $lev" $value
+}
+if {!$done} { lappend problems "the deck did not reach its end (no 'BENCH done')" }
+set trouble {
+    {singular matrix}          {singular matrix}
+    {gmin stepping failed}     {gmin stepping failed}
+    {source stepping failed}   {source stepping failed}
+    {timestep too small}       {timestep too small}
+}
+set stuck {}
+foreach {what re} $trouble {
+    set hits {}
+    foreach line [split "$out\n$err_text" \n] {
+        if {[regexp -nocase -- $re $line]} { lappend hits [string trim $line] }
+    }
+    if {[llength $hits] > 0} {
+        lappend stuck "ngspice: $what ([llength $hits] lines, first: [lindex $hits 0])"
+    }
+}
+set problems [concat $stuck $problems]
+set nmiss 0
+for {set i 1} {$i <= $N} {incr i} {
+    foreach lev $levels {
+        if {![dict exists $seen "$i $lev"]} {
+            incr nmiss
+            if {$nmiss <= 5} { lappend problems "missing: sample $i level $lev" }
+        }
+    }
+}
+if {$nmiss > 5} { lappend problems "missing: [expr {$nmiss - 5}] more sample-level pairs" }
+foreach k {vdd temp} {
+    if {![dict exists $meta $k]} { lappend problems "missing: META $k" }
+}
+if {[dict exists $meta vdd] && abs([dict get $meta vdd] - $vdd) > $deskim::mc::vdd_tol} {
+    lappend problems "META vdd [dict get $meta vdd] is not the corner's $vdd"
+}
+if {[dict exists $meta temp] && abs([dict get $meta temp] - $temp) > $deskim::mc::temp_tol} {
+    lappend problems "META temp [dict get $meta temp] is not the corner's $temp"
+}
+
+proc fail {} {
+    global log problems status opt simdir
+    logp "FAILED: $status"
+    foreach p $problems { logp "  $p" }
+    close $log
+    puts stderr "mc.tcl: $opt(-name) $opt(-corner): FAILED ($status); see $simdir"
+    foreach p [lrange $problems 0 9] { puts stderr "  $p" }
+    exit 1
+}
+if {$rc || [llength $problems]} { fail }
+
+# ---- write the result (through a temporary file, read back by checks/mclib.tcl) ----
+set tmp $result.tmp
+set f [open $tmp w]
+puts $f "# Deskim Monte Carlo of the pedestal: netlist $opt(-name) ($netlist)"
+puts $f "# corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S"
+puts $f "# kit section $section of $lib; setseed $seed; $N instances in one ngspice process"
+puts $f "# clock falls VDD->0 in 100 ps at $opt(-tfall) s; v(out)-v(in) at $opt(-tmeas) s; '$tranline'; klu $opt(-klu)"
+puts $f "# benches/mc.tcl; ngspice [format %.1f $secs] s; run folder $simdir"
+puts $f "META seed $seed"
+puts $f "META samples $N"
+puts $f "META vdd [dict get $meta vdd]"
+puts $f "META temp [dict get $meta temp]"
+puts $f "META section $section"
+for {set i 1} {$i <= $N} {incr i} {
+    foreach lev $levels { puts $f "MC ped $i $lev [dict get $seen "$i $lev"]" }
+}
+close $f
+set back [deskim::mc::read_file $tmp]
+if {[llength [dict get $back errors]]} {
+    set problems [concat {"the written file does not read back:"} [dict get $back errors]]
+    file delete -force $tmp
+    fail
+}
+file rename -force $tmp $result
+logp "wrote $result"
+close $log
+puts "mc.tcl: $opt(-name) $opt(-corner): $N samples x [llength $levels] levels, seed $seed, $section, ngspice [format %.1f $secs] s -> $result"
+exit 0

@@ -1,0 +1,221 @@
+# Deskim Monte Carlo library: reads the pedestal Monte Carlo files that benches/mc.tcl
+# writes (build/figures/mc/<netlist>/<corner>.mc, format in docs/monte-carlo.md) and
+# makes their statistics. Pure Tcl (tclsh 8.6), no ngspice.
+#
+#   deskim::mc::parse text       -> dict {samples {sample {level value ...} ...} meta {name value ...} errors {msg ...}}
+#   deskim::mc::read_file path   -> the same; a missing or empty file is an error in the dict
+#   deskim::mc::stats data       -> dict {levels {level {n mean sigma min max worst worst_sample}} worst {value sample level}}
+#   deskim::mc::extremes data    -> dict {least {level value ...} greatest {level value ...}}
+#   deskim::mc::check_meta data vdd temp -> list of messages (empty when the run was at vdd and temp)
+# stats and extremes raise a Tcl error when the data has errors or fewer than two
+# samples: a figure is never made from a partial file.
+
+namespace eval deskim::mc {
+    # The seven input levels k/15 of VDD, k = 0..6, named as the benches name them.
+    variable levels {0 0.0667 0.1333 0.2 0.2667 0.3333 0.4}
+    variable meta_names {seed samples vdd temp section}
+    # A run was at its corner when v(vdd) is within vdd_tol volts and the read-back
+    # temperature within temp_tol degC (the tolerances of checks/figlib.tcl).
+    variable vdd_tol 1e-3
+    variable temp_tol 0.5
+}
+
+proc deskim::mc::isnum {s} {
+    return [expr {[string is double -strict $s] && ![string match -nocase *nan* $s]
+                  && ![string match -nocase *inf* $s]}]
+}
+
+# Parse the text of one .mc file. Every line is a comment (#), blank, META or MC;
+# anything else is an error naming the line. Completeness (every sample 1..N at every
+# level, N from META samples) is checked at the end.
+proc deskim::mc::parse {text} {
+    variable levels
+    variable meta_names
+    set samples [dict create]
+    set meta [dict create]
+    set errors {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} len]} {
+            lappend errors "line $n: unparsed: $line"
+            continue
+        }
+        set kind [lindex $line 0]
+        if {$kind eq "META" && $len == 3} {
+            lassign $line - name value
+            if {$name ni $meta_names} {
+                lappend errors "line $n: unparsed: $line"
+                continue
+            }
+            if {[dict exists $meta $name]} {
+                lappend errors "line $n: duplicate META $name"
+                continue
+            }
+            set ok [switch -- $name {
+                seed - samples { expr {[string is integer -strict $value] && $value >= 1} }
+                vdd - temp { isnum $value }
+                section { regexp {^[a-z]+(_mm)?$} $value }
+            }]
+            if {!$ok} {
+                lappend errors "line $n: META $name value '$value' is not valid"
+                continue
+            }
+            dict set meta $name $value
+        } elseif {$kind eq "MC" && $len == 5 && [lindex $line 1] eq "ped"} {
+            lassign $line - - s lev value
+            if {![string is integer -strict $s] || $s < 1} {
+                lappend errors "line $n: sample '$s' is not a positive integer"
+                continue
+            }
+            set s [expr {int($s)}]
+            if {$lev ni $levels} {
+                lappend errors "line $n: level '$lev' is not one of the seven ($levels)"
+                continue
+            }
+            if {![isnum $value]} {
+                lappend errors "line $n: value '$value' of sample $s level $lev is not a number"
+                continue
+            }
+            if {[dict exists $samples $s $lev]} {
+                lappend errors "line $n: duplicate sample $s level $lev"
+                continue
+            }
+            dict set samples $s $lev $value
+        } else {
+            lappend errors "line $n: unparsed: $line"
+        }
+    }
+    foreach name $meta_names {
+        if {![dict exists $meta $name]} { lappend errors "missing META $name" }
+    }
+    if {[dict exists $meta samples]} {
+        set N [dict get $meta samples]
+        dict for {s -} $samples {
+            if {$s > $N} { lappend errors "sample $s is beyond META samples $N" }
+        }
+        for {set s 1} {$s <= $N} {incr s} {
+            if {![dict exists $samples $s]} {
+                lappend errors "missing sample $s"
+                continue
+            }
+            foreach lev $levels {
+                if {![dict exists $samples $s $lev]} { lappend errors "missing sample $s level $lev" }
+            }
+        }
+    }
+    return [dict create samples $samples meta $meta errors $errors]
+}
+
+proc deskim::mc::read_file {path} {
+    if {![file readable $path]} {
+        return [dict create samples {} meta {} errors [list "missing file $path"]]
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    if {[string trim $text] eq ""} {
+        return [dict create samples {} meta {} errors [list "empty file $path"]]
+    }
+    return [parse $text]
+}
+
+# Error unless data is complete, error-free and has at least two samples.
+proc deskim::mc::usable {data} {
+    if {![dict exists $data errors] || ![dict exists $data samples]} {
+        error "deskim::mc: not a parsed Monte Carlo file"
+    }
+    if {[llength [dict get $data errors]] > 0} {
+        error "deskim::mc: the file has errors: [lindex [dict get $data errors] 0]"
+    }
+    if {[dict size [dict get $data samples]] < 2} {
+        error "deskim::mc: fewer than two samples"
+    }
+}
+
+# Samples in ascending order.
+proc deskim::mc::sample_ids {data} {
+    return [lsort -integer [dict keys [dict get $data samples]]]
+}
+
+# Per level: n, mean, sigma (n-1), min, max, worst (the signed value of largest
+# magnitude; on equal magnitudes the lower sample) and the sample it came from; and the
+# overall worst over all levels {value sample level} (on equal magnitudes: the lower
+# sample, then the lower level).
+proc deskim::mc::stats {data} {
+    variable levels
+    usable $data
+    set ids [sample_ids $data]
+    set per [dict create]
+    set ow {}
+    foreach lev $levels {
+        set vals {}
+        foreach s $ids { lappend vals [dict get $data samples $s $lev] }
+        set n [llength $vals]
+        set sum 0.0
+        foreach v $vals { set sum [expr {$sum + $v}] }
+        set mean [expr {$sum / $n}]
+        set ss 0.0
+        foreach v $vals { set ss [expr {$ss + ($v - $mean) * ($v - $mean)}] }
+        set sigma [expr {sqrt($ss / ($n - 1))}]
+        set lo {}
+        set hi {}
+        set worst {}
+        set wsample {}
+        foreach s $ids v $vals {
+            if {$lo eq "" || $v < $lo} { set lo $v }
+            if {$hi eq "" || $v > $hi} { set hi $v }
+            if {$worst eq "" || abs($v) > abs($worst)} {
+                set worst $v
+                set wsample $s
+            }
+        }
+        dict set per $lev [dict create n $n mean $mean sigma $sigma min $lo max $hi \
+            worst $worst worst_sample $wsample]
+        if {$ow eq "" || abs($worst) > abs([lindex $ow 0])} {
+            set ow [list $worst $wsample $lev]
+        }
+    }
+    return [dict create levels $per worst $ow]
+}
+
+# The least and the greatest pedestal over the samples at each level.
+proc deskim::mc::extremes {data} {
+    variable levels
+    usable $data
+    set least [dict create]
+    set greatest [dict create]
+    foreach lev $levels {
+        set lo {}
+        set hi {}
+        foreach s [sample_ids $data] {
+            set v [dict get $data samples $s $lev]
+            if {$lo eq "" || $v < $lo} { set lo $v }
+            if {$hi eq "" || $v > $hi} { set hi $v }
+        }
+        dict set least $lev $lo
+        dict set greatest $lev $hi
+    }
+    return [dict create least $least greatest $greatest]
+}
+
+# Messages when the run was not at the corner's supply and temperature (read back).
+proc deskim::mc::check_meta {data vdd temp} {
+    variable vdd_tol
+    variable temp_tol
+    set msgs {}
+    set meta [dict get $data meta]
+    if {![dict exists $meta vdd]} {
+        lappend msgs "no META vdd"
+    } elseif {abs([dict get $meta vdd] - $vdd) > $vdd_tol} {
+        lappend msgs "META vdd [dict get $meta vdd] is not the corner's $vdd"
+    }
+    if {![dict exists $meta temp]} {
+        lappend msgs "no META temp"
+    } elseif {abs([dict get $meta temp] - $temp) > $temp_tol} {
+        lappend msgs "META temp [dict get $meta temp] is not the corner's $temp"
+    }
+    return $msgs
+}

@@ -219,3 +219,44 @@ proc deskim::mc::check_meta {data vdd temp} {
     }
     return $msgs
 }
+
+# A text table of one file's statistics, in uV: one row a level, then the overall worst.
+proc deskim::mc::table {data} {
+    variable levels
+    set st [stats $data]
+    set m [dict get $data meta]
+    set out [format "# seed %s, %s samples, section %s, vdd %s V, temp %s degC (read back); values in uV\n" \
+        [dict get $m seed] [dict get $m samples] [dict get $m section] [dict get $m vdd] [dict get $m temp]]
+    append out [format "%-7s %9s %9s %9s %9s %9s %7s\n" level mean sigma min max worst sample]
+    foreach lev $levels {
+        set r [dict get $st levels $lev]
+        append out [format "%-7s %9.2f %9.2f %9.2f %9.2f %9.2f %7s\n" $lev \
+            [expr {[dict get $r mean] * 1e6}] [expr {[dict get $r sigma] * 1e6}] \
+            [expr {[dict get $r min] * 1e6}] [expr {[dict get $r max] * 1e6}] \
+            [expr {[dict get $r worst] * 1e6}] [dict get $r worst_sample]]
+    }
+    lassign [dict get $st worst] v s lev
+    append out [format "worst   %.2f uV (sample %s, level %s)\n" [expr {$v * 1e6}] $s $lev]
+    return $out
+}
+
+# tclsh checks/mclib.tcl FILE.mc ...: the table of each file; exit 1 when a file has
+# errors (each printed) or cannot be read.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] == 0} {
+        puts stderr "usage: tclsh checks/mclib.tcl FILE.mc ..."
+        exit 2
+    }
+    set bad 0
+    foreach path $::argv {
+        set d [deskim::mc::read_file $path]
+        puts "== $path"
+        if {[llength [dict get $d errors]]} {
+            foreach e [dict get $d errors] { puts "ERROR $e" }
+            set bad 1
+            continue
+        }
+        puts -nonewline [deskim::mc::table $d]
+    }
+    exit $bad
+}

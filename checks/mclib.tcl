@@ -220,6 +220,36 @@ proc deskim::mc::check_meta {data vdd temp} {
     return $msgs
 }
 
+# Two runs side by side, over the samples of a (every one must be in b): the largest
+# |a - b| and where {n max sample level}, and per level the change of mean and sigma
+# when b has the same samples. Used for the comparisons of docs/monte-carlo.md.
+proc deskim::mc::compare {a b} {
+    variable levels
+    usable $a
+    usable $b
+    set n 0
+    set mx -1
+    set at {}
+    foreach s [sample_ids $a] {
+        if {![dict exists $b samples $s]} { error "deskim::mc: sample $s is not in the second run" }
+        foreach lev $levels {
+            set d [expr {abs([dict get $a samples $s $lev] - [dict get $b samples $s $lev])}]
+            incr n
+            if {$d > $mx} { set mx $d; set at [list $s $lev] }
+        }
+    }
+    set r [dict create n $n max $mx sample [lindex $at 0] level [lindex $at 1]]
+    if {[sample_ids $a] eq [sample_ids $b]} {
+        set sa [stats $a]
+        set sb [stats $b]
+        foreach lev $levels {
+            dict set r dmean $lev [expr {[dict get $sb levels $lev mean] - [dict get $sa levels $lev mean]}]
+            dict set r dsigma $lev [expr {[dict get $sb levels $lev sigma] - [dict get $sa levels $lev sigma]}]
+        }
+    }
+    return $r
+}
+
 # A text table of one file's statistics, in uV: one row a level, then the overall worst.
 proc deskim::mc::table {data} {
     variable levels
@@ -244,8 +274,29 @@ proc deskim::mc::table {data} {
 # errors (each printed) or cannot be read.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] == 0} {
-        puts stderr "usage: tclsh checks/mclib.tcl FILE.mc ..."
+        puts stderr "usage: tclsh checks/mclib.tcl FILE.mc ... | -compare A.mc B.mc"
         exit 2
+    }
+    if {[lindex $::argv 0] eq "-compare" && [llength $::argv] == 3} {
+        lassign $::argv - fa fb
+        set a [deskim::mc::read_file $fa]
+        set b [deskim::mc::read_file $fb]
+        foreach {f d} [list $fa $a $fb $b] {
+            foreach e [dict get $d errors] { puts "ERROR $f: $e" }
+        }
+        if {[llength [dict get $a errors]] || [llength [dict get $b errors]]} { exit 1 }
+        if {[catch {deskim::mc::compare $a $b} r]} { puts "ERROR $r"; exit 1 }
+        puts [format "%d sample-level pairs; largest |difference| %.3f uV (sample %s, level %s)" \
+            [dict get $r n] [expr {[dict get $r max] * 1e6}] [dict get $r sample] [dict get $r level]]
+        if {[dict exists $r dmean]} {
+            set row "change of mean (uV):"
+            dict for {lev v} [dict get $r dmean] { append row [format " %s:%+.3f" $lev [expr {$v * 1e6}]] }
+            puts $row
+            set row "change of sigma (uV):"
+            dict for {lev v} [dict get $r dsigma] { append row [format " %s:%+.3f" $lev [expr {$v * 1e6}]] }
+            puts $row
+        }
+        exit 0
     }
     set bad 0
     foreach path $::argv {

@@ -22,8 +22,9 @@
 # source and one transient. Pedestal = v(out)-v(in) at -tmeas after the clock's fall
 # (VDD->0 in 100 ps at -tfall). The instances are never split over several processes
 # (that would change the draws). Default transient: fall at 2 ns, measured at 10 ns,
-# `tran 10p 12n 0 50p` with `.option klu` (docs/monte-carlo.md: what this was compared
-# with and the differences found).
+# `tran 10p 12n` (ngspice's default largest step, 10 ps, as benches/tah_bench.spice) with
+# `.option klu`; -tmax 50e-12 is about 3x faster and moves pedestals by up to 2.1 uV
+# (docs/monte-carlo.md: what each setting was compared with and the differences found).
 #
 # Writes build/figures/mc/<name>/<corner>.mc (deleted first, written only from a clean
 # run; format in docs/monte-carlo.md and checks/mclib.tcl), one record a line:
@@ -48,7 +49,7 @@ proc die {msg} {
 # ---- arguments ----
 array set opt {-netlist {} -name {} -corner {} -samples {} -seed {} -vdd {} -temp {} -process {}
     -section {} -timeout 900 -gmin 1e-15 -build {}
-    -tfall 2e-9 -tmeas 10e-9 -tstop 12e-9 -tstep 10e-12 -tmax 50e-12 -klu 1}
+    -tfall 2e-9 -tmeas 10e-9 -tstop 12e-9 -tstep 10e-12 -tmax none -klu 1}
 if {[llength $argv] % 2} { die "odd argument list: $argv" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option $k" }

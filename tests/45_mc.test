@@ -204,7 +204,7 @@ test mc-3.2 {runner: another seed gives other samples (every sample-level value 
     }
     list $rc $e $same
 } -result {0 1 0}
-test mc-3.3 {runner: the 4-sample short form gives the first 4 samples of the main job's 40-sample run (within 3 uV, the transient's numerical floor)} -body {
+test mc-3.3 {runner: the 4-sample short form gives the first 4 samples of the main job's 40-sample run (within 0.5 uV; 0.04 uV measured)} -body {
     set a [deskim::mc::read_file [file join $::build cases mc-seed1a figures mc seed1a tt_3v3_27.mc]]
     set b [main_mc tt_3v3_27]
     set bad {}
@@ -212,7 +212,7 @@ test mc-3.3 {runner: the 4-sample short form gives the first 4 samples of the ma
         foreach lev $deskim::mc::levels {
             set x [dict get $a samples $s $lev]
             set y [dict get $b samples $s $lev]
-            if {abs($x - $y) > 3e-6} { lappend bad "$s $lev: [uv $x] [uv $y]" }
+            if {abs($x - $y) > 0.5e-6} { lappend bad "$s $lev: [uv $x] [uv $y]" }
         }
     }
     set bad

@@ -39,13 +39,18 @@ B        := build
 G        := $(B)/gates
 GATES    := magic-drc klayout-drc lvs port-order ring primitives mim figures
 # the stages of make all, in order (each runs whatever the one before it left)
-STAGES   := layout drc lvs ring primitives extract report
+STAGES   := layout drc lvs ring primitives extract benches mc judge
+# The Monte Carlo of the pedestal (spec/mc.tcl): samples and seed. MC_SAMPLES may be
+# given on the command line for a short form with the same seed (the figure table
+# then says how many samples it judged); the main job runs spec/mc.tcl's count.
+MC_SAMPLES ?= $(shell echo 'source spec/mc.tcl; puts [dict get $$mc samples]' | tclsh)
+MC_SEED    := $(shell echo 'source spec/mc.tcl; puts [dict get $$mc seed]' | tclsh)
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicrc
 
 LAYOUT_SRC := tech/rules.tcl $(wildcard primitives/*.tcl) cells/tah_layout.tcl cells/tah_params.tcl flow/layout.tcl flow/kit.tcl
 CORNERS    := $(shell tclsh flow/corners.tcl)
 
-.PHONY: all layout drc drc-magic drc-klayout lvs ring extract figures report gates hand test clean
+.PHONY: all layout drc drc-magic drc-klayout lvs ring extract figures benches mc judge report gates hand test clean
 
 # Each step runs whatever the one before it said (a failed step is printed, then the
 # next one runs); the verdict of the run is the closing `make gates`, from the verdict
@@ -120,15 +125,32 @@ $(B)/figures/schematic/%.fig: cells/tah.spice $(wildcard benches/*)
 $(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice $(wildcard benches/*)
 	tclsh benches/run.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
 
-# The figures gate: every bench run afresh (the schematic ones also when extraction
-# failed), their table against the specification, the summary and the unmet list,
-# all from this run (the last run's figure files and build/report are deleted first).
-report:
+# The figures gate, in three stages of make all (`make report` runs the three):
+#   benches  every corner bench run afresh (the schematic ones also when extraction
+#            failed); the last run's figure files and build/report are deleted first
+#   mc       the Monte Carlo of the pedestal on the extracted netlist, at the corners of
+#            spec/mc.tcl (`worst`: where this run's extracted pedestal is worst,
+#            checks/mc_corners.tcl), all samples of a corner in one ngspice process
+#   judge    the table against the specification (the Monte Carlo rows judged over
+#            every sample and level), the summary and the unmet list, from this run
+report: benches mc judge
+benches:
 	rm -rf $(B)/figures $(B)/report
 	rm -f $(G)/figures.verdict
-	mkdir -p $(G)
 	-$(MAKE) --no-print-directory -k -j$(JOBS) figures
-	-tclsh checks/figures.tcl -gates $(G)
+mc:
+	rm -rf $(B)/figures/mc
+	@cs=$$(tclsh checks/mc_corners.tcl) || echo "mc: the worst-pedestal corner is not known: its Monte Carlo does not run (the figure gate says ERROR)"; \
+	echo "mc: $(MC_SAMPLES) samples, seed $(MC_SEED), at" $$cs; \
+	$(MAKE) --no-print-directory -k -j$(JOBS) $$(for c in $$cs; do printf '%s ' $(B)/figures/mc/extracted/$$c.mc; done) || true
+$(B)/figures/mc/extracted/%.mc: $(B)/extract/tah_rc.spice benches/mc.tcl benches/mc_bench.spice
+	tclsh benches/mc.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $* \
+	    -samples $(MC_SAMPLES) -seed $(MC_SEED)
+judge:
+	rm -rf $(B)/report
+	rm -f $(G)/figures.verdict
+	mkdir -p $(G)
+	-tclsh checks/figures.tcl -gates $(G) -mc-samples $(MC_SAMPLES)
 	-tclsh checks/summary.tcl -run "make all, commit $$(git rev-parse --short HEAD 2>/dev/null || echo none), $$(date -u +%Y-%m-%d)"
 	-tclsh checks/unmet.tcl
 	tclsh checks/verdicts.tcl -dir $(G) figures

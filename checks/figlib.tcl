@@ -500,3 +500,118 @@ proc deskim::fig::gate {rows results met} {
     }
     return $reasons
 }
+
+# ---- the Monte Carlo of the pedestal (spec/mc.tcl, checks/mclib.tcl) ----
+set ::deskim::fig::libdir [file dirname [file normalize [info script]]]
+# The rows of spec/mc.tcl judged over every sample and level of each Monte Carlo corner:
+# at each level the least and the greatest value over the samples are each made into
+# one figure set and judged like a corner's figures; the worse of the two verdicts
+# (FAIL before PASS, then the lesser margin) is the row's result. The corners are
+# spec/mc.tcl's, with `worst` the corner whose extracted `ped_worst` value is the
+# greatest among `results` (an ERROR there, or no such result, makes every result of
+# that corner ERROR). A file that is missing, garbled, of another seed or sample count,
+# or run at another supply or temperature gives ERROR. Returns {results stats-text}:
+# result dicts as evaluate's (netlist "<netlist>-mc<N>"), and a table of the mean,
+# sigma and worst per level of each corner.
+proc deskim::fig::mc_results {rows corners mc nsamples results figdir} {
+    if {[namespace which deskim::mc::read_file] eq ""} {
+        source [file join $::deskim::fig::libdir mclib.tcl]
+    }
+    set netlist [dict get $mc netlist]
+    set label "$netlist-mc$nsamples"
+    # the worst corner of the corner run
+    set worst ""
+    set wv ""
+    set werr ""
+    foreach r $results {
+        if {[dict get $r row] ne "ped_worst" || [dict get $r netlist] ne $netlist} continue
+        if {[dict get $r verdict] eq "ERROR"} { set werr "ped_worst at [dict get $r corner]: ERROR"; continue }
+        set v [dict get $r value]
+        if {$wv eq "" || $v > $wv} { set wv $v; set worst [dict get $r corner] }
+    }
+    if {$werr ne ""} { set worst "" }
+    set cl {}
+    foreach c [dict get $mc corners] {
+        if {$c eq "worst"} {
+            if {$worst eq ""} {
+                set c worst
+            } else {
+                set c $worst
+            }
+        }
+        if {$c ni $cl} { lappend cl $c }
+    }
+    set out {}
+    set stext {}
+    foreach c $cl {
+        set errs {}
+        if {$c eq "worst"} {
+            lappend errs [expr {$werr ne "" ? "the worst-pedestal corner is not known ($werr)" : "no ped_worst result on $netlist to find the worst-pedestal corner"}]
+        } elseif {![dict exists $corners $c]} {
+            lappend errs "corner $c is not in the corner table"
+        } else {
+            set path [file join $figdir mc $netlist $c.mc]
+            set data [deskim::mc::read_file $path]
+            set errs [dict get $data errors]
+            if {[llength $errs] == 0} {
+                set meta [dict get $data meta]
+                foreach {k want} [list seed [dict get $mc seed] samples $nsamples] {
+                    if {![dict exists $meta $k] || [dict get $meta $k] != $want} {
+                        lappend errs "$path: META $k [expr {[dict exists $meta $k] ? [dict get $meta $k] : {missing}}], not $want"
+                    }
+                }
+                set crow [dict get $corners $c]
+                lappend errs {*}[deskim::mc::check_meta $data [dict get $crow vdd] [dict get $crow temp]]
+            }
+        }
+        if {[llength $errs] == 0 && [catch {
+            set ex [deskim::mc::extremes $data]
+            set st [deskim::mc::stats $data]
+        } err]} { lappend errs $err }
+        foreach rname [dict get $mc rows] {
+            set row [dict get $rows $rname]
+            set r [dict create row $rname corner $c netlist $label]
+            if {[llength $errs] > 0} {
+                dict set r verdict ERROR; dict set r value {}; dict set r margin {}
+                dict set r detail [join $errs "; "]
+                lappend out $r
+                continue
+            }
+            set best {}
+            foreach side {least greatest} {
+                set figs [dict create ped [dict get $ex $side]]
+                set rv [row_value $row [dict create figs $figs meta {} errors {}]]
+                if {[dict get $rv status] ne "ok"} {
+                    set cand [dict create verdict ERROR value {} margin {} detail "$side: [dict get $rv detail]"]
+                } else {
+                    lassign [judge $row [dict get $rv value]] verdict margin
+                    set cand [dict create verdict $verdict value [dict get $rv value] margin $margin \
+                        detail "$side over $nsamples samples"]
+                }
+                set rank [dict create ERROR 0 FAIL 1 PASS 2]
+                if {$best eq "" || [dict get $rank [dict get $cand verdict]] < [dict get $rank [dict get $best verdict]] ||
+                    ([dict get $cand verdict] eq [dict get $best verdict] && [dict get $cand margin] ne "" &&
+                     [dict get $best margin] ne "" && [dict get $cand margin] < [dict get $best margin])} {
+                    set best $cand
+                }
+            }
+            lappend out [dict merge $r $best]
+        }
+        if {[llength $errs] == 0} {
+            lappend stext [format "Monte Carlo of the pedestal, %s at %s (%d samples, seed %s, %s):" \
+                $netlist $c $nsamples [dict get $mc seed] [dict get $data meta section]]
+            lappend stext [format "  %-7s %11s %11s %11s %11s %11s %7s" level "mean uV" "sigma uV" "min uV" "max uV" "worst uV" sample]
+            dict for {lev d} [dict get $st levels] {
+                lappend stext [format "  %-7s %11.2f %11.2f %11.2f %11.2f %11.2f %7s" $lev \
+                    [expr {[dict get $d mean] * 1e6}] [expr {[dict get $d sigma] * 1e6}] \
+                    [expr {[dict get $d min] * 1e6}] [expr {[dict get $d max] * 1e6}] \
+                    [expr {[dict get $d worst] * 1e6}] [dict get $d worst_sample]]
+            }
+            lassign [dict get $st worst] wv ws wl
+            lappend stext [format "  worst over every sample and level: %.2f uV (sample %s, level %s)" [expr {$wv * 1e6}] $ws $wl]
+        } else {
+            lappend stext "Monte Carlo of the pedestal, $netlist at $c: ERROR ([join $errs {; }])"
+        }
+    }
+    return [list $out [join $stext \n]]
+}

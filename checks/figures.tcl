@@ -3,7 +3,12 @@
 # prints one table: row, kind, corner, netlist, value, limit, margin, verdict.
 # Usage: tclsh checks/figures.tcl ?-figdir DIR? ?-netlists {schematic extracted}?
 #                                 ?-spec FILE? ?-corners FILE? ?-met FILE? ?-out DIR?
-#                                 ?-gates DIR?
+#                                 ?-mc FILE? ?-mc-samples N? ?-gates DIR?
+# The Monte Carlo of the pedestal (spec/mc.tcl; DIR/mc/<netlist>/<corner>.mc from
+# benches/mc.tcl) joins the table: its rows judged over every sample and level, at
+# the typical corner and at the corner where this run's extracted pedestal is worst
+# (deskim::fig::mc_results); -mc-samples is the sample count the files must hold
+# (default spec/mc.tcl's; CI's short form passes its own).
 # Deletes DIR/figures.txt and DIR/verdict.tcl of the last run first, then writes them
 # anew (the table; the results, for checks/unmet.tcl and checks/summary.tcl) only when
 # the specification, corner table and met list load and every row's limits are
@@ -23,6 +28,7 @@ set opt [dict create -figdir [file join $root build figures] \
     -spec [file join $root spec tah_spec.tcl] \
     -corners [file join $root spec corners.tcl] \
     -met [file join $root spec met.tcl] \
+    -mc [file join $root spec mc.tcl] -mc-samples "" \
     -out [file join $root build report] \
     -gates ""]
 if {[llength $argv] % 2} {
@@ -62,12 +68,12 @@ proc fail_error {msgs} {
     exit 1
 }
 
-foreach k {-spec -corners -met} {
+foreach k {-spec -corners -met -mc} {
     if {![file readable [dict get $opt $k]]} {
         fail_error [list "cannot read [dict get $opt $k]"]
     }
 }
-foreach {k vars} {-spec {rows spec_source} -corners corners -met met} {
+foreach {k vars} {-spec {rows spec_source} -corners corners -met met -mc mc} {
     if {[catch {source [dict get $opt $k]} err]} {
         fail_error [list "[dict get $opt $k] does not load: $err"]
     }
@@ -113,6 +119,10 @@ proc load_fig {figdir netlist corner} {
 if {[catch {
     set results [deskim::fig::evaluate $rows $corners [dict get $opt -netlists] \
         [list load_fig [dict get $opt -figdir]]]
+    set nmc [dict get $opt -mc-samples]
+    if {$nmc eq ""} { set nmc [dict get $mc samples] }
+    lassign [deskim::fig::mc_results $rows $corners $mc $nmc $results [dict get $opt -figdir]] mcres mcstats
+    lappend results {*}$mcres
     set table [deskim::fig::table $rows $results]
     set reasons [deskim::fig::gate $rows $results $met]
 } err]} {
@@ -120,13 +130,16 @@ if {[catch {
 }
 puts "Figures against the specification ($spec_source)"
 puts $table
+if {$mcstats ne ""} { puts "\n$mcstats" }
 file mkdir $out
 set f [open [file join $out figures.txt] w]
 puts $f $table
+if {$mcstats ne ""} { puts $f "\n$mcstats" }
 close $f
 set f [open [file join $out verdict.tcl].tmp w]
 puts $f [list set results $results]
 puts $f [list set netlists [dict get $opt -netlists]]
+puts $f [list set mcstats $mcstats]
 close $f
 file rename -force [file join $out verdict.tcl].tmp [file join $out verdict.tcl]
 

@@ -129,6 +129,12 @@ if {![file readable [dict get $opt -couplings]]} {
     }
     lappend out ""
 }
+# the Monte Carlo of the pedestal (mean, sigma, worst per level), as checks/figures.tcl made it
+if {[info exists mcstats] && $mcstats ne ""} {
+    lappend out "### Monte Carlo of the pedestal (spec/mc.tcl)" "" "```" {*}[split $mcstats \n] "```" ""
+} else {
+    lappend out "### Monte Carlo of the pedestal (spec/mc.tcl)" "" "not in this run's figure table" ""
+}
 file mkdir [file dirname [dict get $opt -out]]
 set f [open [dict get $opt -out] w]
 fconfigure $f -encoding utf-8

@@ -21,7 +21,7 @@
 #   continuous/models_capacitors.spice, subckt sky130_fd_pr__cap_mim_m3_1: carea =
 #     sw_cap_mim_ca*wc*lc*(1+...*sw_mm_cmim/sqrt(wc*lc*mult)), wc = w+sw_cap_mim_dw*1e6
 #   continuous/parameters_cap_nom.spice: sw_cap_mim_ca (F/um^2), sw_cap_mim_dw (m)
-# and from the project: cells/tah.spice (XM1, XMD: W, L, nf; XCH: W, L), held against
+# and from the project: cells/tah.spice (XM1, XMD: W, L, nf; the MiM units XCH*: W, L, C_H their sum), held against
 # cells/tah_params.tcl (M1 = nu*wu, MD = nu*wu/2, L = l, C_H = chw x chl).
 #
 # The estimate (independent devices added in quadrature):
@@ -181,14 +181,23 @@ proc deskim::mcsigma::estimate {{process tt}} {
         dict set r l_$key [number $l "$x L"]
         dict set r nf_$key [number $nf "$x nf"]
     }
-    if {![regexp -line {^XCH\s.*cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)} $net - chw chl]} {
-        error "mc_sigma: XCH (cap_mim_m3_1 W= L=) not in cells/tah.spice"
+    # every MiM unit of C_H (XCH0, XCH1, ...): all of the same drawn size
+    set units [regexp -all -line -inline {^XCH\S*\s.*cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)} $net]
+    if {[llength $units] == 0} {
+        error "mc_sigma: no XCH* (cap_mim_m3_1 W= L=) in cells/tah.spice"
+    }
+    set nch [expr {[llength $units] / 3}]
+    lassign $units - chw chl
+    foreach {- w l} $units {
+        if {$w != $chw || $l != $chl} { error "mc_sigma: the MiM units of cells/tah.spice differ in size" }
     }
     set ip [interp create -safe]
     $ip eval [slurp [file join $root cells tah_params.tcl]]
     set tp [$ip eval {set tah_params}]
     interp delete $ip
     set wu [dict get $tp wu]; set nu [dict get $tp nu]
+    set ncp [expr {[dict exists $tp nc] ? [dict get $tp nc] : 1}]
+    if {$nch != $ncp} { error "mc_sigma: $nch MiM units in cells/tah.spice, nc $ncp in cells/tah_params.tcl" }
     foreach {what a b} [list "M1 width" [dict get $r w_m1] [expr {$nu * $wu}] \
             "MD width" [dict get $r w_md] [expr {$nu * $wu / 2.0}] \
             "M1 length" [dict get $r l_m1] [dict get $tp l] "MD length" [dict get $r l_md] [dict get $tp l] \
@@ -198,7 +207,7 @@ proc deskim::mcsigma::estimate {{process tt}} {
     # -- the terms --
     set wc [expr {$chw + [dict get $r cmim_dw] * 1e6}]
     set lc [expr {$chl + [dict get $r cmim_dw] * 1e6}]
-    set ch [expr {[dict get $r cmim_ca] * $wc * $lc}]
+    set ch [expr {$nch * [dict get $r cmim_ca] * $wc * $lc}]
     dict set r ch $ch
     set cox [dict get $r cox]
     foreach key {m1 md} share {0.5 1.0} {

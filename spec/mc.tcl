@@ -13,7 +13,7 @@
 # table then says how many samples it judged.
 set mc {
     samples 40
-    seed    20261217
+    seed    1
     netlist extracted
     corners {tt_3v3_27 worst}
     rows    {ped_worst ped_mid}

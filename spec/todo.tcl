@@ -10,8 +10,6 @@ set todo {
      "not built"}
     {check "dummy-ring part of the layout check: every MiM array has a complete dummy ring (Milestone 1)"
      "not built: no MiM unit-cap array yet; the guard-ring part is built (checks/ringcheck.sh)"}
-    {bench "40-sample fixed-seed Monte Carlo on the pedestal (Milestone 2)"
-     "not built: the benches run the process corners only"}
     {block "pedestal trim: 4-bit binary-weighted dummy array (Milestone 3)"
      "not built"}
     {block "successive-approximation calibrator in Verilog, Verilator through d_cosim, clocked comparator (Milestone 3)"

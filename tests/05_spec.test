@@ -165,4 +165,22 @@ test spec-4.1 {CI: the same bytes pass; a copy one byte off, a missing reference
          [same_reference [file join $d nothere.md] [file join $d ref.md]]
 } -result {{0 1} {1 1} {1 1} {1 1}}
 
+# The Monte Carlo settings (spec/mc.tcl) against the requirements' sentence of
+# Milestone 2 ("Add a 40-sample fixed-seed Monte Carlo on the pedestal"): the sample
+# count, a fixed (integer) seed, the typical corner among its corners, and every
+# pedestal row of the specification among its rows.
+test spec-5.1 {Monte Carlo: sample count as the requirements say, a fixed seed, the typical corner, every pedestal row} -body {
+    source [file join $::root spec mc.tcl]
+    set t [slurp $::reqfile]
+    if {![regexp {Add a ([0-9]+)-sample fixed-seed Monte Carlo on the pedestal} $t -> n]} {
+        error "requirements: no Monte Carlo sentence"
+    }
+    set pedrows {}
+    foreach {rname row} $::rows { if {[dict get $row figure] eq "ped"} { lappend pedrows $rname } }
+    set missing {}
+    foreach r $pedrows { if {$r ni [dict get $mc rows]} { lappend missing $r } }
+    list [expr {[dict get $mc samples] == $n}] [string is integer -strict [dict get $mc seed]] \
+        [expr {"tt_3v3_27" in [dict get $mc corners]}] [expr {"worst" in [dict get $mc corners]}] $missing
+} -result {1 1 1 1 {}}
+
 cleanupTests

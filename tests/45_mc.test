@@ -251,7 +251,7 @@ test mc-4.1 {hand estimate: the kit's constants and the devices as read (sw_mm_v
     set r [deskim::mcsigma::estimate tt]
     list [dict get $r a_vth] [format %.3f [expr {[dict get $r svth_m1] * 1e3}]] \
         [format %.3f [expr {[dict get $r svth_md] * 1e3}]] [format %.4g [dict get $r ch]]
-} -result {0.0082 4.584 6.483 1.794e-12}
+} -result {0.0082 4.212 5.957 2.125e-12}
 test mc-4.2 {hand estimate: a kit that cannot be read fails (PDK_ROOT at an empty folder), never a zero} -body {
     set d [case_dir mc-nokit]
     set rc [catch {exec env PDK_ROOT=$d [info nameofexecutable] [file join $::root hand mc_sigma.tcl]} out]

@@ -506,14 +506,26 @@ set ncyc [expr {int(ceil(double($opt(-samples)) / $ninst))}]
 set taus {}
 foreach l $slevels { lappend taus [deskim::noise::value $parsed1 tau $l] }
 set taumax [tcl::mathfunc::max {*}$taus]
+set taumin [tcl::mathfunc::min {*}$taus]
 set ps 1e-12
-# times in ps (integers), so that the deck carries exact values
-set ttrack [expr {10 * int(ceil($opt(-trackfrac) * $taumax / $ps / 10.0))}]
-set tedge 100
-set thold 500
-set tsamp [expr {$tedge + 400}]
-set tper [expr {$ttrack + 2 * $tedge + $thold}]
-set tsmin {}
+# One trnoise time step TS (whole ps) for every source: tsfrac of the shortest tau.
+# Every clock event lies half a step between two noise grid points: ngspice 45 sets a
+# breakpoint at each grid point of each trnoise source, and a clock edge computed to
+# the same instant (2.52 ns = 2420 + 100 ps = 42 x 60 ps at ss_3v6_m40 on the
+# schematic) left two breakpoints an ulp apart; the step then fell to the minimum and
+# the run stopped on "Timestep too small" or stalled for hundreds of 100-iteration
+# points (docs/noise.md). Edges about 100 ps, hold about 500 ps, track trackfrac tau.
+set ts [expr {max(1, int(round($opt(-tsfrac) * $taumin / $ps)))}]
+set nedge [expr {max(1, int(round(100.0 / $ts)))}]
+set nhold [expr {max(2, int(round(500.0 / $ts)))}]
+set ntrack [expr {int(ceil($opt(-trackfrac) * $taumax / $ps / $ts))}]
+set half [expr {$ts / 2.0}]
+set td [expr {$ntrack * $ts + $half}]
+set tedge [expr {$nedge * $ts}]
+set thold [expr {$nhold * $ts}]
+set tper [expr {($ntrack + 2 * $nedge + $nhold) * $ts}]
+# the held value is read one step before the clock rises again
+set tsamp [expr {$tedge + $thold - $ts}]
 set d {}
 set c {.control set\ noaskquit}
 lappend c "setseed $opt(-seed)" op {*}$meta_lines
@@ -521,8 +533,6 @@ set sizing {}
 foreach l $slevels tau $taus {
     set k [lsearch -exact $L $l]
     set dens [deskim::noise::value $parsed1 density $l]
-    set ts [expr {max(1, int(round($opt(-tsfrac) * $tau / $ps)))}]
-    lappend tsmin $ts
     # one-sided density of linearly interpolated iid samples of rms NA every TS: 2 NA^2 TS
     set na [expr {sqrt($dens / (2.0 * $ts * $ps))}]
     dict set sizing $l [list $na [expr {$ts * $ps}]]
@@ -532,10 +542,10 @@ foreach l $slevels tau $taus {
         lappend d "Vn${k}_$i n${k}_$i s$k DC 0 TRNOISE([format %.6g $na] ${ts}p 0 0)" "Xn${k}_$i n${k}_$i o${k}_$i clk vdd 0 tah"
     }
 }
-set tsmin [tcl::mathfunc::min {*}$tsmin]
-set tstop [expr {$ttrack + ($ncyc - 1) * $tper + $tsamp + 100}]
-lappend d "* clock: track ${ttrack} ps, fall ${tedge} ps, hold ${thold} ps, rise ${tedge} ps; period ${tper} ps" \
-    "Vclk clk 0 PULSE({vsup} 0 ${ttrack}p ${tedge}p ${tedge}p ${thold}p ${tper}p)"
+set tsmin $ts
+set tstop [expr {$td + ($ncyc - 1) * $tper + $tsamp + $ts}]
+lappend d "* clock: falls at ${td} ps + n ${tper} ps; edges ${tedge} ps, hold ${thold} ps, track [expr {$tper - 2 * $tedge - $thold}] ps" \
+    "Vclk clk 0 PULSE({vsup} 0 ${td}p ${tedge}p ${tedge}p ${thold}p ${tper}p)"
 lappend c "tran ${tsmin}p ${tstop}p 0 ${tsmin}p" "rusage all"
 foreach l $slevels {
     set k [lsearch -exact $L $l]
@@ -543,7 +553,7 @@ foreach l $slevels {
         lappend c "let dd = v(o${k}_$i) - v(ow$k)"
         for {set cy 0} {$cy < $ncyc} {incr cy} {
             if {$cy * $ninst + $i > $opt(-samples)} break
-            set t [expr {$ttrack + $cy * $tper + $tsamp}]
+            set t [expr {$td + $cy * $tper + $tsamp}]
             lappend c "meas tran sm find dd at=${t}p" "echo SAMPLE $l $i $cy \$&sm"
         }
     }
@@ -551,11 +561,8 @@ foreach l $slevels {
 lappend c "echo BENCH done" .endc .end
 # reltol 1e-4 here (1e-5 in pass 1): on the same seed the 300 samples of the extracted
 # cell at tt moved by 0.16 uV rms and their rms by 0.05 % (docs/noise.md), for 35 % less
-# time. abstol 1e-10 A (default 1e-12): with the default, the extracted cell's transient
-# at ff_3v6_m40, ss_3v6_m40 and ss_3v0_125 stalled for about 800 time points at the
-# minimum step (100 Newton iterations each, 10 to 20 times the run time) in the middle of
-# a track phase; with 1e-10 A the same samples moved by under 0.1 uV rms.
-set deck "[join $header \n]\n.option klu reltol=1e-4 abstol=1e-10\n[join $d \n]\n[join $c \n]\n"
+# time.
+set deck "[join $header \n]\n.option klu reltol=1e-4\n[join $d \n]\n[join $c \n]\n"
 lassign [ngrun pass2 $deck 1] text2 secs2
 
 set p2 {}

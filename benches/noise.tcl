@@ -559,9 +559,9 @@ foreach l $slevels {
     }
 }
 lappend c "echo BENCH done" .endc .end
-# reltol 1e-4 here (1e-5 in pass 1): on the same seed the 300 samples of the extracted
-# cell at tt moved by 0.16 uV rms and their rms by 0.05 % (docs/noise.md), for 35 % less
-# time.
+# reltol 1e-4 here (1e-5 in pass 1): with reltol 1e-5 the 250 samples of the extracted
+# cell at tt (same seed) moved by 0.18 uV rms and their rms by 0.07 %, for 27 % more
+# Newton iterations (docs/noise.md).
 set deck "[join $header \n]\n.option klu reltol=1e-4\n[join $d \n]\n[join $c \n]\n"
 lassign [ngrun pass2 $deck 1] text2 secs2
 

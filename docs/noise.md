@@ -219,6 +219,21 @@ Meeting the row with the bench's own statistical margin (a 250-sample figure is 
 lowers the track bandwidth (tau = R_on C_H), whose binding row has 9.8 % margin at
 ss_3v0_125 today (docs/sizing.md).
 
+## Integration (proposed, not in the Makefile yet)
+
+    # Sampled-noise benches (docs/noise.md): one file per corner on the extracted netlist;
+    # benches/noise.tcl deletes the old file first and writes one only from a clean run.
+    NOISES := $(foreach c,$(CORNERS),$(B)/figures/noise/extracted/$(c).noise)
+    noise: $(NOISES)
+    $(B)/figures/noise/extracted/%.noise: $(B)/extract/tah_rc.spice benches/noise.tcl checks/noiselib.tcl
+    	tclsh benches/noise.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
+
+and in `report:`, after the `figures` line, `-$(MAKE) --no-print-directory -k -j$(JOBS) noise`
+and `-tclsh checks/noiselib.tcl $(NOISES)` (`noise` added to `.PHONY`). The figure table
+reads each file with `deskim::noise::read_file`, takes `deskim::noise::value $p sampled
+0.2` as the row's value and `deskim::noise::verdict $p $corner_row` as its agreement
+check (ERROR when the file cannot give the figure).
+
 ## Not done
 
 - Sampled figures at levels other than 0.2 (`-slevels` runs them; not run or recorded).

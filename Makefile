@@ -39,7 +39,7 @@ B        := build
 G        := $(B)/gates
 GATES    := magic-drc klayout-drc lvs port-order ring primitives mim figures
 # the stages of make all, in order (each runs whatever the one before it left)
-STAGES   := layout drc lvs ring primitives extract benches mc judge
+STAGES   := layout drc lvs ring primitives extract benches mc noise judge
 # The Monte Carlo of the pedestal (spec/mc.tcl): samples and seed. MC_SAMPLES may be
 # given on the command line for a short form with the same seed (the figure table
 # then says how many samples it judged); the main job runs spec/mc.tcl's count.
@@ -50,7 +50,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicr
 LAYOUT_SRC := tech/rules.tcl $(wildcard primitives/*.tcl) cells/tah_layout.tcl cells/tah_params.tcl flow/layout.tcl flow/kit.tcl
 CORNERS    := $(shell tclsh flow/corners.tcl)
 
-.PHONY: all layout drc drc-magic drc-klayout lvs ring extract figures benches mc judge report gates hand test clean
+.PHONY: all layout drc drc-magic drc-klayout lvs ring extract figures benches mc noise judge report gates hand test clean
 
 # Each step runs whatever the one before it said (a failed step is printed, then the
 # next one runs); the verdict of the run is the closing `make gates`, from the verdict
@@ -120,12 +120,12 @@ $(B)/extract/tah_rc.spice: $(B)/layout/tah.gds flow/extract.tcl flow/kit.tcl flo
 # start first and the short schematic runs fill in beside them.
 FIGS := $(foreach c,$(CORNERS),$(B)/figures/extracted/$(c).fig) $(foreach c,$(CORNERS),$(B)/figures/schematic/$(c).fig)
 figures: $(FIGS)
-$(B)/figures/schematic/%.fig: cells/tah.spice $(wildcard benches/*)
+$(B)/figures/schematic/%.fig: cells/tah.spice benches/run.tcl benches/tah_bench.spice
 	tclsh benches/run.tcl -netlist cells/tah.spice -name schematic -corner $*
-$(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice $(wildcard benches/*)
+$(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice benches/run.tcl benches/tah_bench.spice
 	tclsh benches/run.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
 
-# The figures gate, in three stages of make all (`make report` runs the three):
+# The figures gate, in four stages of make all (`make report` runs the four):
 #   benches  every corner bench run afresh (the schematic ones also when extraction
 #            failed); the last run's figure files and build/report are deleted first
 #   mc       the Monte Carlo of the pedestal on the extracted netlist, at the corners of
@@ -133,7 +133,7 @@ $(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice $(wildcard benches/*)
 #            checks/mc_corners.tcl), all samples of a corner in one ngspice process
 #   judge    the table against the specification (the Monte Carlo rows judged over
 #            every sample and level), the summary and the unmet list, from this run
-report: benches mc judge
+report: benches mc noise judge
 benches:
 	rm -rf $(B)/figures $(B)/report
 	rm -f $(G)/figures.verdict
@@ -146,6 +146,14 @@ mc:
 $(B)/figures/mc/extracted/%.mc: $(B)/extract/tah_rc.spice benches/mc.tcl benches/mc_bench.spice
 	tclsh benches/mc.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $* \
 	    -samples $(MC_SAMPLES) -seed $(MC_SEED)
+#   noise    the sampled noise on the extracted netlist at every corner (benches/noise.tcl:
+#            the kit's .noise as it is, a thermal twin, and trnoise sized from it)
+noise:
+	rm -rf $(B)/figures/noise
+	-$(MAKE) --no-print-directory -k -j$(JOBS) $(NOISES)
+NOISES := $(foreach c,$(CORNERS),$(B)/figures/noise/extracted/$(c).noise)
+$(B)/figures/noise/extracted/%.noise: $(B)/extract/tah_rc.spice benches/noise.tcl
+	tclsh benches/noise.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
 judge:
 	rm -rf $(B)/report
 	rm -f $(G)/figures.verdict

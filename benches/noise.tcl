@@ -202,6 +202,7 @@ proc net_info {path} {
     if {$in != 2} { error "$path: no complete .subckt tah ... .ends" }
     if {$ports ne "in out clk vdd vss"} { error "$path: subckt tah ports '$ports', expected 'in out clk vdd vss'" }
     set mim {}
+    set mimarea {}
     set fingers {}
     set mos {}
     set twin {}
@@ -217,7 +218,11 @@ proc net_info {path} {
             if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
                 lassign [lrange $w 1 2] c0 c1
                 if {$c1 ne "vss"} { error "$path: $name: MiM bottom plate on '$c1', not vss" }
+                if {![regexp {\mw=([0-9.e+-]+)} $t -> mw] || ![regexp {\ml=([0-9.e+-]+)} $t -> ml]} {
+                    error "$path: $name: MiM without w= and l="
+                }
                 lappend mim $c0
+                lappend mimarea [expr {$mw * $ml}]
             } elseif {$model in {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}} {
                 lassign [lrange $w 1 4] d g s b
                 lappend mos $name
@@ -232,20 +237,55 @@ proc net_info {path} {
         }
         if {!$handled} { lappend twin $t }
     }
-    if {[llength $mim] != 1} { error "$path: [llength $mim] MiM capacitors (cap_mim_m3_1) in tah, expected 1" }
+    # C_H may be several MiM units in parallel (cells/tah_params.tcl nc): every top
+    # plate must be on net out. The .noise output is then the area-weighted mean of the
+    # top plates' voltages (bottom plates on vss), made by a chain of noiseless
+    # voltage-controlled sources in the bench (proc top): the held charge over C_H. On
+    # the extracted netlist the units' top plates are joined by metal4 of some
+    # milliohms (out.t7 and out.t8 through 1.9 and 57.5 mOhm in the run of 2026-12-17);
+    # the noise of that loop, across one unit's plates alone, integrated to
+    # 1.131 x kT/C_H, and at the port out to 1.33 x kT/C_H, though it moves no charge
+    # onto or off C_H as a whole.
+    if {[llength $mim] < 1} { error "$path: no MiM capacitor (cap_mim_m3_1) in tah" }
+    foreach m $mim {
+        if {![regexp {^out(\.|$)} $m]} { error "$path: a MiM top plate on '$m', not on net out" }
+    }
     if {[llength $fingers] == 0} { error "$path: no switch channel (nfet, gate on clk, between in and out)" }
     set text "* thermal twin of tah from $path: switch channel(s) [join $fingers {, }] replaced by resistors\n"
     append text ".subckt tah_thermal in out clk vdd vss\n[join $twin \n]\n.ends tah_thermal\n"
-    return [dict create mim [lindex $mim 0] fingers $fingers mos $mos twin $text]
+    return [dict create mim $mim mimarea $mimarea fingers $fingers mos $mos twin $text]
 }
 if {[catch {net_info $netlist} info]} { die $info }
 set mimnode [dict get $info mim]
 set fingers [dict get $info fingers]
 set nf [llength $fingers]
-# the flattened name of the hold capacitor's top plate in instance INST whose out is OUT
+set mimarea [dict get $info mimarea]
+# the node whose voltage to vss is the hold capacitor's, in instance INST whose out is
+# OUT: the top plate when there is one MiM; with several, the node avg_INST that the
+# lines of avg_lines make, their area-weighted mean
 proc top {inst out} {
     global mimnode
-    return [expr {$mimnode eq "out" ? $out : "$inst.$mimnode"}]
+    if {[llength $mimnode] == 1} {
+        return [expr {$mimnode eq "out" ? $out : "$inst.$mimnode"}]
+    }
+    return avg_$inst
+}
+proc avg_lines {inst out} {
+    global mimnode mimarea
+    if {[llength $mimnode] == 1} { return {} }
+    set tot 0.0
+    foreach a $mimarea { set tot [expr {$tot + $a}] }
+    set lines [list "* area-weighted mean of the MiM top plates of $inst (bench only, noiseless)"]
+    set prev 0
+    set i 0
+    foreach m $mimnode a $mimarea {
+        incr i
+        set node [expr {$i == [llength $mimnode] ? "avg_$inst" : "avg_${inst}_$i"}]
+        set plate [expr {$m eq "out" ? $out : "$inst.$m"}]
+        lappend lines "Eavg_${inst}_$i $node $prev $plate 0 [expr {$a / $tot}]"
+        set prev $node
+    }
+    return $lines
 }
 
 # ---- the run folder ----
@@ -391,6 +431,9 @@ foreach l $L k {0 1 2 3 4 5 6} {
     lappend d "* level $l" \
         "Vk$k ik$k 0 DC $v AC 0" "Ik$k 0 ok$k DC 0 AC 1" "Xk$k ik$k ok$k vdd vdd 0 tah" \
         "Vt$k it$k 0 DC $v AC 0" "It$k 0 ot$k DC 0 AC 1" "Xt$k it$k ot$k vdd vdd 0 tah_thermal"
+}
+foreach k {0 1 2 3 4 5 6} {
+    lappend d {*}[avg_lines xk$k ok$k] {*}[avg_lines xt$k ot$k]
 }
 lappend d "* chold (hold, 1 V AC on out; as tah_bench.spice)" \
     "Vic ic 0 [lv 0.2]" "Voc oc 0 DC [lv 0.2] AC 1" "Xc ic oc 0 vdd 0 tah"

@@ -353,6 +353,8 @@ proc deskim::fig::evaluate {rows corners netlists loader} {
                 if {![dict get $row built]} continue
                 # a row judged on some netlists only (e.g. the sampled noise, extracted)
                 if {[dict exists $row netlists] && $netlist ni [dict get $row netlists]} continue
+                # the sampled noise has its own file and judge (noise_results)
+                if {[dict get $row bench] eq "noise"} continue
                 set r [dict create row $rname corner $cname netlist $netlist]
                 set rv [row_value $row $parsed]
                 dict set r detail [dict get $rv detail]
@@ -614,4 +616,61 @@ proc deskim::fig::mc_results {rows corners mc nsamples results figdir} {
         }
     }
     return [list $out [join $stext \n]]
+}
+
+# ---- the sampled noise (benches/noise.tcl, checks/noiselib.tcl) ----
+# For every row with bench noise, at every corner that runs, on each of the row's
+# netlists: the row's value is the sampled rms at the row's level from
+# <figdir>/noise/<netlist>/<corner>.noise, judged against its limit; and one check
+# result agree_noise: the file's own checks (deskim::noise::verdict: the thermal twin's
+# integral against kT/C_H within its tolerance, the sampled rms against sqrt(kT/C_H)
+# within the tolerance of its sample count, the run's supply and temperature). A file
+# missing or garbled, or a record missing, gives ERROR for both. Returns result dicts
+# as evaluate's.
+proc deskim::fig::noise_results {rows corners figdir} {
+    if {[namespace which deskim::noise::read_file] eq ""} {
+        source [file join $::deskim::fig::libdir noiselib.tcl]
+    }
+    set out {}
+    foreach {rname row} $rows {
+        if {![dict get $row built] || [dict get $row bench] ne "noise"} continue
+        set nets [expr {[dict exists $row netlists] ? [dict get $row netlists] : {schematic extracted}}]
+        set levels [dict get $row levels]
+        foreach netlist $nets {
+            foreach {cname crow} $corners {
+                if {![dict get $crow run]} continue
+                set path [file join $figdir noise $netlist $cname.noise]
+                set p [deskim::noise::read_file $path]
+                lassign [deskim::noise::verdict $p $crow $levels] v msgs
+                set r [dict create row $rname corner $cname netlist $netlist]
+                set a [dict create row agree_noise corner $cname netlist $netlist]
+                if {$v eq "ERROR"} {
+                    foreach d [list r a] {
+                        dict set $d verdict ERROR; dict set $d value {}; dict set $d margin {}
+                        dict set $d detail "$path: [join $msgs {; }]"
+                    }
+                    lappend out $r $a
+                    continue
+                }
+                set vals [lmap l $levels {deskim::noise::value $p sampled $l}]
+                set w [aggregate [dict get $row agg] $vals $levels]
+                lassign [judge $row $w] verdict margin
+                dict set r verdict $verdict; dict set r value $w; dict set r margin $margin
+                dict set r detail [format "sqrt(kT/C_H) %.2f uV" [expr {[deskim::noise::value $p ktc [lindex $levels 0]] * 1e6}]]
+                # the agreement: the worst of the sampled/sqrt(kT/C_H) deviations in units
+                # of its tolerance (<= 1 passes), as the other checks of the table
+                set worst 0.0
+                foreach l $levels {
+                    set ktc [deskim::noise::value $p ktc $l]
+                    set tol [deskim::noise::tolerance [deskim::noise::value $p nsamples $l]]
+                    set q [expr {abs([deskim::noise::value $p sampled $l] / $ktc - 1) / $tol}]
+                    if {$q > $worst} { set worst $q }
+                }
+                dict set a verdict $v; dict set a value $worst; dict set a margin [expr {1.0 - $worst}]
+                dict set a detail [join $msgs "; "]
+                lappend out $r $a
+            }
+        }
+    }
+    return $out
 }

@@ -8,7 +8,9 @@
 # benches/mc.tcl) joins the table: its rows judged over every sample and level, at
 # the typical corner and at the corner where this run's extracted pedestal is worst
 # (deskim::fig::mc_results); -mc-samples is the sample count the files must hold
-# (default spec/mc.tcl's; CI's short form passes its own).
+# (default spec/mc.tcl's; CI's short form passes its own). The sampled noise
+# (DIR/noise/<netlist>/<corner>.noise from benches/noise.tcl) joins it too, with its
+# check agree_noise (deskim::fig::noise_results).
 # Deletes DIR/figures.txt and DIR/verdict.tcl of the last run first, then writes them
 # anew (the table; the results, for checks/unmet.tcl and checks/summary.tcl) only when
 # the specification, corner table and met list load and every row's limits are
@@ -123,6 +125,7 @@ if {[catch {
     if {$nmc eq ""} { set nmc [dict get $mc samples] }
     lassign [deskim::fig::mc_results $rows $corners $mc $nmc $results [dict get $opt -figdir]] mcres mcstats
     lappend results {*}$mcres
+    lappend results {*}[deskim::fig::noise_results $rows $corners [dict get $opt -figdir]]
     set table [deskim::fig::table $rows $results]
     set reasons [deskim::fig::gate $rows $results $met]
 } err]} {

@@ -16,6 +16,10 @@
 #   levels  the levels the bench must deliver (fractions of each corner's VDD)
 #   corners all: every corner of spec/corners.tcl
 #   built   1 when a bench makes the figure; 0: printed in the unmet list as not built
+#   netlists (optional) the netlists the row is judged on; without it, every netlist
+#           The noise row (bench noise) is judged from benches/noise.tcl's own file,
+#           build/figures/noise/<netlist>/<corner>.noise (deskim::fig::noise_results):
+#           the sampled rms at level 0.2 of VDD, on the extracted netlist
 set spec_source "Deskim requirements, Milestone 2"
 set levels7 {0 0.0667 0.1333 0.2 0.2667 0.3333 0.4}
 set rows [list \
@@ -34,6 +38,6 @@ set rows [list \
     bw_stretch [list kind stretch text "bandwidth" \
         figure bw agg min min 120e6 unit Hz bench bandwidth levels $levels7 corners all built 1] \
     noise [list kind stretch text "sampled noise, from trnoise sized against .noise" \
-        figure noise agg max max 51.7e-6 unit V bench noise levels {} corners all built 0 \
-        why "no trnoise/.noise bench yet (the benches are the four deterministic ones: ron, pedestal, leakage, bandwidth)"] \
+        figure noise agg max max 51.7e-6 unit V bench noise levels {0.2} corners all built 1 \
+        netlists {extracted}] \
 ]

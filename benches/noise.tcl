@@ -218,7 +218,7 @@ proc net_info {path} {
             if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
                 lassign [lrange $w 1 2] c0 c1
                 if {$c1 ne "vss"} { error "$path: $name: MiM bottom plate on '$c1', not vss" }
-                if {![regexp {\mw=([0-9.e+-]+)} $t -> mw] || ![regexp {\ml=([0-9.e+-]+)} $t -> ml]} {
+                if {![regexp -nocase {\mw=([0-9.e+-]+)} $t -> mw] || ![regexp -nocase {\ml=([0-9.e+-]+)} $t -> ml]} {
                     error "$path: $name: MiM without w= and l="
                 }
                 lappend mim $c0

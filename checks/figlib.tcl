@@ -620,14 +620,14 @@ proc deskim::fig::mc_results {rows corners mc nsamples results figdir} {
 
 # ---- the sampled noise (benches/noise.tcl, checks/noiselib.tcl) ----
 # For every row with bench noise, at every corner that runs, on each of the row's
-# netlists: the row's value is the sampled rms at the row's level from
+# netlists that is among `netlists` (the checker's -netlists): the row's value is the sampled rms at the row's level from
 # <figdir>/noise/<netlist>/<corner>.noise, judged against its limit; and one check
 # result agree_noise: the file's own checks (deskim::noise::verdict: the thermal twin's
 # integral against kT/C_H within its tolerance, the sampled rms against sqrt(kT/C_H)
 # within the tolerance of its sample count, the run's supply and temperature). A file
 # missing or garbled, or a record missing, gives ERROR for both. Returns result dicts
 # as evaluate's.
-proc deskim::fig::noise_results {rows corners figdir} {
+proc deskim::fig::noise_results {rows corners figdir {netlists {schematic extracted}}} {
     if {[namespace which deskim::noise::read_file] eq ""} {
         source [file join $::deskim::fig::libdir noiselib.tcl]
     }
@@ -637,6 +637,7 @@ proc deskim::fig::noise_results {rows corners figdir} {
         set nets [expr {[dict exists $row netlists] ? [dict get $row netlists] : {schematic extracted}}]
         set levels [dict get $row levels]
         foreach netlist $nets {
+            if {$netlist ni $netlists} continue
             foreach {cname crow} $corners {
                 if {![dict get $crow run]} continue
                 set path [file join $figdir noise $netlist $cname.noise]

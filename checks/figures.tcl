@@ -123,9 +123,13 @@ if {[catch {
         [list load_fig [dict get $opt -figdir]]]
     set nmc [dict get $opt -mc-samples]
     if {$nmc eq ""} { set nmc [dict get $mc samples] }
-    lassign [deskim::fig::mc_results $rows $corners $mc $nmc $results [dict get $opt -figdir]] mcres mcstats
-    lappend results {*}$mcres
-    lappend results {*}[deskim::fig::noise_results $rows $corners [dict get $opt -figdir]]
+    # the Monte Carlo and the sampled noise, when their netlist is among -netlists
+    set mcstats ""
+    if {[dict get $mc netlist] in [dict get $opt -netlists]} {
+        lassign [deskim::fig::mc_results $rows $corners $mc $nmc $results [dict get $opt -figdir]] mcres mcstats
+        lappend results {*}$mcres
+    }
+    lappend results {*}[deskim::fig::noise_results $rows $corners [dict get $opt -figdir] [dict get $opt -netlists]]
     set table [deskim::fig::table $rows $results]
     set reasons [deskim::fig::gate $rows $results $met]
 } err]} {

@@ -86,23 +86,7 @@ if {[catch {
     set same 0
     if {[file exists $dst]} {
         set f [open $dst]; set old [read $f]; close $f
-        set canon {apply {{t} {
-            set k {}
-            foreach line [split $t \n] {
-                set fl [regexp -all -inline {\S+} $line]
-                if {[llength $fl] == 0 || [string index [lindex $fl 0] 0] eq "*"} continue
-                # element names (C12, R3, X7) are numbered in output order
-                if {[regexp {^[CRX]} [lindex $fl 0]]} {
-                    set fl [lreplace $fl 0 0 [string index [lindex $fl 0] 0]]
-                    if {[string index [lindex $fl 0] 0] in {C R} && [string compare [lindex $fl 1] [lindex $fl 2]] > 0} {
-                        set fl [lreplace $fl 1 2 [lindex $fl 2] [lindex $fl 1]]
-                    }
-                }
-                lappend k [join $fl " "]
-            }
-            return [lsort $k]
-        }}}
-        set same [expr {[{*}$canon $old] eq [{*}$canon $net]}]
+        set same [deskim::mim::same_netlist $old $net]
     }
     if {$same} {
         file delete $new

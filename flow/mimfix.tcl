@@ -22,6 +22,10 @@
 #   deskim::mim::correct TEXT CORR    CORR: list of {top bot C}; returns the text with C
 #                                     taken off the A-B capacitors; error when the
 #                                     pair holds less than C
+#   deskim::mim::same_netlist A B   1 when the two netlist texts hold the same element
+#                                     lines in any order, element names (C12, R3, X7:
+#                                     numbered in output order) and the order of a C or R
+#                                     line's two nodes aside; comments ignored
 # Node names nnn.tN / nnn.nN of extresist fold into net nnn.
 
 namespace eval deskim::mim {
@@ -140,4 +144,24 @@ proc deskim::mim::correct {text corr} {
         }
     }
     return [join $lines \n]
+}
+
+proc deskim::mim::canon {text} {
+    set k {}
+    foreach line [split $text \n] {
+        set fl [regexp -all -inline {\S+} $line]
+        if {[llength $fl] == 0 || [string index [lindex $fl 0] 0] eq "*"} continue
+        set kind [string toupper [string index [lindex $fl 0] 0]]
+        if {$kind in {C R X}} {
+            set fl [lreplace $fl 0 0 $kind]
+            if {$kind in {C R} && [llength $fl] >= 3 && [string compare [lindex $fl 1] [lindex $fl 2]] > 0} {
+                set fl [lreplace $fl 1 2 [lindex $fl 2] [lindex $fl 1]]
+            }
+        }
+        lappend k [join $fl " "]
+    }
+    return [lsort $k]
+}
+proc deskim::mim::same_netlist {a b} {
+    return [expr {[canon $a] eq [canon $b]}]
 }

@@ -55,11 +55,12 @@ proc expect {verdict {victim ""}} {
     return $out
 }
 
-test checker-0.1 {the undamaged files pass every built row at every corner} -body {
+test checker-0.1 {the undamaged files pass every built row judged on the schematic at every corner (the sampled noise, extracted only and from its own file, is tests/47_noisegate.test's)} -body {
     set d [make_figdir good {}]
     set bad {}
     foreach {rname row} $::rows {
         if {![dict get $row built]} continue
+        if {[dict exists $row netlists] && "schematic" ni [dict get $row netlists]} continue
         if {[verdicts $d $rname] ne [expect PASS]} { lappend bad $rname }
     }
     set bad

@@ -280,4 +280,56 @@ test mim-5.2 {correct: takes from the largest capacitor of the pair first, in ei
     lappend out [catch {deskim::mim::correct $a {{out vss 13e-15}}}]
 } -result {1 1 1 1 1}
 
+# ---- mim-6: an unchanged extraction does not rerun the extracted benches ----
+test mim-6.1 {same_netlist: the same elements in another order and numbering, or a C line's nodes swapped, are the same; a value changed, a line missing, a node changed are not} -body {
+    set a "* netlist\n.subckt tah in out\nX0 out.t1 vss sky130_fd_pr__cap_mim_m3_1 l=22.9 w=22.9\nR3 out out.t1 0.05\nC1 out vss 1.5f\nC2 in out 0.7f\n.ends\n"
+    set b "* other comment\n.subckt tah in out\nC7 out in 0.7f\nX9 out.t1 vss sky130_fd_pr__cap_mim_m3_1 l=22.9 w=22.9\nC1 vss out 1.5f\nR0 out out.t1 0.05\n.ends\n"
+    list [deskim::mim::same_netlist $a $b] \
+        [deskim::mim::same_netlist $a [string map {1.5f 1.6f} $a]] \
+        [deskim::mim::same_netlist $a [string map {"C2 in out 0.7f\n" ""} $a]] \
+        [deskim::mim::same_netlist $a [string map {"C1 out vss" "C1 out vdd"} $a]]
+} -result {1 0 0 0}
+
+test mim-6.2 {make figures in a copy: the layout rewritten, the extraction reruns and finds the same netlist: tah_rc.spice keeps its time stamp and no bench starts; with a netlist that differs, it is replaced and every extracted bench starts} -body {
+    set d [case_dir mim/rerun]
+    file copy [file join $::root Makefile] [file join $d Makefile]
+    foreach sub {tech primitives cells flow checks spec benches} { file copy [file join $::root $sub] [file join $d $sub] }
+    foreach sub {layout extract figures} {
+        file mkdir [file join $d build $sub]
+        foreach f [glob -nocomplain -type f -directory [file join $::build $sub] *] { file copy $f [file join $d build $sub] }
+    }
+    foreach n {extracted schematic} {
+        file mkdir [file join $d build figures $n]
+        foreach f [glob -nocomplain -directory [file join $::build figures $n] *.fig] { file copy $f [file join $d build figures $n] }
+    }
+    # time stamps in make's order: sources, layout, netlist, then the figures
+    set now [clock seconds]
+    foreach f [glob -type f -directory $d */*.tcl */*.spice] { file mtime $f [expr {$now - 400}] }
+    file mtime [file join $d build layout tah.gds] [expr {$now - 300}]
+    file mtime [file join $d build layout tah.mag] [expr {$now - 300}]
+    set net [file join $d build extract tah_rc.spice]
+    file mtime $net [expr {$now - 200}]
+    foreach f [glob -directory [file join $d build figures] */*.fig] { file mtime $f [expr {$now - 100}] }
+    set envargs {-u MAKEFLAGS -u MAKELEVEL -u MFLAGS -u MAKEOVERRIDES}
+    # the layout rewritten (newer than the netlist): extraction runs again
+    file mtime [file join $d build layout tah.gds] [expr {$now - 150}]
+    # make figures for real, with an ngspice that fails at once (a bench that make
+    # starts shows in its output and costs nothing): the extraction runs (the layout
+    # is newer), finds the same netlist and keeps its time stamp, so no bench starts
+    set bin [file join $d bin]
+    file mkdir $bin
+    spit [file join $bin ngspice] "#!/bin/sh\nexit 1\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    set path "$bin:$::env(PATH)"
+    catch {exec env {*}$envargs PATH=$path make -k -C $d --no-print-directory figures 2>@1} dry1
+    set kept [expr {[file mtime $net] == $now - 200}]
+    # a netlist that differs in one value: the next extraction replaces it
+    spit $net [regsub {(C\d+ out\S* vss )([0-9.]+)f} [slurp $net] {\1999f}]
+    file mtime $net [expr {$now - 200}]
+    file mtime [file join $d build layout tah.gds] [expr {$now - 150}]
+    catch {exec env {*}$envargs PATH=$path make -k -C $d --no-print-directory figures 2>@1} dry2
+    set replaced [expr {[file mtime $net] > $now - 200}]
+    list $kept [regexp -all {benches/run.tcl} $dry1] $replaced [regexp -all {benches/run.tcl -netlist build/extract} $dry2]
+} -result {1 0 1 9}
+
 cleanupTests

@@ -52,12 +52,14 @@ test figures-1.4b {the list of unmet figures no longer names what is built: the 
     }
     set named
 } -result {}
-test figures-1.5 {the specification's rows each appear in the figure table of both netlists at every corner run} -body {
+test figures-1.5 {the specification's rows each appear in the figure table of both netlists (or of the netlists the row names) at every corner run} -body {
     set t [slurp [file join $::build report figures.txt]]
     set bad {}
     foreach {rname row} $::rows {
         if {![dict get $row built]} continue
-        foreach netlist {schematic extracted} {
+        # a row judged on some netlists only (the sampled noise: extracted) appears on those
+        set nets [expr {[dict exists $row netlists] ? [dict get $row netlists] : {schematic extracted}}]
+        foreach netlist $nets {
             foreach {cname crow} $::corners {
                 if {![dict get $crow run]} continue
                 if {![regexp -line "^$rname +\\S+ +$cname +$netlist " $t]} { lappend bad "$rname $cname $netlist" }

@@ -219,7 +219,7 @@ test noise-4.1 {runner: a missing netlist fails, no file} -body {
 test noise-4.2 {runner: a cell without its MiM hold capacitor, and one with its ports swapped, fail with the reason, no file} -body {
     lassign [fail_run nomim [file join $::nc nomim.spice]] rc1 f1 o1
     lassign [fail_run swapped [file join $::nc swapped.spice]] rc2 f2 o2
-    list $rc1 $f1 [regexp {0 MiM capacitors} $o1] $rc2 $f2 [regexp {ports 'out in clk vdd vss'} $o2]
+    list $rc1 $f1 [regexp {no MiM capacitor} $o1] $rc2 $f2 [regexp {ports 'out in clk vdd vss'} $o2]
 } -result {1 0 1 1 0 1}
 test noise-4.3 {runner: a seed under 2 (not a process id in a fresh namespace) is refused, no file} -body {
     lassign [fail_run seed1 $::schem -seed 1] rc f o

@@ -11,34 +11,51 @@ extraction and post-layout benches at all nine corners of the specification.
 ## Two commands, on a fresh machine
 
     make all      # the main job, a fresh run: deletes the last run's outputs and gate
-                  # verdicts, then layout, DRC (Magic drc(full) and the kit's KLayout deck),
-                  # LVS (netgen), the ring check, the primitive sweep (make primitives),
-                  # R+C extraction, the benches on the schematic and the
-                  # extracted netlist at every corner, the figure table, the post-layout
-                  # summary (build/report/summary.md), the list of unmet figures, and last
-                  # `make gates`: every gate's verdict; exit 1 unless all are PASS
+                  # verdicts, then the stages layout, drc (Magic drc(full) and the kit's
+                  # KLayout deck), lvs (netgen), ring (the ring check), primitives (the
+                  # primitive sweep), extract (R+C extraction with the MiM counted once,
+                  # gate mim), benches (the schematic and the extracted netlist at every
+                  # corner), mc (the 40-sample Monte Carlo of the pedestal), noise (the
+                  # sampled noise at every corner, extracted) and judge (the figure table,
+                  # the post-layout summary build/report/summary.md, the list of unmet
+                  # figures); prints the time of each stage, and last `make gates`: every
+                  # gate's verdict; exit 1 unless all are PASS
     make test     # the main job, then every test; closes with "N passed, N failed";
                   # exit 1 when the main job or a test failed
 
-Each step of `make all` runs whatever the one before it said, so every gate is printed;
-the verdict of the run is the closing step. Each gate writes its verdict of this run to
-`build/gates/<gate>.verdict` (`magic-drc`, `klayout-drc`, `lvs`, `port-order`, `ring`,
-`primitives`, `figures`);
+Each stage of `make all` runs whatever the one before it said, so every gate is printed;
+the verdict of the run is the closing step. The stages are `STAGES` of the Makefile,
+`layout drc lvs ring primitives extract benches mc noise judge`; after the last one
+`make all` prints "Time per stage (s, JOBS=N)", one line per stage (from
+`build/stages.txt`). Each gate writes its verdict of this run to
+`build/gates/<gate>.verdict`; the 8 gates are `magic-drc`, `klayout-drc`, `lvs`,
+`port-order`, `ring`, `primitives`, `mim` (the MiM counted once in the extracted netlist,
+`docs/extraction.md`) and `figures`;
 `make gates` (`checks/verdicts.tcl`) prints them all and fails on any FAIL or ERROR, and on
-a missing file (a gate that did not run). The kit is checked by name before anything runs:
-`PDK` (default `sky130A`, the only kit of the rule table) must be a kit of the project and
-`$PDK_ROOT/$PDK` must hold the Magic rcfile, netgen setup, KLayout deck and combined model
-library, or make stops with a message naming it and writes nothing.
+a missing file (a gate that did not run). The figures gate judges the corner benches, the
+Monte Carlo rows (the pedestal rows over every sample and level, at tt_3v3_27 and at the
+corner where this run's extracted pedestal is worst: `spec/mc.tcl`, `docs/monte-carlo.md`)
+and the sampled-noise row with its check `agree_noise` (`docs/noise.md`). The kit is
+checked by name before anything runs: `PDK` (default `sky130A`, the only kit of the rule
+table) must be a kit of the project and `$PDK_ROOT/$PDK` must hold the Magic rcfile,
+netgen setup, KLayout deck and combined model library, or make stops with a message naming it and writes nothing.
+
+In the run of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of
+commit 2c0a972 (2026-12-17, two cores, `JOBS=2`) the stages took layout 0 s, drc 8 s,
+lvs 1 s, ring 0 s, primitives 38 s, extract 0 s, benches 192 s, mc 70 s, noise 68 s and
+judge 0 s (377 s in all; 0 s is under a second: the times are whole seconds); all 8 gates
+PASS; `make test` took 682 s and closed `315 passed, 0 failed`.
 
 `.ci/run` installs the Debian packages the project calls (tcl8.6, tcllib, make), checks
-that the image's tools are there (magic, netgen, klayout, ngspice, the sky130A kit under
-`$PDK_ROOT`), checks that `tests/fixtures/deskim-requirements.md` is still byte for byte
-`../shared/reference/deskim-requirements.md` (`.ci/same_reference.sh`; a difference or a
-missing file is one more failure in the closing count), runs `make test` and repeats its
+that the image's tools are there (magic, netgen, klayout, ngspice, timeout, unshare, the
+sky130A kit under `$PDK_ROOT`), checks that `tests/fixtures/deskim-requirements.md` is
+still byte for byte `../shared/reference/deskim-requirements.md` (`.ci/same_reference.sh`;
+a difference or a missing file is one more failure in the closing count), runs `make test` and repeats its
 closing count as its last line. Nothing else is fetched. The tests read only the committed
 copy of the requirements, so `make test` runs in a clone anywhere. Other targets:
-`make layout drc lvs ring primitives extract figures report gates`, and `make hand` (the hand relations
-beside the bench figures, rewriting `docs/hand-vs-sim.md`).
+`make layout drc lvs ring primitives extract figures benches mc noise judge report gates`
+(`report` runs `benches mc noise judge`; `figures` the corner benches alone), and
+`make hand` (the hand relations beside the bench figures, rewriting `docs/hand-vs-sim.md`).
 
 ## The track-and-hold
 
@@ -48,14 +65,21 @@ beside the bench figures, rewriting `docs/hand-vs-sim.md`).
 | sizing | `cells/tah_params.tcl`; the sweep and the reasons in `docs/sizing.md` |
 | hand relations | `hand/relations.tcl` (model parameters from the bench `hand/model.spice`); `docs/hand-vs-sim.md` |
 | layout | `cells/tah_layout.tcl` from the project's own procs in `primitives/` and the rule table `tech/rules.tcl`: the split-dummy switch in its p-tap ring, MI1 in a p-tap ring, MI2 in an n-tap ring in its nwell, the two MiM units to the left (one metal3 bottom plate, top plates bridged on metal4); 55.1 × 23.2 µm (bounding box printed by `make layout`); extracted wiring couplings clk-out and clkb-out and in-out printed with the figures against the layout targets of `spec/tah_targets.tcl` |
-| figures after extraction | `docs/sizing.md`, "Hold capacitor of two MiM units" (the current sizing: every corner, both netlists, beside the earlier sizing); `docs/tah-figures.md` (the earlier sizing), each with the run that made them |
+| figures after extraction | `docs/tah-figures.md`: the run of `.ci/run` on commit 2c0a972 (2026-12-17; every corner, both netlists, worst of each row, the Monte Carlo table, the sampled noise per corner, couplings, hold node), with older runs marked as such; `docs/sizing.md`, "Hold capacitor of two MiM units" (the current sizing beside the earlier one); `docs/monte-carlo.md`, `docs/noise.md`, `docs/extraction.md` |
 
-Every binding row of the specification (Deskim requirements, Milestone 2) is met at all
-nine corners on the schematic and on the extracted netlist, and is recorded in
-`spec/met.tcl`, so CI fails when one of them misses. The stretch row "bandwidth
-≥ 120 MHz" is not met (worst 65.86 MHz extracted at ss, 3.0 V, 125 °C, `docs/tah-figures.md`); the stretch row
-"sampled noise" has no bench yet. `make all` prints the list of unmet figures, with every
-row, block, view and fault of the requirements that is not built yet.
+In the run of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on commit 2c0a972
+(2026-12-17, two cores; figures in `docs/tah-figures.md`) every binding row of the
+specification (Deskim requirements, Milestone 2) is met at all nine corners on the
+schematic and on the extracted netlist; these rows are recorded in `spec/met.tcl`, so CI
+fails when one of them misses. The pedestal rows are also met over every sample and level
+of the 40-sample Monte Carlo (worst 268.1 µV, extracted, ff, 3.6 V, −40 °C). The stretch
+row "bandwidth ≥ 120 MHz" is not met: it fails at 6 of 9 corners extracted and 4 of 9 on
+the schematic, worst 69.2 MHz, extracted, at ss, 3.0 V, 125 °C. The stretch row "sampled
+noise ≤ 51.7 µV" (judged on the extracted netlist) is met at all nine corners, worst
+49.03 µV at ss, 3.0 V, 125 °C (5.2 % margin; sqrt(kT/C_H) there 50.58 µV). Stretch rows
+gate nothing, but an ERROR in them, or a failed `agree_noise`, fails the figures gate.
+`make all` prints the list of unmet figures, with every row, block, view and fault of the
+requirements that is not built yet.
 
 ## Sign-off, as the gates run it
 
@@ -84,14 +108,21 @@ ERROR, never a pass.
 - Primitive sweep (`make primitives`, below), verdict `primitives`.
 - Extraction: Magic, flattened, R and C (`flow/extract.tcl`; wire resistance on the
   signal nets, not on the supplies, which the benches drive from ideal sources), simulated
-  with the kit's models.
+  with the kit's models; each MiM's plate capacitance, which Magic's deck counts a second
+  time as metal4 over metal3, is taken off (`flow/mimbare.tcl`, `flow/mimfix.tcl`) and
+  checked, verdict `mim` (`checks/mimcheck.tcl`, `docs/extraction.md`).
 - Benches: `benches/run.tcl` fails a run, and leaves no figure file, when ngspice reports a
   singular matrix, failed gmin or source stepping, or a timestep too small (ngspice goes
-  on after the first three and prints figures that are not the circuit's).
+  on after the first three and prints figures that are not the circuit's). The corner
+  benches run with `.option klu` and a 50 ps largest step on the 25 ns transient
+  (`benches/tah_bench.spice`). The Monte Carlo runner (`benches/mc.tcl`) and the
+  sampled-noise bench (`benches/noise.tcl`) leave no result file from a run that did not
+  finish cleanly either.
 - Figures: `checks/figures.tcl` holds every figure against `spec/tah_spec.tcl` and prints
   row, corner, netlist, value, limit, margin and PASS / FAIL / ERROR; each figure is also
-  compared with a second, differently built simulation (`agree_*` rows). It deletes the
-  last run's table and results first; a specification it cannot read (a limit that is not
+  compared with a second, differently built simulation (`agree_*` rows). The Monte Carlo
+  rows (`extracted-mc40`) and the sampled-noise row with `agree_noise` join the table. It
+  deletes the last run's table and results first; a specification it cannot read (a limit that is not
   a number) is an ERROR naming the row, with no table, and then `checks/summary.tcl`
   writes no summary.
 
@@ -130,12 +161,12 @@ report says so in a `NOTBUILT` line.
 | `tech/rules.tcl` | the one rule table; every entry names the kit's rule |
 | `primitives/` | MOSFET, unit switch with an abutting split dummy, guard ring (p-tap or n-tap), a MOS in its ring (sweep point), n-well tap, MiM capacitor and via stack |
 | `flow/` | Magic layout, Magic DRC, KLayout DRC, LVS and extraction scripts; the kit check of the Magic scripts |
-| `benches/` | the ngspice deck of all benches (`tah_bench.spice`), its runner, the sizing sweep |
+| `benches/` | the ngspice deck of all benches (`tah_bench.spice`), its runner, the Monte Carlo runner (`mc.tcl`), the sampled-noise bench (`noise.tcl`), the sizing sweep |
 | `hand/` | the hand relations and their model-parameter bench |
 | `spec/` | specification rows, corner table, rows once met, what is not built yet, the primitive sweep, the layout targets of the couplings |
 | `checks/` | tclsh checkers: figures, sign-off report readers, the verdicts of a run, unmet list, summary |
 | `tests/` | `all.tcl` and the test files, ordered by level; `cases/` holds the project's own test inputs and the deliberate test bugs applied to copies; `fixtures/` the copy of the requirements |
-| `docs/` | conventions, sizing, hand relations against simulation, post-layout figures |
+| `docs/` | conventions, sizing, hand relations against simulation, post-layout figures, extraction, Monte Carlo, sampled noise |
 
 Everything generated goes to `build/` (not committed: no GDS, waveforms or extraction
 output); the gate verdicts of a run to `build/gates/`.

@@ -9,7 +9,7 @@ Paths are relative to the repository root. Everything generated goes under `buil
 | rule table | `tech/rules.tcl` (one dict; each entry names the kit rule, e.g. `poly.2`) |
 | layout procs | `primitives/*.tcl`, `cells/tah_layout.tcl` |
 | physical flow | `flow/` (Magic layout, Magic DRC, KLayout DRC, netgen LVS, extraction) writing into `build/layout`, `build/drc`, `build/lvs`, `build/extract` |
-| benches | `benches/` ngspice decks and `benches/run.tcl` writing `build/figures/<netlist>/<corner>.fig` |
+| benches | `benches/` ngspice decks and `benches/run.tcl` writing `build/figures/<netlist>/<corner>.fig`; `benches/mc.tcl` writing `build/figures/mc/<netlist>/<corner>.mc`; `benches/noise.tcl` writing `build/figures/noise/<netlist>/<corner>.noise` |
 | hand relations | `hand/` |
 | specification, corners | `spec/` |
 | checkers | `checks/` (tclsh) |
@@ -45,8 +45,50 @@ One record a line, whitespace separated, `#` starts a comment:
 
 Any line that is not one of these is an unparsed line, and the checker reports ERROR.
 
+## Monte Carlo files (`build/figures/mc/<netlist>/<corner>.mc`)
+Written by `benches/mc.tcl` (deleted first, written only from a clean run), read by
+`checks/mclib.tcl` (`deskim::mc::read_file`). One record a line, whitespace separated, `#`
+starts a comment:
+
+    META seed <S>
+    META samples <N>
+    META vdd <V>
+    META temp <degC>
+    META section <kit section>
+    MC ped <sample> <level> <V>
+
+| record | value |
+| --- | --- |
+| META `seed` | the fixed seed of the draw (ngspice `setseed`) |
+| META `samples` | the number of instances N, one sample each |
+| META `vdd`, `temp` | v(vdd) in V and the temperature in degC, read back from the running deck |
+| META `section` | the kit's Monte Carlo section, e.g. `tt_mm` |
+| MC `ped` | sample 1..N, input level (fraction of VDD, one of the seven), pedestal v(out)-v(in) in V, signed |
+
+Any other line, a NaN, a duplicate, a missing META line, a missing sample or level, or a
+missing or empty file is an error of the reader, never a zero or a skip. More in
+`docs/monte-carlo.md`.
+
+## Sampled-noise files (`build/figures/noise/<netlist>/<corner>.noise`)
+Written by `benches/noise.tcl` (deleted first, written only when every pass ran cleanly),
+read by `checks/noiselib.tcl` (`deskim::noise::read_file`). Records `META vdd`, `META temp`,
+`META seed` and `NOISE <name> <level> <value>` (`chold`, `ktc`, `ron`, `ron_thermal`, `tau`,
+`kit_integral`, `tnoimod0_integral`, `thermal_integral`, `density`, `density_1meg`, and at
+the sampled level `sampled`, `sampled_mean`, `nsamples`, `trnoise_na`, `trnoise_ts`); only
+`kit_integral` and `tnoimod0_integral` may carry the word `nan`. The table of records, units
+and checks: `docs/noise.md`, "File format".
+
+## The stages of `make all`
+`STAGES` of the Makefile, in order: `layout drc lvs ring primitives extract benches mc
+noise judge`. Each stage runs whatever the one before it left (a failed stage is printed,
+then the next one runs); `make all` then prints "Time per stage (s, JOBS=N)" (one line
+per stage, from `build/stages.txt`) and runs `make gates`. `make report` runs
+`benches mc noise judge`. The gates' verdicts come from the stages: `drc` (`magic-drc`,
+`klayout-drc`), `lvs` (`lvs`, `port-order`), `ring`, `primitives`, `extract` (`mim`) and
+`judge` (`figures`, which holds the figures of `benches`, `mc` and `noise`).
+
 ## Gate verdict files (`build/gates/<gate>.verdict`)
-Gates: `magic-drc`, `klayout-drc`, `lvs`, `port-order`, `ring`, `primitives` (written by
+The 8 gates (`GATES` of the Makefile): `magic-drc`, `klayout-drc`, `lvs`, `port-order`, `ring`, `primitives` (written by
 `checks/gate.tcl -gates DIR`), `mim` (`checks/mimcheck.tcl -gates DIR`: the MiM counted once in
 the extracted netlist) and `figures` (`checks/figures.tcl -gates DIR`). First line the verdict, `PASS`, `FAIL` or
 `ERROR`; then one message a line. `make all` deletes `build/gates/` before it runs anything,

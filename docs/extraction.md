@@ -42,7 +42,10 @@ ext2spice's netlist, not the flow's `.ext` reader) and requires the correction t
 and it plants two faults on a copy of the flow (correction left out; a bare figure of the area
 term alone), each of which must be caught.
 
-## Figures (run of `make all JOBS=2`, commit 0332e24, 2026-12-17)
+## Figures, one MiM (run of `make all JOBS=2`, commit 0332e24, 2026-12-17)
+
+The earlier sizing: C_H one MiM of 29.8 x 29.8 um.
+
 | figure | raw (Magic's netlist) | corrected |
 | --- | --- | --- |
 | bare MiM 29.8 x 29.8 um, top to bottom | | 75.8586 fF taken off |
@@ -70,3 +73,35 @@ Bandwidth rises by about the ratio of the hold capacitances (4.2 %). The worst p
 10 to 11 %, more than that ratio; the cause of the difference was not analysed here (the
 pedestal is a difference of the main switch's and the dummy's charges, and the 1/C_H scaling of
 each term was the only relation compared). All binding rows stay met (gate figures PASS).
+
+## Figures, two MiM units (run of `.ci/run` on commit 2c0a972, 2026-12-17)
+
+The current sizing: C_H two cap_mim_m3_1 units of 22.9 x 22.9 um in parallel (`X1` and `X3`
+in the extracted netlist, both `out`-`vss`). Run: `HOME=$(mktemp -d) CI=true taskset -c 0,1
+bash .ci/run` on a fresh clone of commit 2c0a972, two cores (`make test JOBS=2`); figures
+from that run's `build/extract/summary.txt` and `build/extract/mimcheck.txt` (gate `mim`
+PASS; stage `extract` under one second).
+
+| figure | raw (Magic's netlist) | corrected |
+| --- | --- | --- |
+| bare MiM 22.9 x 22.9 um, top to bottom, per unit (`X1`, `X3`) | | 45.0164 fF each, taken off |
+| tech file bounds of the bare figure (A x 84.03 aF/um² .. + P x 70.52 aF/um) | | 44.0662 .. 50.5258 fF |
+| taken off between `out` and `vss` (sum of the bare figures) | | 90.0328 fF |
+| `out`-`vss` parasitic | 100.0564 fF | 10.0236 fF |
+| all parasitic C on `out` | 101.7339 fF | 11.7011 fF |
+| hold node, model (tt, 2132.448 fF for both units) + parasitics | 2234.2 fF | 2144.149 fF |
+| independent estimate | 2141.920 fF | 2141.920 fF |
+| deviation | +4.31 % | +0.10 % (PASS) |
+
+The raw column's hold node and deviation are figured here from the summary's raw figure
+(2132.448 + 101.7339 fF against the estimate); `checks/mimcheck.tcl` was not run on the raw
+netlist of this run. The estimate is the model's C plus `out`'s drawn areas and perimeters
+per layer times the tech file's terms: allli 0.918 fF, allm1 1.122 fF, allm2 0.515 fF,
+allm3 0.087 fF, allm4 6.830 fF. The double count is 90.03 fF, 4.2 % of the corrected hold node,
+the same share as with one MiM (75.86 fF of 1807.7 fF): both grow with the MiM area
+(2 x 524.4 = 1048.8 um² against 888.0 um²).
+On the benches of the same run, `chold` (ac at `out`, switch open) is 2.1482 to 2.1486 pF on
+the extracted netlist and 2.1371 to 2.1379 pF on the schematic.
+
+No bench was run on this run's raw netlist, so what the correction moves on the figures of
+the two-MiM sizing was not measured (the one-MiM table above is the measured case).

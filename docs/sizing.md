@@ -225,7 +225,7 @@ Runs (both `taskset -c 6,7 make all JOBS=2`, two cores, 2026-12-17, every gate P
 - **old**: commit 0332e24 (the earlier sizing, with the MiM counted once in the extraction),
   run on a `git archive` export of that commit in /tmp (its summary says "commit none": the
   export holds no git repository).
-- docs/tah-figures.md holds the figures of commit 0a49c9b, made before the extraction took
+- docs/tah-figures.md, "Older run: commit 0a49c9b", holds the figures of commit 0a49c9b, made before the extraction took
   the MiM's double count off; its extracted bandwidth (65.86 MHz) is 4 % under that of
   0332e24 for that reason alone, so the comparison below is with the 0332e24 run.
 
@@ -273,10 +273,15 @@ feedthrough 853.2 aF / 2.148 pF = 4.0e-4. Hold node (gate mim): the bare-MiM fig
 Tests: `taskset -c 6,7 tclsh tests/all.tcl` after the new `make all`, 2026-12-17
 (15:02–15:08 UTC): 236 passed, 0 failed.
 
-**Not run or not met.** No trnoise or .noise simulation exists yet (the row `noise` of
-`spec/tah_spec.tcl` is `built 0` and stays NOT BUILT in the unmet list); the noise figures
-above are kT/C on the extracted C_H, not a simulated figure. No Monte Carlo was run. The
-120 MHz bandwidth stretch stays unmet (69.2 MHz worst, extracted, ss 3.0 V 125 °C).
+**Not run or not met** (at commit 30cefe6). No trnoise or .noise simulation existed then
+(the row `noise` of `spec/tah_spec.tcl` was `built 0`, NOT BUILT in the unmet list); the
+noise figures above are kT/C on the extracted C_H, not a simulated figure. No Monte Carlo
+was run. The 120 MHz bandwidth stretch stays unmet (69.2 MHz worst, extracted, ss 3.0 V
+125 °C). Both benches have been added since: the run of `.ci/run` on commit 2c0a972
+(2026-12-17) gives the same corner figures as the table below and meets the sampled-noise
+row at all nine corners (worst 49.03 µV, ss 3.0 V 125 °C; `docs/noise.md`), and its
+40-sample Monte Carlo of the pedestal passes (worst 268.1 µV, `docs/monte-carlo.md`);
+figures in `docs/tah-figures.md`.
 
 Per corner, the new run (commit 30cefe6, `build/report/summary.md`):
 

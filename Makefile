@@ -120,9 +120,9 @@ $(B)/extract/tah_rc.spice: $(B)/layout/tah.gds flow/extract.tcl flow/kit.tcl flo
 # start first and the short schematic runs fill in beside them.
 FIGS := $(foreach c,$(CORNERS),$(B)/figures/extracted/$(c).fig) $(foreach c,$(CORNERS),$(B)/figures/schematic/$(c).fig)
 figures: $(FIGS)
-$(B)/figures/schematic/%.fig: cells/tah.spice benches/run.tcl benches/tah_bench.spice
+$(B)/figures/schematic/%.fig: cells/tah.spice benches/run.tcl benches/benchlib.tcl benches/tah_bench.spice
 	tclsh benches/run.tcl -netlist cells/tah.spice -name schematic -corner $*
-$(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice benches/run.tcl benches/tah_bench.spice
+$(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice benches/run.tcl benches/benchlib.tcl benches/tah_bench.spice
 	tclsh benches/run.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
 
 # The figures gate, in four stages of make all (`make report` runs the four):
@@ -143,7 +143,7 @@ mc:
 	@cs=$$(tclsh checks/mc_corners.tcl) || echo "mc: the worst-pedestal corner is not known: its Monte Carlo does not run (the figure gate says ERROR)"; \
 	echo "mc: $(MC_SAMPLES) samples, seed $(MC_SEED), at" $$cs; \
 	$(MAKE) --no-print-directory -k -j$(JOBS) $$(for c in $$cs; do printf '%s ' $(B)/figures/mc/extracted/$$c.mc; done) || true
-$(B)/figures/mc/extracted/%.mc: $(B)/extract/tah_rc.spice benches/mc.tcl benches/mc_bench.spice
+$(B)/figures/mc/extracted/%.mc: $(B)/extract/tah_rc.spice benches/mc.tcl benches/benchlib.tcl benches/mc_bench.spice
 	tclsh benches/mc.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $* \
 	    -samples $(MC_SAMPLES) -seed $(MC_SEED)
 #   noise    the sampled noise on the extracted netlist at every corner (benches/noise.tcl:
@@ -152,7 +152,7 @@ noise:
 	rm -rf $(B)/figures/noise
 	-$(MAKE) --no-print-directory -k -j$(JOBS) $(NOISES)
 NOISES := $(foreach c,$(CORNERS),$(B)/figures/noise/extracted/$(c).noise)
-$(B)/figures/noise/extracted/%.noise: $(B)/extract/tah_rc.spice benches/noise.tcl
+$(B)/figures/noise/extracted/%.noise: $(B)/extract/tah_rc.spice benches/noise.tcl benches/benchlib.tcl
 	tclsh benches/noise.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
 judge:
 	rm -rf $(B)/report

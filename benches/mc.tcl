@@ -39,6 +39,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here benchlib.tcl]
 source [file join $root checks mclib.tcl]
 
 proc die {msg} {
@@ -83,50 +84,15 @@ set seed $opt(-seed)
 set netlist [file normalize $opt(-netlist)]
 if {![file readable $netlist]} { die "netlist $netlist not readable" }
 
-# ---- the corner row (as benches/run.tcl) ----
-set row {}
-set ctab [file join $root spec corners.tcl]
-if {[file readable $ctab]} {
-    set ci [interp create -safe]
-    set f [open $ctab r]; set txt [read $f]; close $f
-    if {[catch {$ci eval $txt} err]} { die "spec/corners.tcl: $err" }
-    if {[$ci eval {info exists corners}]} {
-        set corners [$ci eval {set corners}]
-        if {[dict exists $corners $opt(-corner)]} {
-            set row [dict get $corners $opt(-corner)]
-        }
-    }
-    interp delete $ci
-}
-foreach k {process vdd temp} {
-    set given $opt(-$k)
-    if {[dict exists $row $k]} {
-        set tv [dict get $row $k]
-        if {$given ne "" && $given != $tv && $given ne $tv} {
-            die "-$k $given disagrees with spec/corners.tcl ($opt(-corner): $k $tv)"
-        }
-        set $k $tv
-    } elseif {$given ne ""} {
-        set $k $given
-    } else {
-        die "corner $opt(-corner) is not in spec/corners.tcl: give -$k"
-    }
-}
-if {$process ni {tt ss ff sf fs}} { die "process '$process' unknown" }
-if {![string is double -strict $vdd] || $vdd <= 0} { die "bad vdd '$vdd'" }
-if {![string is double -strict $temp]} { die "bad temp '$temp'" }
+# ---- the corner row (benches/benchlib.tcl) ----
+if {[catch {deskim_bench_corner $root $opt(-corner) $opt(-process) $opt(-vdd) $opt(-temp)} crow]} { die $crow }
+dict with crow {}
 set section [expr {$opt(-section) eq "" ? "${process}_mm" : $opt(-section)}]
 if {$section ni [list ${process}_mm $process]} {
     die "-section $section is not a section of process $process (${process}_mm, or $process without mismatch)"
 }
 
-foreach tool {ngspice timeout} {
-    if {[auto_execok $tool] eq ""} { die "$tool is not on PATH" }
-}
-if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
-set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-set lib [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
-if {![file readable $lib]} { die "kit library $lib not readable" }
+if {[catch {deskim_bench_tools {ngspice timeout}; deskim_bench_kitlib} lib]} { die $lib }
 # the section must be in the library, and a _mm section must switch mismatch on
 set f [open $lib r]; set libtext [read $f]; close $f
 if {![regexp -line "^\\.lib\\s+[string map {. \\.} $section]\\s*$" $libtext]} {
@@ -186,13 +152,7 @@ foreach lev $levels {
 lappend c "echo BENCH done" ".endc" ".end"
 set f [open [file join $simdir mc_control.spice] w]; puts $f [join $c \n]; close $f
 
-# ngspice reads .spiceinit from the working folder first (as benches/run.tcl)
-set f [open [file join $simdir .spiceinit] w]
-puts $f "* written by benches/mc.tcl (mirrors \$PDK_ROOT/sky130A/libs.tech/ngspice/spinit)"
-puts $f "set ngbehavior=hsa"
-puts $f "set ng_nomodcheck"
-puts $f "set num_threads=1"
-close $f
+deskim_bench_spiceinit $simdir benches/mc.tcl
 
 set log [open [file join $simdir run.log] w]
 proc logp {s} { global log; puts $log $s; flush $log }
@@ -282,15 +242,8 @@ for {set i 1} {$i <= $N} {incr i} {
     }
 }
 if {$nmiss > 5} { lappend problems "missing: [expr {$nmiss - 5}] more sample-level pairs" }
-foreach k {vdd temp} {
-    if {![dict exists $meta $k]} { lappend problems "missing: META $k" }
-}
-if {[dict exists $meta vdd] && abs([dict get $meta vdd] - $vdd) > $deskim::mc::vdd_tol} {
-    lappend problems "META vdd [dict get $meta vdd] is not the corner's $vdd"
-}
-if {[dict exists $meta temp] && abs([dict get $meta temp] - $temp) > $deskim::mc::temp_tol} {
-    lappend problems "META temp [dict get $meta temp] is not the corner's $temp"
-}
+# the supply and temperature read back, against the corner (deskim::mc::check_meta)
+lappend problems {*}[deskim::mc::check_meta [dict create meta $meta] $vdd $temp]
 
 proc fail {} {
     global log problems status opt simdir

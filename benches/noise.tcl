@@ -43,6 +43,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here benchlib.tcl]
 source [file join $root checks noiselib.tcl]
 
 proc die {msg} {
@@ -93,44 +94,11 @@ if {[llength $slevels] == 0} { die "-slevels is empty" }
 set netlist [file normalize $opt(-netlist)]
 if {![file readable $netlist]} { die "netlist $netlist not readable" }
 
-# ---- the corner row (as benches/run.tcl) ----
-set row {}
-set ctab [file join $root spec corners.tcl]
-if {[file readable $ctab]} {
-    set ci [interp create -safe]
-    set f [open $ctab r]; set txt [read $f]; close $f
-    if {[catch {$ci eval $txt} err]} { die "spec/corners.tcl: $err" }
-    if {[$ci eval {info exists corners}]} {
-        set corners [$ci eval {set corners}]
-        if {[dict exists $corners $opt(-corner)]} { set row [dict get $corners $opt(-corner)] }
-    }
-    interp delete $ci
-}
-foreach k {process vdd temp} {
-    set given $opt(-$k)
-    if {[dict exists $row $k]} {
-        set tv [dict get $row $k]
-        if {$given ne "" && $given != $tv && $given ne $tv} {
-            die "-$k $given disagrees with spec/corners.tcl ($opt(-corner): $k $tv)"
-        }
-        set $k $tv
-    } elseif {$given ne ""} {
-        set $k $given
-    } else {
-        die "corner $opt(-corner) is not in spec/corners.tcl: give -$k"
-    }
-}
-if {$process ni {tt ss ff sf fs}} { die "process '$process' unknown" }
-if {![string is double -strict $vdd] || $vdd <= 0} { die "bad vdd '$vdd'" }
-if {![string is double -strict $temp]} { die "bad temp '$temp'" }
+# ---- the corner row (benches/benchlib.tcl) ----
+if {[catch {deskim_bench_corner $root $opt(-corner) $opt(-process) $opt(-vdd) $opt(-temp)} crow]} { die $crow }
+dict with crow {}
 
-foreach tool {ngspice timeout unshare} {
-    if {[auto_execok $tool] eq ""} { die "$tool is not on PATH" }
-}
-if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
-set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-set lib [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
-if {![file readable $lib]} { die "kit library $lib not readable" }
+if {[catch {deskim_bench_tools {ngspice timeout unshare}; deskim_bench_kitlib} lib]} { die $lib }
 
 # ---- the kit's model lines ----
 proc kit_lines {lib process mode} {
@@ -292,12 +260,7 @@ proc avg_lines {inst out} {
 set simdir [file join $build sim noise $opt(-name) $opt(-corner)]
 file mkdir $simdir $figdir
 foreach old [glob -nocomplain -directory $simdir *] { file delete -force $old }
-set f [open [file join $simdir .spiceinit] w]
-puts $f "* written by benches/noise.tcl (mirrors \$PDK_ROOT/sky130A/libs.tech/ngspice/spinit)"
-puts $f "set ngbehavior=hsa"
-puts $f "set ng_nomodcheck"
-puts $f "set num_threads=1"
-close $f
+deskim_bench_spiceinit $simdir benches/noise.tcl
 set f [open [file join $simdir thermal.spice] w]; puts -nonewline $f [dict get $info twin]; close $f
 
 set log [open [file join $simdir run.log] w]

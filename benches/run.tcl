@@ -27,6 +27,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here benchlib.tcl]
 
 proc die {msg} {
     puts stderr "run.tcl: $msg"
@@ -49,46 +50,11 @@ if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-corner)]} { die "bad -corner '$opt(-corne
 set netlist [file normalize $opt(-netlist)]
 if {![file readable $netlist]} { die "netlist $netlist not readable" }
 
-# ---- the corner row ----
-set row {}
-set ctab [file join $root spec corners.tcl]
-if {[file readable $ctab]} {
-    set ci [interp create -safe]
-    set f [open $ctab r]; set txt [read $f]; close $f
-    if {[catch {$ci eval $txt} err]} { die "spec/corners.tcl: $err" }
-    if {[$ci eval {info exists corners}]} {
-        set corners [$ci eval {set corners}]
-        if {[dict exists $corners $opt(-corner)]} {
-            set row [dict get $corners $opt(-corner)]
-        }
-    }
-    interp delete $ci
-}
-foreach k {process vdd temp} {
-    set given $opt(-$k)
-    if {[dict exists $row $k]} {
-        set tv [dict get $row $k]
-        if {$given ne "" && $given != $tv && $given ne $tv} {
-            die "-$k $given disagrees with spec/corners.tcl ($opt(-corner): $k $tv)"
-        }
-        set $k $tv
-    } elseif {$given ne ""} {
-        set $k $given
-    } else {
-        die "corner $opt(-corner) is not in spec/corners.tcl: give -$k"
-    }
-}
-if {$process ni {tt ss ff sf fs}} { die "process '$process' unknown" }
-if {![string is double -strict $vdd] || $vdd <= 0} { die "bad vdd '$vdd'" }
-if {![string is double -strict $temp]} { die "bad temp '$temp'" }
+# ---- the corner row (benches/benchlib.tcl) ----
+if {[catch {deskim_bench_corner $root $opt(-corner) $opt(-process) $opt(-vdd) $opt(-temp)} crow]} { die $crow }
+dict with crow {}
 
-foreach tool {ngspice timeout} {
-    if {[auto_execok $tool] eq ""} { die "$tool is not on PATH" }
-}
-if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
-set kit [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
-set lib [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
-if {![file readable $lib]} { die "kit library $lib not readable" }
+if {[catch {deskim_bench_tools {ngspice timeout}; deskim_bench_kitlib} lib]} { die $lib }
 
 # ---- the run folder ----
 # -build: another build folder (sizing sweeps keep their runs out of build/)
@@ -107,14 +73,7 @@ set deck [string map [list @NETLIST@ $netlist @LIB@ $lib @PROCESS@ $process \
     @VDD@ $vdd @TEMP@ $temp @GMIN@ $opt(-gmin)] $tpl]
 if {[regexp {@[A-Z]+@} $deck m]} { die "placeholder $m left in the deck" }
 set f [open [file join $simdir bench.spice] w]; puts -nonewline $f $deck; close $f
-# ngspice reads .spiceinit from the working folder before the deck: the kit's spinit
-# settings (BSIM compatibility for nf vs W, no model check) and one thread.
-set f [open [file join $simdir .spiceinit] w]
-puts $f "* written by benches/run.tcl (mirrors \$PDK_ROOT/sky130A/libs.tech/ngspice/spinit)"
-puts $f "set ngbehavior=hsa"
-puts $f "set ng_nomodcheck"
-puts $f "set num_threads=1"
-close $f
+deskim_bench_spiceinit $simdir benches/run.tcl
 
 set log [open [file join $simdir run.log] w]
 proc logp {s} { global log; puts $log $s; flush $log }

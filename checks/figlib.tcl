@@ -80,16 +80,20 @@ proc deskim::fig::parse {text} {
     return [dict create figs $figs meta $meta errors $errors]
 }
 
-proc deskim::fig::read_file {path} {
-    if {![file readable $path]} {
-        return [dict create figs {} meta {} errors [list "missing file $path"]]
-    }
+# The text of a result file: {text ""}, or {"" message} when it is missing or empty
+# (shared with checks/mclib.tcl and checks/noiselib.tcl).
+proc deskim::fig::file_text {path} {
+    if {![file readable $path]} { return [list "" "missing file $path"] }
     set f [open $path r]
     set text [read $f]
     close $f
-    if {[string trim $text] eq ""} {
-        return [dict create figs {} meta {} errors [list "empty file $path"]]
-    }
+    if {[string trim $text] eq ""} { return [list "" "empty file $path"] }
+    return [list $text ""]
+}
+
+proc deskim::fig::read_file {path} {
+    lassign [file_text $path] text err
+    if {$err ne ""} { return [dict create figs {} meta {} errors [list $err]] }
     return [parse $text]
 }
 
@@ -566,10 +570,7 @@ proc deskim::fig::mc_results {rows corners mc nsamples results figdir} {
                 lappend errs {*}[deskim::mc::check_meta $data [dict get $crow vdd] [dict get $crow temp]]
             }
         }
-        if {[llength $errs] == 0 && [catch {
-            set ex [deskim::mc::extremes $data]
-            set st [deskim::mc::stats $data]
-        } err]} { lappend errs $err }
+        if {[llength $errs] == 0 && [catch {set ex [deskim::mc::extremes $data]} err]} { lappend errs $err }
         foreach rname [dict get $mc rows] {
             set row [dict get $rows $rname]
             set r [dict create row $rname corner $c netlist $label]
@@ -600,17 +601,8 @@ proc deskim::fig::mc_results {rows corners mc nsamples results figdir} {
             lappend out [dict merge $r $best]
         }
         if {[llength $errs] == 0} {
-            lappend stext [format "Monte Carlo of the pedestal, %s at %s (%d samples, seed %s, %s):" \
-                $netlist $c $nsamples [dict get $mc seed] [dict get $data meta section]]
-            lappend stext [format "  %-7s %11s %11s %11s %11s %11s %7s" level "mean uV" "sigma uV" "min uV" "max uV" "worst uV" sample]
-            dict for {lev d} [dict get $st levels] {
-                lappend stext [format "  %-7s %11.2f %11.2f %11.2f %11.2f %11.2f %7s" $lev \
-                    [expr {[dict get $d mean] * 1e6}] [expr {[dict get $d sigma] * 1e6}] \
-                    [expr {[dict get $d min] * 1e6}] [expr {[dict get $d max] * 1e6}] \
-                    [expr {[dict get $d worst] * 1e6}] [dict get $d worst_sample]]
-            }
-            lassign [dict get $st worst] wv ws wl
-            lappend stext [format "  worst over every sample and level: %.2f uV (sample %s, level %s)" [expr {$wv * 1e6}] $ws $wl]
+            lappend stext "Monte Carlo of the pedestal, $netlist at $c:" \
+                {*}[lmap l [split [string trimright [deskim::mc::table $data] \n] \n] {string cat "  " $l}]
         } else {
             lappend stext "Monte Carlo of the pedestal, $netlist at $c: ERROR ([join $errs {; }])"
         }

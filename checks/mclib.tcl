@@ -14,16 +14,13 @@ namespace eval deskim::mc {
     # The seven input levels k/15 of VDD, k = 0..6, named as the benches name them.
     variable levels {0 0.0667 0.1333 0.2 0.2667 0.3333 0.4}
     variable meta_names {seed samples vdd temp section}
-    # A run was at its corner when v(vdd) is within vdd_tol volts and the read-back
-    # temperature within temp_tol degC (the tolerances of checks/figlib.tcl).
-    variable vdd_tol 1e-3
-    variable temp_tol 0.5
 }
 
-proc deskim::mc::isnum {s} {
-    return [expr {[string is double -strict $s] && ![string match -nocase *nan* $s]
-                  && ![string match -nocase *inf* $s]}]
+# numbers and tolerances as the figure checker's (checks/figlib.tcl)
+if {[namespace which deskim::fig::isnum] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] figlib.tcl]
 }
+interp alias {} deskim::mc::isnum {} deskim::fig::isnum
 
 # Parse the text of one .mc file. Every line is a comment (#), blank, META or MC;
 # anything else is an error naming the line. Completeness (every sample 1..N at every
@@ -110,15 +107,8 @@ proc deskim::mc::parse {text} {
 }
 
 proc deskim::mc::read_file {path} {
-    if {![file readable $path]} {
-        return [dict create samples {} meta {} errors [list "missing file $path"]]
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    if {[string trim $text] eq ""} {
-        return [dict create samples {} meta {} errors [list "empty file $path"]]
-    }
+    lassign [deskim::fig::file_text $path] text err
+    if {$err ne ""} { return [dict create samples {} meta {} errors [list $err]] }
     return [parse $text]
 }
 
@@ -203,8 +193,9 @@ proc deskim::mc::extremes {data} {
 
 # Messages when the run was not at the corner's supply and temperature (read back).
 proc deskim::mc::check_meta {data vdd temp} {
-    variable vdd_tol
-    variable temp_tol
+    # a run was at its corner within the figure checker's tolerances
+    set vdd_tol $::deskim::fig::vdd_tol
+    set temp_tol $::deskim::fig::temp_tol
     set msgs {}
     set meta [dict get $data meta]
     if {![dict exists $meta vdd]} {

@@ -38,7 +38,8 @@ namespace eval deskim::noise {
     variable nan_allowed {kit_integral tnoimod0_integral}
     variable meta_names {vdd temp seed}
     # Agreement of the thermally sound integral with kT/C_H: |integral^2 / (kT/C_H) - 1|
-    # <= thermal_tol (the brief of the sampled-noise row: within 10 %).
+    # <= thermal_tol (10 %: this project's tolerance for the thermal density the trnoise
+    # is sized against, not a limit of the specification).
     variable thermal_tol 0.10
     # Sampled against sqrt(kT/C_H): |sampled / sqrt(kT/C_H) - 1| <= k_sigma / sqrt(2 n)
     # + systematic. 1/sqrt(2n) is the relative standard error of an rms taken over n
@@ -53,16 +54,14 @@ namespace eval deskim::noise {
     # The sampled mean (differences to the noiseless twin) must stay within
     # mean_sigma standard errors of zero.
     variable mean_sigma 4.0
-    # Two levels are the same level when they differ by less than this.
-    variable level_tol 5e-4
-    variable vdd_tol 1e-3
-    variable temp_tol 0.5
 }
 
-proc deskim::noise::isnum {s} {
-    return [expr {[string is double -strict $s] && ![string match -nocase *nan* $s]
-                  && ![string match -nocase *inf* $s]}]
+# numbers, levels, tolerances and file reading as the figure checker's (checks/figlib.tcl)
+if {[namespace which deskim::fig::isnum] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] figlib.tcl]
 }
+interp alias {} deskim::noise::isnum {} deskim::fig::isnum
+interp alias {} deskim::noise::same_level {} deskim::fig::same_level
 
 proc deskim::noise::parse {text} {
     variable level_names
@@ -129,23 +128,11 @@ proc deskim::noise::parse {text} {
 }
 
 proc deskim::noise::read_file {path} {
-    if {![file readable $path]} {
-        return [dict create recs {} meta {} errors [list "missing file $path"]]
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    if {[string trim $text] eq ""} {
-        return [dict create recs {} meta {} errors [list "empty file $path"]]
-    }
+    lassign [deskim::fig::file_text $path] text err
+    if {$err ne ""} { return [dict create recs {} meta {} errors [list $err]] }
     return [parse $text]
 }
 
-proc deskim::noise::same_level {a b} {
-    variable level_tol
-    if {[isnum $a] && [isnum $b]} { return [expr {abs($a - $b) < $level_tol}] }
-    return [expr {$a eq $b}]
-}
 
 # The value of record NAME at LEVEL ("-" for chold); an error when it is not there.
 proc deskim::noise::value {parsed name level} {
@@ -252,8 +239,8 @@ proc deskim::noise::check_sampled {parsed {slevels {}}} {
 }
 
 proc deskim::noise::check_conditions {parsed corner_row} {
-    variable vdd_tol
-    variable temp_tol
+    set vdd_tol $::deskim::fig::vdd_tol
+    set temp_tol $::deskim::fig::temp_tol
     set meta [dict get $parsed meta]
     set msgs {}
     foreach {key tol} [list vdd $vdd_tol temp $temp_tol] {

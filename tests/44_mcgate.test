@@ -47,7 +47,7 @@ test mcgate-1.1 {every sample inside: PASS at tt and at the worst corner (ff_3v6
     set d [case_dir mcgate/pass]
     mcfile $d tt_3v3_27; mcfile $d ff_3v6_m40
     lassign [deskim::fig::mc_results $::rows $::corners $::mcspec 5 [corner_results ff_3v6_m40] $d] res st
-    list [judge_mc $d ff_3v6_m40] [lsort -unique [lmap r $res {dict get $r netlist}]] [regexp {worst over every sample and level: 50.00 uV} $st]
+    list [judge_mc $d ff_3v6_m40] [lsort -unique [lmap r $res {dict get $r netlist}]] [regexp {worst   50.00 uV \(sample 5, level} $st]
 } -result {{{ped_worst tt_3v3_27 PASS} {ped_mid tt_3v3_27 PASS} {ped_worst ff_3v6_m40 PASS} {ped_mid ff_3v6_m40 PASS}} extracted-mc5 1}
 
 test mcgate-1.2 {one sample just past +500 uV (at level 0) among passing ones FAILs ped_worst at that corner only; just inside PASSes} -body {

@@ -11,6 +11,24 @@
 #   deskim_bench_kitlib          the kit's combined model library,
 #                                $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice
 #                                (PDK defaults to sky130A), readable
+#   deskim_bench_kitlines LIB SECTION MODE
+#       The model lines of the kit's section SECTION (tt, ss, ff, tt_mm, ...) of LIB.
+#       MODE full: `.lib LIB SECTION` as it is. MODE continuous: the section's .param
+#       lines and its continuous/ model files, leaving out its legacy discrete includes
+#       (corners/, rescap/: RF, vpp caps, SONOS and SRAM models; none defines a device
+#       of the cell), which cuts ngspice's model load from about 8 s to 0.15 s
+#       (tests/46_noise.test and tests/40_figures.test compare the two). Returns a list
+#       of deck lines; an error when the section is missing or holds a line not understood.
+#   deskim_bench_ngspice DIR DECK TIMEOUT
+#       Runs `ngspice -b DECK` in DIR under `timeout`, stdout to DIR/stdout.txt and
+#       stderr to DIR/stderr.txt. Returns a dict: rc (0 when ngspice exited 0), status
+#       (words), secs, out and err (the two texts, "" when missing).
+#   deskim_bench_trouble TEXT
+#       ngspice 45's words for an analysis that did not converge cleanly, in TEXT: one
+#       line per kind found ("ngspice: singular matrix (N lines, first: ...)"):
+#       singular matrix, gmin stepping failed, source stepping failed, timestep too small.
+#       After the first three ngspice goes on and prints figures that are not figures of
+#       the circuit as drawn; a run that shows any of them has failed.
 #   deskim_bench_spiceinit DIR WHO
 #       DIR/.spiceinit, read by ngspice from the working folder before the deck: the
 #       kit's spinit settings (BSIM compatibility for nf vs W, no model check) and
@@ -73,4 +91,89 @@ proc deskim_bench_spiceinit {dir who} {
     puts $f "set ng_nomodcheck"
     puts $f "set num_threads=1"
     close $f
+}
+
+proc deskim_bench_kitlines {lib process mode} {
+    if {$mode eq "full"} { return [list ".lib $lib $process"] }
+    set f [open $lib r]; set txt [read $f]; close $f
+    set dir [file dirname $lib]
+    set in 0
+    set out {}
+    set dropped {}
+    set found 0
+    foreach line [split $txt \n] {
+        set t [string trim $line]
+        if {!$in} {
+            if {[regexp -nocase "^\\.lib\\s+$process\\s*\$" $t]} { set in 1; set found 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.endl} $t]} break
+        if {[regexp -nocase {^\.param\s} $t]} {
+            lappend out $t
+        } elseif {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $t -> p]} {
+            if {[string match continuous/* $p]} {
+                set full [file join $dir $p]
+                if {![file readable $full]} { error "kit file $full not readable" }
+                lappend out ".include $full"
+            } else {
+                lappend dropped $p
+            }
+        } elseif {$t ne "" && [string index $t 0] ne "*"} {
+            error "kit library section $process: line not understood: $t"
+        }
+    }
+    if {!$found} { error "kit library has no section .lib $process" }
+    set n 0
+    foreach l $out { if {[string match .include* $l]} { incr n } }
+    if {$n == 0} { error "kit library section $process includes no continuous/ model file" }
+    lappend out "* left out of the kit's section $process (legacy discrete models): $dropped"
+    return $out
+}
+
+proc deskim_bench_ngspice {dir deck timeout} {
+    set t0 [clock milliseconds]
+    set cwd [pwd]
+    cd $dir
+    set rc [catch {exec timeout -k 10 $timeout ngspice -b $deck >stdout.txt 2>stderr.txt} err opts]
+    cd $cwd
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set status "ngspice ran"
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set code [lindex $ec end]
+            set status [expr {$code == 124 || $code == 137 ? "time-out after $timeout s" : "ngspice exit status $code"}]
+        } else {
+            set status "ngspice failed: $err"
+        }
+    }
+    set texts {}
+    foreach n {stdout.txt stderr.txt} {
+        set p [file join $dir $n]
+        if {[file readable $p]} {
+            set f [open $p r]; lappend texts [read $f]; close $f
+        } else {
+            lappend texts ""
+        }
+    }
+    return [dict create rc $rc status $status secs $secs out [lindex $texts 0] err [lindex $texts 1]]
+}
+
+proc deskim_bench_trouble {text} {
+    set stuck {}
+    foreach {what re} {
+        {singular matrix}          {singular matrix}
+        {gmin stepping failed}     {gmin stepping failed}
+        {source stepping failed}   {source stepping failed}
+        {timestep too small}       {timestep too small}
+    } {
+        set hits {}
+        foreach line [split $text \n] {
+            if {[regexp -nocase -- $re $line]} { lappend hits [string trim $line] }
+        }
+        if {[llength $hits] > 0} {
+            lappend stuck "ngspice: $what ([llength $hits] lines, first: [lindex $hits 0])"
+        }
+    }
+    return $stuck
 }

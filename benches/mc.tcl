@@ -7,13 +7,16 @@
 #                        [-vdd <V>] [-temp <degC>] [-process <tt|ss|ff|sf|fs>]
 #                        [-section <kit section>] [-timeout <s>] [-gmin <S>] [-build <dir>]
 #                        [-tfall <s>] [-tmeas <s>] [-tstop <s>] [-tstep <s>] [-tmax <s>|none]
-#                        [-klu 0|1]
+#                        [-klu 0|1] [-kitlib continuous|full]
 #
 # Arguments, corner table (spec/corners.tcl), .spiceinit, failure rules and run-folder
 # layout as benches/run.tcl. Mismatch comes from the kit's Monte Carlo section
 # <process>_mm of $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice (MC_MM_SWITCH=1;
 # -section may name another section of the same process, e.g. the nominal `tt`, for
 # the comparison runs of docs/monte-carlo.md; the section is written in the result).
+# -kitlib continuous (the default): the section's parameter lines and continuous/ model
+# files (benches/benchlib.tcl, deskim_bench_kitlines), as benches/run.tcl; full: the
+# section as it is.
 #
 # One ngspice process: a control script (mc_control.spice) runs `setseed <S>` and then
 # `source`s the deck (benches/mc_bench.spice filled in) with N instances of the cell,
@@ -50,7 +53,7 @@ proc die {msg} {
 # ---- arguments ----
 array set opt {-netlist {} -name {} -corner {} -samples {} -seed {} -vdd {} -temp {} -process {}
     -section {} -timeout 900 -gmin 1e-15 -build {}
-    -tfall 2e-9 -tmeas 10e-9 -tstop 12e-9 -tstep 10e-12 -tmax none -klu 1}
+    -tfall 2e-9 -tmeas 10e-9 -tstop 12e-9 -tstep 10e-12 -tmax none -klu 1 -kitlib continuous}
 if {[llength $argv] % 2} { die "odd argument list: $argv" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option $k" }
@@ -74,6 +77,7 @@ if {$opt(-tmax) ne "none" && (![string is double -strict $opt(-tmax)] || $opt(-t
     die "bad -tmax '$opt(-tmax)' (seconds, or none for ngspice's default)"
 }
 if {$opt(-klu) ni {0 1}} { die "bad -klu '$opt(-klu)' (0 or 1)" }
+if {$opt(-kitlib) ni {continuous full}} { die "bad -kitlib '$opt(-kitlib)' (continuous or full)" }
 # the clock must have fallen (100 ps edge) before the measurement, which is inside the run
 if {!($opt(-tfall) + 100e-12 < $opt(-tmeas) && $opt(-tmeas) <= $opt(-tstop))} {
     die "need -tfall + 100 ps < -tmeas <= -tstop (got $opt(-tfall), $opt(-tmeas), $opt(-tstop))"
@@ -105,6 +109,7 @@ if {[string match *_mm $section]} {
         die "section $section of $lib does not set MC_MM_SWITCH=1"
     }
 }
+if {[catch {deskim_bench_kitlines $lib $section $opt(-kitlib)} models]} { die $models }
 
 # ---- the run folder ----
 set build [expr {$opt(-build) eq "" ? [file join $root build] : [file normalize $opt(-build)]}]
@@ -123,7 +128,7 @@ set insts {}
 for {set i 1} {$i <= $N} {incr i} { lappend insts "X$i inp o$i clk vdd 0 tah" }
 set options [expr {$opt(-klu) ? ".option klu" : "* (no solver option: ngspice's default)"}]
 set f [open [file join $here mc_bench.spice] r]; set tpl [read $f]; close $f
-set deck [string map [list @NETLIST@ $netlist @LIB@ $lib @SECTION@ $section \
+set deck [string map [list @NETLIST@ $netlist @MODELS@ [join $models \n] \
     @VDD@ $vdd @TEMP@ $temp @GMIN@ $opt(-gmin) @OPTIONS@ $options \
     @TFALL@ [num $opt(-tfall)] @TFALLEND@ [num [expr {$opt(-tfall) + 100e-12}]] \
     @INSTANCES@ [join $insts \n]] $tpl]
@@ -158,7 +163,7 @@ set log [open [file join $simdir run.log] w]
 proc logp {s} { global log; puts $log $s; flush $log }
 logp "netlist $netlist"
 logp "name $opt(-name) corner $opt(-corner) process $process vdd $vdd temp $temp gmin $opt(-gmin)"
-logp "section $section seed $seed samples $N"
+logp "section $section seed $seed samples $N kitlib $opt(-kitlib)"
 logp "transient: clock falls at $opt(-tfall) s, measured at $opt(-tmeas) s, '$tranline', klu $opt(-klu)"
 logp "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
 
@@ -261,7 +266,7 @@ set tmp $result.tmp
 set f [open $tmp w]
 puts $f "# Deskim Monte Carlo of the pedestal: netlist $opt(-name) ($netlist)"
 puts $f "# corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S"
-puts $f "# kit section $section of $lib; setseed $seed; $N instances in one ngspice process"
+puts $f "# kit section $section of $lib (models $opt(-kitlib)); setseed $seed; $N instances in one ngspice process"
 puts $f "# clock falls VDD->0 in 100 ps at $opt(-tfall) s; v(out)-v(in) at $opt(-tmeas) s; '$tranline'; klu $opt(-klu)"
 puts $f "# benches/mc.tcl; ngspice [format %.1f $secs] s; run folder $simdir"
 puts $f "META seed $seed"

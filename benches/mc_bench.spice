@@ -1,5 +1,5 @@
 * Deskim track-and-hold, Monte Carlo of the pedestal: the circuit part of the deck.
-* Template: benches/mc.tcl fills in the tokens LIB SECTION NETLIST VDD TEMP GMIN OPTIONS
+* Template: benches/mc.tcl fills in the tokens MODELS NETLIST VDD TEMP GMIN OPTIONS
 * TFALL TFALLEND INSTANCES (each written between two at-signs below; not named so in
 * comments, since the instances are many lines), and writes the control part (mc_control.spice)
 * that runs it: `setseed <S>`, then `source` of this deck, so that each instance's
@@ -12,7 +12,7 @@
 * over all seven levels.
 *   clk falls VDD->0 in 100 ps at the time filled in; pedestal = v(out)-v(in) measured by the
 *   control part (as the ped bench of benches/tah_bench.spice, shortened in time).
-.lib @LIB@ @SECTION@
+@MODELS@
 .include @NETLIST@
 .param vsup=@VDD@
 .temp @TEMP@

@@ -100,44 +100,8 @@ dict with crow {}
 
 if {[catch {deskim_bench_tools {ngspice timeout unshare}; deskim_bench_kitlib} lib]} { die $lib }
 
-# ---- the kit's model lines ----
-proc kit_lines {lib process mode} {
-    if {$mode eq "full"} { return [list ".lib $lib $process"] }
-    set f [open $lib r]; set txt [read $f]; close $f
-    set dir [file dirname $lib]
-    set in 0
-    set out {}
-    set dropped {}
-    set found 0
-    foreach line [split $txt \n] {
-        set t [string trim $line]
-        if {!$in} {
-            if {[regexp -nocase "^\\.lib\\s+$process\\s*\$" $t]} { set in 1; set found 1 }
-            continue
-        }
-        if {[regexp -nocase {^\.endl} $t]} break
-        if {[regexp -nocase {^\.param\s} $t]} {
-            lappend out $t
-        } elseif {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $t -> p]} {
-            if {[string match continuous/* $p]} {
-                set full [file join $dir $p]
-                if {![file readable $full]} { error "kit file $full not readable" }
-                lappend out ".include $full"
-            } else {
-                lappend dropped $p
-            }
-        } elseif {$t ne "" && [string index $t 0] ne "*"} {
-            error "kit library section $process: line not understood: $t"
-        }
-    }
-    if {!$found} { error "kit library has no section .lib $process" }
-    set n 0
-    foreach l $out { if {[string match .include* $l]} { incr n } }
-    if {$n == 0} { error "kit library section $process includes no continuous/ model file" }
-    lappend out "* left out of the kit's section $process (legacy discrete models): $dropped"
-    return $out
-}
-if {[catch {kit_lines $lib $process $opt(-kitlib)} models]} { die $models }
+# ---- the kit's model lines (benches/benchlib.tcl) ----
+if {[catch {deskim_bench_kitlines $lib $process $opt(-kitlib)} models]} { die $models }
 
 # ---- the netlist: the hold capacitor, the switch's channel(s), the MOS devices ----
 proc net_info {path} {

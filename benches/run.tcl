@@ -2,7 +2,7 @@
 #
 #   tclsh benches/run.tcl -netlist <path> -name <schematic|extracted> -corner <corner>
 #                         [-vdd <V>] [-temp <degC>] [-process <tt|ss|ff>]
-#                         [-timeout <s>] [-gmin <S>] [-build <dir>]
+#                         [-timeout <s>] [-gmin <S>] [-build <dir>] [-kitlib continuous|full]
 #
 # The corner row (process, vdd, temp) is read from spec/corners.tcl; -vdd/-temp/-process
 # may be given instead (for a corner not in the table), and must agree with the table
@@ -23,7 +23,9 @@
 # point) and prints figures; they are not figures of the circuit as drawn. "Starting
 # dynamic gmin stepping" followed by "Dynamic gmin stepping completed" is a clean run.
 # The kit's combined model library is $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice
-# (PDK defaults to sky130A).
+# (PDK defaults to sky130A): with -kitlib continuous (the default) the deck includes the
+# corner section's parameter lines and continuous/ model files (deskim_bench_kitlines:
+# the model load takes 0.15 s instead of 8 s); -kitlib full loads the section as it is.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -35,7 +37,7 @@ proc die {msg} {
 }
 
 # ---- arguments ----
-array set opt {-netlist {} -name {} -corner {} -vdd {} -temp {} -process {} -timeout 900 -gmin 1e-15 -build {}}
+array set opt {-netlist {} -name {} -corner {} -vdd {} -temp {} -process {} -timeout 900 -gmin 1e-15 -build {} -kitlib continuous}
 if {[llength $argv] % 2} { die "odd argument list: $argv" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option $k" }
@@ -55,6 +57,8 @@ if {[catch {deskim_bench_corner $root $opt(-corner) $opt(-process) $opt(-vdd) $o
 dict with crow {}
 
 if {[catch {deskim_bench_tools {ngspice timeout}; deskim_bench_kitlib} lib]} { die $lib }
+if {$opt(-kitlib) ni {continuous full}} { die "bad -kitlib '$opt(-kitlib)' (continuous or full)" }
+if {[catch {deskim_bench_kitlines $lib $process $opt(-kitlib)} models]} { die $models }
 
 # ---- the run folder ----
 # -build: another build folder (sizing sweeps keep their runs out of build/)
@@ -69,7 +73,7 @@ foreach old {bench.spice stdout.txt stderr.txt run.log} {
 }
 
 set f [open [file join $here tah_bench.spice] r]; set tpl [read $f]; close $f
-set deck [string map [list @NETLIST@ $netlist @LIB@ $lib @PROCESS@ $process \
+set deck [string map [list @NETLIST@ $netlist @MODELS@ [join $models \n] \
     @VDD@ $vdd @TEMP@ $temp @GMIN@ $opt(-gmin)] $tpl]
 if {[regexp {@[A-Z]+@} $deck m]} { die "placeholder $m left in the deck" }
 set f [open [file join $simdir bench.spice] w]; puts -nonewline $f $deck; close $f
@@ -78,7 +82,7 @@ deskim_bench_spiceinit $simdir benches/run.tcl
 set log [open [file join $simdir run.log] w]
 proc logp {s} { global log; puts $log $s; flush $log }
 logp "netlist $netlist"
-logp "name $opt(-name) corner $opt(-corner) process $process vdd $vdd temp $temp gmin $opt(-gmin)"
+logp "name $opt(-name) corner $opt(-corner) process $process vdd $vdd temp $temp gmin $opt(-gmin) kitlib $opt(-kitlib)"
 logp "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
 
 # ---- run ngspice (overall time-out on the process) ----
@@ -187,7 +191,7 @@ if {$rc || [llength $problems]} {
 set tmp $fig.tmp
 set f [open $tmp w]
 puts $f "# Deskim track-and-hold figures: netlist $opt(-name) ($netlist)"
-puts $f "# corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S"
+puts $f "# corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S; kit models $opt(-kitlib)"
 puts $f "# benches/tah_bench.spice via benches/run.tcl; ngspice [format %.1f $secs] s; run folder $simdir"
 foreach line $lines { puts $f $line }
 close $f

@@ -1,5 +1,7 @@
 * Deskim track-and-hold benches, all in one ngspice deck (one model load).
-* Template: run.tcl replaces @NETLIST@ @LIB@ @PROCESS@ @VDD@ @TEMP@ @GMIN@.
+* Template: run.tcl fills in the placeholders (the words NETLIST, MODELS, VDD, TEMP and
+* GMIN between at-signs): MODELS is the kit's model lines of the corner's section
+* (benches/benchlib.tcl, deskim_bench_kitlines).
 * Each bench uses its own copies of the cell (subckt tah in out clk vdd vss);
 * the copies share only the ideal supply vdd and ground, so they do not interact.
 *   ron      : X r<k>  clk=vdd, in=level, out forced 10 mV below in (DC op)
@@ -20,7 +22,7 @@
 * On an extracted netlist with mOhm resistors on `out`, the DC leak is resolved only to
 * ~3e-13 A (branch-current round-off); leak_slope there also reads ~1e-13 A at -40 degC
 * where the schematic gives ~1e-14 A: below ~1e-12 A treat both as numerical floor.
-.lib @LIB@ @PROCESS@
+@MODELS@
 .include @NETLIST@
 .param vsup=@VDD@
 .temp @TEMP@

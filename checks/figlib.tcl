@@ -507,6 +507,33 @@ proc deskim::fig::gate {rows results met} {
     return $reasons
 }
 
+# Judge a row on the least and on the greatest value at each level (ex: a dict {least
+# {level value ...} greatest {level value ...}}, as deskim::mc::extremes and
+# deskim::seq::extremes make): each side is made into one figure set (figure ped) and
+# judged like a corner's figures; the worse of the two (ERROR, then FAIL, then the lesser
+# margin) is returned as {verdict value margin detail}, detail "<side> <what>".
+proc deskim::fig::judge_extremes {row ex what} {
+    set best {}
+    set rank [dict create ERROR 0 FAIL 1 PASS 2]
+    foreach side {least greatest} {
+        set figs [dict create [dict get $row figure] [dict get $ex $side]]
+        set rv [row_value $row [dict create figs $figs meta {} errors {}]]
+        if {[dict get $rv status] ne "ok"} {
+            set cand [dict create verdict ERROR value {} margin {} detail "$side: [dict get $rv detail]"]
+        } else {
+            lassign [judge $row [dict get $rv value]] verdict margin
+            set cand [dict create verdict $verdict value [dict get $rv value] margin $margin \
+                detail "$side $what"]
+        }
+        if {$best eq "" || [dict get $rank [dict get $cand verdict]] < [dict get $rank [dict get $best verdict]] ||
+            ([dict get $cand verdict] eq [dict get $best verdict] && [dict get $cand margin] ne "" &&
+             [dict get $best margin] ne "" && [dict get $cand margin] < [dict get $best margin])} {
+            set best $cand
+        }
+    }
+    return $best
+}
+
 # ---- the Monte Carlo of the pedestal (spec/mc.tcl, checks/mclib.tcl) ----
 set ::deskim::fig::libdir [file dirname [file normalize [info script]]]
 # The rows of spec/mc.tcl judged over every sample and level of each Monte Carlo corner:
@@ -580,25 +607,7 @@ proc deskim::fig::mc_results {rows corners mc nsamples results figdir} {
                 lappend out $r
                 continue
             }
-            set best {}
-            foreach side {least greatest} {
-                set figs [dict create ped [dict get $ex $side]]
-                set rv [row_value $row [dict create figs $figs meta {} errors {}]]
-                if {[dict get $rv status] ne "ok"} {
-                    set cand [dict create verdict ERROR value {} margin {} detail "$side: [dict get $rv detail]"]
-                } else {
-                    lassign [judge $row [dict get $rv value]] verdict margin
-                    set cand [dict create verdict $verdict value [dict get $rv value] margin $margin \
-                        detail "$side over $nsamples samples"]
-                }
-                set rank [dict create ERROR 0 FAIL 1 PASS 2]
-                if {$best eq "" || [dict get $rank [dict get $cand verdict]] < [dict get $rank [dict get $best verdict]] ||
-                    ([dict get $cand verdict] eq [dict get $best verdict] && [dict get $cand margin] ne "" &&
-                     [dict get $best margin] ne "" && [dict get $cand margin] < [dict get $best margin])} {
-                    set best $cand
-                }
-            }
-            lappend out [dict merge $r $best]
+            lappend out [dict merge $r [judge_extremes $row $ex "over $nsamples samples"]]
         }
         if {[llength $errs] == 0} {
             lappend stext "Monte Carlo of the pedestal, $netlist at $c:" \
@@ -664,6 +673,70 @@ proc deskim::fig::noise_results {rows corners figdir {netlists {schematic extrac
                 lappend out $r $a
             }
         }
+    }
+    return $out
+}
+
+# ---- the clocked sampling sequence (spec/seq.tcl, benches/seq.tcl, checks/seqlib.tcl) ----
+# At each corner of spec/seq.tcl (ped_greatest and ped_least: the pedestal extremes of
+# the corner run on the sequence's netlist, from <figdir>/<netlist>/*.fig), the rows of
+# spec/seq.tcl are judged on the pedestal at the end of every hold of
+# <figdir>/seq/<netlist>/<corner>.seq: at each level the least and the greatest over the
+# holds at that level (deskim::fig::judge_extremes); and one check result agree_seq:
+# every hold against the single-edge `ped` at its level, corner and netlist, within
+# spec/seq.tcl's agree (deskim::seq::agree). A file missing or garbled, run at another
+# supply, temperature or clock, or an extreme corner that cannot be found, gives ERROR.
+# Returns result dicts as evaluate's, netlist "<netlist>-seq".
+proc deskim::fig::seq_results {rows corners seq figdir} {
+    if {[namespace which deskim::seq::parse] eq ""} {
+        source [file join $::deskim::fig::libdir seqlib.tcl]
+    }
+    set netlist [dict get $seq netlist]
+    set label "$netlist-seq"
+    set ex [deskim::seq::ped_extremes $corners [file join $figdir $netlist]]
+    set cl {}
+    foreach c [dict get $seq corners] {
+        if {$c in {ped_greatest ped_least}} {
+            if {[dict get $ex error] eq ""} { set c [dict get $ex $c] }
+        }
+        if {$c ni $cl} { lappend cl $c }
+    }
+    set out {}
+    foreach c $cl {
+        set errs {}
+        if {$c in {ped_greatest ped_least}} {
+            lappend errs "the $c corner is not known ([dict get $ex error])"
+        } elseif {![dict exists $corners $c]} {
+            lappend errs "corner $c is not in the corner table"
+        } else {
+            set data [deskim::seq::read_file [file join $figdir seq $netlist $c.seq]]
+            set errs [dict get $data errors]
+            if {[llength $errs] == 0} {
+                set crow [dict get $corners $c]
+                set errs [deskim::seq::check_meta $data [dict get $crow vdd] [dict get $crow temp] $seq]
+            }
+        }
+        foreach rname [dict get $seq rows] {
+            set r [dict create row $rname corner $c netlist $label]
+            if {[llength $errs]} {
+                lappend out [dict merge $r [dict create verdict ERROR value {} margin {} detail [join $errs "; "]]]
+                continue
+            }
+            set n [dict size [dict get $data holds]]
+            lappend out [dict merge $r [judge_extremes [dict get $rows $rname] [deskim::seq::extremes $data] "over $n holds"]]
+        }
+        set r [dict create row agree_seq corner $c netlist $label margin {}]
+        if {[llength $errs]} {
+            lappend out [dict merge $r [dict create verdict ERROR value {} detail [join $errs "; "]]]
+            continue
+        }
+        set single [read_file [file join $figdir $netlist $c.fig]]
+        if {[llength [dict get $single errors]]} {
+            lappend out [dict merge $r [dict create verdict ERROR value {} detail [lindex [dict get $single errors] 0]]]
+            continue
+        }
+        set a [deskim::seq::agree $data [dict get $single figs] [dict get $seq agree]]
+        lappend out [dict merge $r $a]
     }
     return $out
 }

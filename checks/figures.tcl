@@ -3,14 +3,17 @@
 # prints one table: row, kind, corner, netlist, value, limit, margin, verdict.
 # Usage: tclsh checks/figures.tcl ?-figdir DIR? ?-netlists {schematic extracted}?
 #                                 ?-spec FILE? ?-corners FILE? ?-met FILE? ?-out DIR?
-#                                 ?-mc FILE? ?-mc-samples N? ?-gates DIR?
+#                                 ?-mc FILE? ?-mc-samples N? ?-seq FILE? ?-gates DIR?
 # The Monte Carlo of the pedestal (spec/mc.tcl; DIR/mc/<netlist>/<corner>.mc from
 # benches/mc.tcl) joins the table: its rows judged over every sample and level, at
 # the typical corner and at the corner where this run's extracted pedestal is worst
 # (deskim::fig::mc_results); -mc-samples is the sample count the files must hold
 # (default spec/mc.tcl's; CI's short form passes its own). The sampled noise
 # (DIR/noise/<netlist>/<corner>.noise from benches/noise.tcl) joins it too, with its
-# check agree_noise (deskim::fig::noise_results).
+# check agree_noise (deskim::fig::noise_results). The clocked sampling sequence
+# (spec/seq.tcl; DIR/seq/<netlist>/<corner>.seq from benches/seq.tcl) joins it: the
+# pedestal rows on every hold at tt and at the two pedestal extremes, with its check
+# agree_seq against the single-edge pedestal (deskim::fig::seq_results).
 # Deletes DIR/figures.txt and DIR/verdict.tcl of the last run first, then writes them
 # anew (the table; the results, for checks/unmet.tcl and checks/summary.tcl) only when
 # the specification, corner table and met list load and every row's limits are
@@ -31,6 +34,7 @@ set opt [dict create -figdir [file join $root build figures] \
     -corners [file join $root spec corners.tcl] \
     -met [file join $root spec met.tcl] \
     -mc [file join $root spec mc.tcl] -mc-samples "" \
+    -seq [file join $root spec seq.tcl] \
     -out [file join $root build report] \
     -gates ""]
 if {[llength $argv] % 2} {
@@ -70,7 +74,7 @@ proc fail_error {msgs} {
     exit 1
 }
 
-foreach k {-spec -corners -met -mc} {
+foreach k {-spec -corners -met -mc -seq} {
     if {![file readable [dict get $opt $k]]} {
         fail_error [list "cannot read [dict get $opt $k]"]
     }
@@ -114,6 +118,11 @@ proc spec_problems {rows path} {
 }
 set bad [spec_problems $rows [dict get $opt -spec]]
 if {[llength $bad] > 0} { fail_error $bad }
+source [file join $here seqlib.tcl]
+if {[catch {deskim::seq::load_spec [dict get $opt -seq]} seq]} { fail_error [list $seq] }
+foreach rname [dict get $seq rows] {
+    if {![dict exists $rows $rname]} { fail_error [list "[dict get $opt -seq]: row $rname is not a row of [dict get $opt -spec]"] }
+}
 
 proc load_fig {figdir netlist corner} {
     return [deskim::fig::read_file [file join $figdir $netlist $corner.fig]]
@@ -130,6 +139,9 @@ if {[catch {
         lappend results {*}$mcres
     }
     lappend results {*}[deskim::fig::noise_results $rows $corners [dict get $opt -figdir] [dict get $opt -netlists]]
+    if {[dict get $seq netlist] in [dict get $opt -netlists]} {
+        lappend results {*}[deskim::fig::seq_results $rows $corners $seq [dict get $opt -figdir]]
+    }
     set table [deskim::fig::table $rows $results]
     set reasons [deskim::fig::gate $rows $results $met]
 } err]} {

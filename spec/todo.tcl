@@ -24,6 +24,5 @@ set todo {
     {view "LEF (hand-over views)" "not built"}
     {view "Verilog-A model checked against the extracted pedestal and on-resistance curves (hand-over views)" "not built"}
     {view "datasheet (hand-over views)" "not built"}
-    {fault "inverter delay lengthened so the dummy overlaps tracking: pedestal (Planted faults)" "not built"}
     {fault "calibrator MSB held at 0 in the Verilog: calibrated pedestal (Planted faults)" "not built: no calibrator yet"}
 }

@@ -88,4 +88,98 @@ test faults-2.1 {dummy doubled in the layout: hand analysis crosses the pedestal
          $v [expr {abs($sim / $hand - 1) < 0.3}]
 } -result {1 1 FAIL 1 {ped_worst FAIL ped_mid FAIL} 1}
 
+
+# ---- planted fault "inverter delay lengthened so the dummy overlaps tracking" (a patch
+# on a copy of the schematic and the layout sizes): hand analysis first
+# (hand/overlap.tcl, for the sampling-sequence clock of spec/seq.tcl), then LVS of the
+# copy (it must pass: schematic and layout are damaged alike), its extraction, and the
+# sampling sequence (benches/seq.tcl) on the copy's extracted netlist at the sequence's
+# corners of the main job (tt and its two pedestal extremes), judged on the pedestal
+# rows by deskim::fig::seq_results. Three patches: the fault, and one just inside and
+# one just past the row's edge ----
+source [file join $::root checks seqlib.tcl]
+proc inverter_case {name patch {hand 1}} {
+    set d [case_dir faults/$name]
+    foreach sub {tech primitives cells flow checks spec hand benches} {
+        file copy [file join $::root $sub] [file join $d $sub]
+    }
+    set ::copy $d
+    source [file join $::cases faults $patch.tcl]
+    set out [dict create]
+    set old [pwd]; cd $d
+    run_in $d layout.out {*}$::magic flow/layout.tcl
+    run_in $d lvs.out sh flow/lvs.sh
+    source [file join $::root checks signoff.tcl]
+    dict set out lvs [dict get [deskim::signoff::lvs_json build/lvs/tah.json tah_pos] verdict]
+    run_in $d extract.out {*}$::magic flow/extract.tcl
+    if {$hand} {
+        set rc [run_in $d hand.out tclsh hand/overlap.tcl -corner tt_3v3_27 -out build/hand]
+        set h [dict create]
+        foreach line [split [slurp build/hand/overlap_tt_3v3_27.txt] \n] {
+            if {[llength $line] == 3 && [lindex $line 0] eq "OVERLAP"} { dict set h [lindex $line 1] [lindex $line 2] }
+            if {[llength $line] == 4 && [lindex $line 0] eq "OVERLAP"} { dict set h [lindex $line 1] [lindex $line 2] [lindex $line 3] }
+        }
+        dict set out hand $h
+    }
+    cd $old
+    # the main job's corner figures choose the corners; the copy's sequences run there
+    file mkdir [file join $d build figures extracted]
+    foreach f [glob [file join $::build figures extracted *.fig]] {
+        file copy -force $f [file join $d build figures extracted]
+    }
+    set cs [exec tclsh [file join $::root checks seq_corners.tcl] -figdir [file join $::build figures]]
+    foreach c $cs {
+        exec tclsh [file join $::root benches seq.tcl] -netlist [file join $d build extract tah_rc.spice] \
+            -name extracted -corner $c -build [file join $d build]
+    }
+    set seq [deskim::seq::load_spec [file join $::root spec seq.tcl]]
+    set v {}
+    foreach r [deskim::fig::seq_results $::rows $::corners $seq [file join $d build figures]] {
+        if {[dict get $r row] in {ped_worst ped_mid}} {
+            lappend v [list [dict get $r row] [dict get $r corner] [dict get $r verdict]]
+        }
+    }
+    dict set out rows $v
+    dict set out corners $cs
+    dict set out tt [deskim::seq::read_file [file join $d build figures seq extracted tt_3v3_27.seq]]
+    return $out
+}
+proc verdicts {rows} { return [lsort -unique [lmap r $rows {lindex $r 2}]] }
+
+test faults-3.1 {inverter delay lengthened (20 um channel): by hand the dummy's channel forms only after the hold at every level, so the held value keeps M1's step alone, past the limit; LVS passes; the sequence fails both pedestal rows at all three corners; the bench within 35 % of M1's step at every level at tt} -body {
+    set o [inverter_case inverter_slow inverter_slow]
+    set h [dict get $o hand]
+    set lim [dict get $::rows ped_worst max]
+    set cross 1
+    set close 1
+    dict for {h_n lv} [dict get $o tt holds] {
+        lassign $lv lev sim
+        set hp [dict get $h dv_m1 $lev]
+        if {abs($hp) <= $lim || abs([dict get $h ped $lev]) <= $lim} { set cross 0 }
+        if {abs($sim / $hp - 1) > 0.35} { set close 0 }
+    }
+    set nfail 0
+    foreach r [dict get $o rows] { if {[lindex $r 2] eq "FAIL"} { incr nfail } }
+    list [dict get $o lvs] [dict get $h overlap] [expr {[dict get $h t_full] > [dict get $h t_hold]}] $cross \
+        [expr {$nfail == 2 * [llength [dict get $o corners]]}] $close
+} -result {PASS full 1 1 1 1}
+
+test faults-3.2 {just inside (4 um channel): by hand clkb's rise ends inside the hold; LVS passes; clkb stands short of VDD at the end of every hold at tt, and both pedestal rows hold at all three corners} -body {
+    set o [inverter_case inverter_just_inside inverter_just_inside]
+    set h [dict get $o hand]
+    set near 1
+    dict for {n c} [dict get $o tt clkb] { if {!($c > 0.95 && $c < 0.9999)} { set near 0 } }
+    list [dict get $o lvs] [dict get $h overlap] [expr {[dict get $h t_full] < [dict get $h t_hold]}] $near \
+        [verdicts [dict get $o rows]] [llength [dict get $o rows]]
+} -result {PASS none 1 1 PASS 6}
+
+test faults-3.3 {just past (6 um channel): clkb is still under 95 % of VDD at the end of every hold at tt, and the sequence fails the pedestal row there (judged on the bench alone: the hand model leaves out what makes this rise slow)} -body {
+    set o [inverter_case inverter_just_past inverter_just_past 0]
+    set low 1
+    dict for {n c} [dict get $o tt clkb] { if {$c >= 0.95} { set low 0 } }
+    set tt {}
+    foreach r [dict get $o rows] { if {[lindex $r 1] eq "tt_3v3_27"} { lappend tt [lindex $r 0] [lindex $r 2] } }
+    list [dict get $o lvs] $low $tt
+} -result {PASS 1 {ped_worst FAIL ped_mid FAIL}}
+
 cleanupTests

@@ -20,7 +20,7 @@ proc with_rec {text fig key script} {
     set n 0
     set out {}
     foreach line [split $text \n] {
-        if {[llength $line] == 4 && [lindex $line 0] eq "COND" && [lindex $line 1] eq $fig && [lindex $line 2] eq $key} {
+        if {[string index $line 0] ne "#" && [llength $line] == 4 && [lindex $line 0] eq "COND" && [lindex $line 1] eq $fig && [lindex $line 2] eq $key} {
             incr n
             if {$script eq ""} continue
             set line "COND $fig $key [apply [list v $script] [lindex $line 3]]"

@@ -278,6 +278,9 @@ capacitance.
   [deskim::fig::read_file <fig>] [deskim::cond::ped_limits <root>] [deskim::cond::sweep
   <root>] [deskim::cond::coupling <netlist> in out]`.
 
+- `tests/48_cond.test`: 26 tests, one real bench run at tt_3v3_27 on the extracted
+  netlist; 14.3 s wall, 13.7 s CPU on one core (c179445's bench, 2026-12-17).
+
 ## Not done
 
 - Not in `make all`, in CI or in the figure table yet (the integrator's: the Makefile stage

@@ -87,15 +87,31 @@ feed the dummy's charge from the input. So the inverter is no lever here; wi = 1
 * **L = 0.5 µm** (kit minimum): at a given R_on, W ∝ L, so the channel charge (and pedestal)
   grows as L²; bandwidth at a given C_H only depends on R_on.
 * **R_on sets the lower bound on W_u** (R_on × W_u ≈ 3.75 kΩ·µm at ss 3.0 V 125 °C, 0.4 VDD),
-  independent of C_H. **Pedestal sets the upper bound on W_u / C_H** (it grows faster than W_u
-  because more of M1's charge reaches `out` as R_on falls). Bandwidth (∝ W_u / C_H) is never the
+  independent of C_H. **Pedestal sets the upper bound on W_u / C_H**. It grows about as W_u² at a
+  given C_H, not as W_u: M1 releases a charge Q ∝ W_u at the clock fall, of which a share f
+  reaches `out`; MD draws its whole charge (half of Q) from C_H; so the pedestal is about
+  (½ − f)·Q / C_H, and f *falls* as W_u grows (with the 100 ps clock fall, a wider M1 conducts
+  long enough during the fall for more of its channel charge to leave by the low-impedance
+  input). Measured (scratch ngspice deck `docs/attempts/charge_split.tcl`, tt 3.3 V 27 °C,
+  level 0, ideal 2.14 pF hold capacitor, inverter as drawn; 2026-12-17): f = 49.3 % at
+  W_u 2.4 µm, 48.9 % at 3.79, 48.5 % at 5.0, 47.9 % at 6.6 µm (at level 0.2: 49.7 % at 2.4,
+  49.2 % at 6.6), while MD draws 99.7 to 99.96 % of half of M1's released charge from C_H at
+  every W_u (levels 0 and 0.2). (An earlier wording here said the pedestal grows "because more of M1's charge
+  reaches `out` as R_on falls": that is backwards; less of it does.) Bandwidth (∝ W_u / C_H) is never the
   binding one: when R_on passes with margin, bandwidth is ≥ 70 MHz at C_H ≤ 1.8 pF.
 * So C_H is taken at the top of the 1.55–1.8 pF range (29.8 µm, under the 30 µm of a single
   MiM) to allow the widest W_u for the pedestal, and W_u = 3.2 µm balances the margins:
   R_on 22 %, bandwidth 25 %, pedestal 30 % (W_u 3.0: 16 / 17 / 39 %; W_u 3.4: 27 / 34 / 21 %).
-* The **120 MHz stretch** needs W_u / C_H about 1.6 × larger at ss 3.0 V 125 °C, which puts the
-  pedestal at ff 3.6 V −40 °C near 700–800 µV: not reachable with this topology (half-size dummy,
-  one clock edge) at L = 0.5 µm. It passes at 5 of 9 corners.
+* The **120 MHz stretch** needs W_u / C_H about 1.6 × larger at ss 3.0 V 125 °C (1.7 × on the
+  extracted netlist of the two-MiM sizing). Measured pedestals at ff 3.6 V −40 °C, level 0, at
+  such widths are higher than an earlier estimate here ("near 700–800 µV"): on the two-MiM
+  schematic (C_H 2 × 22.9 µm) +846 µV at W_u 6.0 µm (118.2 MHz at ss 3.0 V 125 °C) and
+  +1142 µV at W_u 7.0 µm (139.7 MHz) (`benches/sweep.tcl`, corners ss_3v0_125, ff_3v6_m40,
+  ss_3v0_m40 only, commit fd49272, 2026-12-17); on the extracted netlist +866.5 µV at W_u
+  6.6 µm, 122.1 MHz (attempt 1 of "Bandwidth stretch row: analysis and three attempts"). So
+  with the switch alone the row is out of reach at L = 0.5 µm; with a drawn clk–`out` offset
+  capacitor that centres the pedestal spread it was met at all nine extracted corners
+  (attempt 2 there; not adopted). With the earlier sizing it passes at 5 of 9 corners.
 * Leakage and droop have orders of magnitude of margin (worst 1.7 nA and 0.93 kV/s at ff 125 °C).
 
 ## Layout on the split-dummy switch
@@ -313,3 +329,206 @@ Per corner, the new run (commit 30cefe6, `build/report/summary.md`):
 | ff_3v6_125 | 633.2 ohm PASS | 221.3 uV PASS | 83.65 uV PASS | 2.385 nA PASS | 1.116 kV/s PASS | 117.7 MHz PASS | 117.7 MHz FAIL |
 | ff_3v6_m40 | 355.3 ohm PASS | 346.5 uV PASS | 127.7 uV PASS | 104.4 fA PASS | 48.87 mV/s PASS | 210.1 MHz PASS | 210.1 MHz PASS |
 
+
+## Bandwidth stretch row: analysis and three attempts
+
+The stretch row "bandwidth ≥ 120 MHz" (Deskim requirements, Milestone 2, stretch rows) is
+failed by the committed sizing (W_u 3.79 µm, C_H 2 × 22.9 × 22.9 µm): 69.2 MHz extracted at
+ss 3.0 V 125 °C, level 0.4 VDD (`docs/tah-figures.md`, run of commit 2c0a972). The CI
+paragraph of the requirements keeps such a row printed as unmet, with the best figure
+reached, when analysis and three recorded attempts show it out of reach. This section holds
+the analysis and three attempts, each inside the Anchor topology (M1 of two units, the
+half-size dummy MD across the hold node clocked by the on-core inverter's complement, the
+100 ps clock fall at M1's gate, a hold capacitor), each run at all nine corners on the
+extracted netlist. **None of them is adopted: `cells/` stays at the committed sizing**; each
+attempt is a patch against commit fd49272 in `docs/attempts/`.
+
+### Analysis
+
+**What the row needs.** The track bandwidth is 1/(2π R_on C_H) (hand/relations.tcl; the bench's
+`bw` agrees within 0.3 %: 1/(2π · 1068 Ω · 2.1486 pF) = 69.4 MHz against 69.2 MHz). 120 MHz
+needs R_on·C_H ≤ 1/(2π · 120 MHz) = 1.326 ns, i.e. with the extracted hold node (2.1486 pF
+measured at `out`) R_on ≤ 617 Ω at ss 3.0 V 125 °C, level 0.4 VDD, the worst point of every
+run below: 1.73 × less than the 1068 Ω of now. R_on scales as 1/W_u: the schematic's R_on × W_u
+at that point is 3824 Ω·µm at W_u 3.79 µm, 3758 at 6.0, 3725 at 6.6, 3706 at 7.0 and 3667 at
+8.0 (bench figures; the hand relation gives 1369 Ω at 3.79 µm against the bench's 1009 Ω, so the
+bench numbers size). The extracted netlist adds a wire and contact resistance over the
+schematic's R_on: +59 Ω at W_u 3.79, +38.6 Ω at 6.6 and +36.6 Ω at 7.0 µm (ss 3.0 V 125 °C).
+So W_u ≥ 3725 Ω·µm / (617 − 39) Ω ≈ 6.45 µm at C_H 2.15 pF (W/C 1.70 × the committed one).
+
+**How the pedestal scales.** At a given C_H the pedestal grows about as W_u² (M1's released
+charge Q ∝ W_u; MD draws its half of Q wholly from C_H; the share f of Q reaching `out` falls
+from 48.9 % to 47.9 % as W_u goes 3.79 → 6.6 µm; "Why this choice" above). The hand relation
+(hand/relations.tcl, fixed ½ split) cannot show this: its dV_M1 and dV_MD cancel to within
+5 µV at every level (`tclsh hand/relations.tcl -corners "ss_3v0_125 ff_3v6_m40" -out
+/tmp/bw/hand`); the pedestal is the (½ − f) residual, 1 to 2 % of M1's charge. Worst pedestal
+(ff 3.6 V −40 °C, level 0): schematic +346.5 µV at W_u 3.79, +846 at 6.0, +1019 at 6.6, +1142
+at 7.0, +1478 µV at 8.0 µm (exponent 1.9–2.0 in W_u); extracted +237.4 µV at 3.79, +866.5 µV at
+6.6 µm (exponent 2.3; the extracted pedestal lies 110–150 µV under the schematic's, from the
+wire resistance on `in` and `out` and the clock couplings). The least pedestal is small and
+negative at every W_u (−23 µV at 3.79, −26 µV at 6.6 µm extracted, ss corners, level 0.4), so
+the spread over nine corners and seven levels is about 260 µV at W_u 3.79 and 893 µV at 6.6 µm.
+The row's W/C puts the worst pedestal at about 870 µV: the switch alone cannot meet it.
+
+A clk–`out` capacitance C_c adds −VDD · C_c / C_H to every pedestal (clk falls by VDD), the same
+at every level of a corner. It can centre the spread but not narrow it: the best it can do is
+about half the spread, ±447 µV at W_u 6.6 µm (both ends at 3.6 V corners: ff 3.6 V −40 °C level 0
+and ss 3.6 V 125 °C level 0.4, so the VDD-proportional shift costs nothing there). With about
++30–40 µV of Monte Carlo spread to leave room for, the spread must stay under about
+2 × (500 − 40) = 920 µV: W_u ≤ about 6.7 µm at C_H 2.15 pF. Bandwidth needs W_u ≥ 6.45 µm: a
+window of about 4 %, which the attempts below use.
+
+**What the noise row allows for C_H, and L.** The sampled-noise stretch row (≤ 51.7 µV at every
+corner) needs C_H ≥ kT/(51.7 µV)² = 2.0566 pF at 125 °C. At a fixed W/C both the bandwidth
+(∝ 1/(R_on C_H) ∝ W/C) and the pedestal (Q/C_H ∝ W/C, and f depends on W/C) are independent of
+C_H; only the wire-resistance floor R_w (~39 Ω) makes a smaller C_H help, by
+R_w·ΔC_H/1.326 ns ≈ 0.2 % in W/C for C_H 2.148 → 2.073 pF. So C_H is no lever (attempt 3
+checks it). L stays at the kit minimum 0.5 µm: at a given R_on, W ∝ L and the channel charge
+∝ W·L ∝ L², so any longer L raises the pedestal at the same bandwidth.
+
+### How the attempts were run
+
+Each attempt is a patch against commit fd49272 (`docs/attempts/bw-<n>-*.patch`, made with
+`git diff fd49272 -- cells`), applied in the worktree, then (2026-12-17, cores 5–7, at most
+three ngspice at once; figures copied out of `build/` after each attempt):
+
+    git checkout cells && git apply docs/attempts/bw-<n>-<name>.patch
+    taskset -c 5,6,7 make layout lvs extract        # LVS PASS, port-order PASS, mim PASS each time
+    for c in $(tclsh flow/corners.tcl); do
+      taskset -c 5,6,7 tclsh benches/run.tcl -netlist build/extract/tah_rc.spice -name extracted -corner $c
+      taskset -c 5,6,7 tclsh benches/run.tcl -netlist cells/tah.spice -name schematic -corner $c
+    done                                            # run three at a time
+    taskset -c 5,6,7 make judge                     # build/report/figures.txt, summary.md
+    git checkout cells                              # back to the committed sizing
+
+`make judge` then judges the benches' rows (its figures gate says ERROR here, for the Monte
+Carlo and noise files that these runs did not make, and FAIL for schematic pedestals: the
+schematic has neither the wire resistance nor the drawn coupling of attempts 2 and 3). Checks
+beyond the nine corners, each on the attempt's extracted netlist (a copy in /tmp):
+
+    taskset -c 5,6,7 tclsh benches/mc.tcl -netlist <rc> -name a2mc -corner <c> -samples 40 -seed 1 -build /tmp/bw/mc
+    taskset -c 5,6,7 tclsh benches/noise.tcl -netlist <rc> -name a<n>noise -corner ss_3v0_125 -build /tmp/bw/noise
+    taskset -c 5,6,7 make drc                       # attempts 2 and 3
+
+Not run for any attempt: `make all` / `make test` (so no primitives stage and no tests), the
+Monte Carlo at attempts 1 and 3, sampled noise at corners other than ss 3.0 V 125 °C, DRC at
+attempt 1 and the ring check at attempts 1 and 3. The exploration before the attempts: schematic sweeps
+`taskset -c 5,6,7 tclsh benches/sweep.tcl -tag wu<W> -wu <W> -j 3 -build /tmp/bw_sweep -corners
+"ss_3v0_125 ff_3v6_m40 ss_3v0_m40"` for W_u 6.0, 7.0, 8.0 µm, and one extraction at W_u 7.0 µm
+(C_H kept) run at those three corners (R_on 566 Ω and 130.0 MHz at ss 3.0 V 125 °C, pedestal
++995 µV at ff 3.6 V −40 °C).
+
+Re-applying each patch to a clean checkout and extracting again gave the same extracted
+elements and values as the recorded run (Magic numbers the coupling capacitors in another
+order from run to run).
+
+### Attempt 1: W/C scaling (`docs/attempts/bw-1-wc-scaling.patch`)
+
+**Change.** W_u 3.79 → **6.6 µm** (M1 W 13.2 µm = 4 fingers of 3.3 µm, MD 6.6 µm = 2 fingers;
+ad/as/pd/ps of `cells/tah.spice` from the same drawn-strip rule), C_H kept (2 × 22.9 × 22.9 µm).
+W/C 1.74 × the committed one. Couplings to `out`: clk 624.4 aF, clkb 592.3 aF, in 1386.0 aF.
+
+| corner | bw min (MHz) | \|ped\| worst (µV) | ped mid (µV) | R_on worst (Ω) | leak worst | droop |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_3v3_27  | 205.4 | 529.2 FAIL | +156.7 | 358.8 | 9.614 pA | 4.45 V/s |
+| ss_3v0_125 | **122.06** | 289.4 | +65.3 | **603.0** | 643.3 pA | 298 V/s |
+| ss_3v0_m40 | 200.3 | 435.8 | +104.7 | 367.3 | 213.6 fA | 0.099 V/s |
+| ss_3v6_125 | 158.2 | 466.5 | +135.8 | 466.5 | 716.4 pA | 332 V/s |
+| ss_3v6_m40 | 267.5 | 711.4 FAIL | +221.1 | 276.0 | 213.6 fA | 0.099 V/s |
+| ff_3v0_125 | 149.6 | 376.9 | +107.4 | 492.7 | 2.954 nA | 1.37 kV/s |
+| ff_3v0_m40 | 247.0 | 556.2 FAIL | +163.5 | 298.5 | 213.6 fA | 0.099 V/s |
+| ff_3v6_125 | 185.8 | 580.4 FAIL | +194.3 | 397.4 | 3.347 nA | 1.55 kV/s |
+| ff_3v6_m40 | 309.3 | **866.5 FAIL** | **+305.2** | 238.8 | 213.6 fA | 0.099 V/s |
+
+Bandwidth row met at all nine corners (worst 122.06 MHz, ss 3.0 V 125 °C, +1.7 %); **the
+pedestal row fails at 5 of 9 corners** (worst +866.5 µV, ff 3.6 V −40 °C, level 0; least
+−26 µV). Every other binding row passes.
+
+### Attempt 2: attempt 1 plus a drawn clk–`out` offset capacitor (`docs/attempts/bw-2-offset-cap.patch`)
+
+**Change.** W_u 6.6 µm as in attempt 1, and in `cells/tah_layout.tcl` (new optional sizing key
+`kcl` in `cells/tah_params.tcl`, here **2.66 µm**; absent or 0 draws nothing): two metal2 stubs
+of the clk line, from the clk exit's via1 up over the two `out` columns beside the clk exit
+column of the switch (the middle column and the one two columns right of it), 2.66 µm above
+the via1's metal2, joined by a metal2 bar at the via1. Their metal2-over-metal1 overlap with
+the `out` columns is the offset capacitor. Extracted couplings to `out`: clk 887.4 aF
+(+263 aF over attempt 1), clkb 591.1 aF, in 1359.2 aF. The stub length was set from a first
+draw (kcl 2.5 µm, clk–`out` 870.6 aF: pedestals +477 / −424 µV) (all nine corners) to balance the two ends; the
+extracted clk–`out` coupling rises by about 103 aF per µm of stub. The schematic
+`cells/tah.spice` does not carry the stub (LVS sees no capacitor).
+
+| corner | bw min (MHz) | \|ped\| worst (µV) | ped mid (µV) | R_on worst (Ω) | leak worst | droop |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_3v3_27  | 205.4 | 411.9 | −241.0 | 358.8 | 9.614 pA | 4.45 V/s |
+| ss_3v0_125 | **122.03** | 392.2 | −298.3 | **603.0** | 643.3 pA | 298 V/s |
+| ss_3v0_m40 | 200.3 | 391.4 | −257.9 | 367.3 | 213.6 fA | 0.099 V/s |
+| ss_3v6_125 | 158.1 | **452.1** (level 0.4, −) | **−299.3** | 466.5 | 716.4 pA | 332 V/s |
+| ss_3v6_m40 | 267.4 | 441.3 | −211.5 | 276.0 | 213.6 fA | 0.099 V/s |
+| ff_3v0_125 | 149.6 | 379.1 | −255.3 | 492.7 | 2.954 nA | 1.37 kV/s |
+| ff_3v0_m40 | 246.9 | 374.3 | −197.7 | 298.5 | 213.6 fA | 0.099 V/s |
+| ff_3v6_125 | 185.8 | 431.2 | −239.2 | 397.4 | 3.347 nA | 1.55 kV/s |
+| ff_3v6_m40 | 309.3 | 450.0 (level 0, +) | −125.4 | 238.8 | 213.6 fA | 0.099 V/s |
+
+**Every binding row passes at all nine corners, and the bandwidth stretch row is met at all
+nine**: bw worst 122.03 MHz (ss 3.0 V 125 °C, +1.7 %); |ped| worst 452.1 µV (ss 3.6 V 125 °C,
+level 0.4, −452.1 µV; the other end +450.0 µV at ff 3.6 V −40 °C, level 0), margin 47.9 µV
+(9.6 %); mid-range pedestal worst −299.3 µV (40 %); R_on worst 603.0 Ω (60 %); leakage 3.347 nA
+and droop 1.55 kV/s (ff 3.6 V 125 °C). Further checks of this attempt:
+
+- Monte Carlo of the pedestal, extracted, 40 samples, seed 1 (`benches/mc.tcl`, sections
+  ff_mm, ss_mm, tt_mm): worst over every sample and level **+482.4 µV** at ff 3.6 V −40 °C
+  (level 0, sample 25; mean +456.1, sigma 15.9 µV) and **−487.5 µV** at ss 3.6 V 125 °C
+  (level 0.4, sample 23; mean −448.8, sigma 16.9 µV); at tt 3.3 V 27 °C +170.6 / −447.1 µV.
+  Within 500 µV, with 12.5 µV (2.5 %) to spare.
+- Sampled noise at ss 3.0 V 125 °C, level 0.2 (`benches/noise.tcl`, 250 holds, seed 17):
+  49.26 µV rms (sqrt(kT/C_H) 50.45 µV, C_H 2.1599 pF), under 51.7 µV: C_H is unchanged, so the
+  noise row is kept as with the committed sizing.
+- `make drc`: magic-drc PASS (0 errors), klayout-drc PASS; `make ring` PASS (3 devices);
+  LVS PASS, port-order PASS, mim PASS.
+
+### Attempt 3: C_H at the noise row's bound, W to match, offset re-centred (`docs/attempts/bw-3-ch-noise-floor.patch`)
+
+**Change.** C_H 2 × **22.5 × 22.5 µm** (2059.2 fF from the model formula, hold node
+2073.2 fF extracted with the MiM counted once; 2.0856 pF measured at `out` at ss 3.0 V 125 °C,
+over the 2.0566 pF bound), **W_u 6.32 µm**, offset stubs **kcl 2.52 µm** (clk–`out` 852.0 aF,
+clkb–`out` 570.3 aF, in–`out` 1306.0 aF). W/C 1.2 % under attempt 2's: the bandwidth target
+was set to about 121 MHz (a first draw at W_u 6.30 µm with kcl 2.66, run at three corners only, gave
+120.42 MHz at ss 3.0 V 125 °C and pedestals +417 / −472 µV, then W_u and kcl were trimmed).
+
+| corner | bw min (MHz) | \|ped\| worst (µV) | ped mid (µV) | R_on worst (Ω) | leak worst | droop |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_3v3_27  | 204.2 | 405.9 | −238.0 | 374.2 | 9.527 pA | 4.57 V/s |
+| ss_3v0_125 | **120.82** | 386.4 | −294.5 | **630.7** | 625.2 pA | 300 V/s |
+| ss_3v0_m40 | 198.7 | 385.7 | −254.7 | 383.8 | 211.7 fA | 0.10 V/s |
+| ss_3v6_125 | 156.8 | **445.8** (level 0.4, −) | **−295.4** | 487.3 | 696.1 pA | 334 V/s |
+| ss_3v6_m40 | 266.0 | 435.2 | −209.1 | 287.7 | 211.7 fA | 0.10 V/s |
+| ff_3v0_125 | 148.5 | 373.5 | −251.9 | 514.1 | 2.892 nA | 1.39 kV/s |
+| ff_3v0_m40 | 246.0 | 368.7 | −194.9 | 310.6 | 423.4 fA | 0.20 V/s |
+| ff_3v6_125 | 184.5 | 425.0 | −236.2 | 414.3 | 3.277 nA | 1.57 kV/s |
+| ff_3v6_m40 | 308.5 | 446.3 (level 0, +) | −123.2 | 248.2 | 423.4 fA | 0.20 V/s |
+
+Every binding row passes at all nine corners and the bandwidth row is met: bw worst
+120.82 MHz (ss 3.0 V 125 °C, +0.7 %), |ped| worst 445.8 µV (10.8 %), R_on worst 630.7 Ω. The
+pedestal is 6 µV under attempt 2's for 1.2 % less W/C, as the analysis expects: the smaller C_H
+itself buys nothing. It costs the noise row its margin: sampled noise at ss 3.0 V 125 °C
+**51.64 µV rms** (sqrt(kT/C_H) 51.34 µV; 250 holds, seed 17), 0.06 µV under the 51.7 µV limit,
+inside the sampled figure's own statistical spread (about 4.5 % for 250 holds). Not
+recommended. `make drc`: magic-drc PASS, klayout-drc PASS; LVS PASS.
+
+### Conclusion
+
+- The row needs R_on·C_H ≤ 1.326 ns at ss 3.0 V 125 °C: W/C about 1.7 × the committed one
+  (W_u ≥ 6.45 µm at C_H 2.15 pF, with the extracted ~39 Ω wire floor).
+- At that W/C the switch alone puts the worst pedestal near +870 µV extracted (attempt 1): the
+  pedestal grows as about (W/C)², and no C_H or L change within the noise row and the kit
+  helps (attempt 3; analysis above).
+- A drawn clk–`out` capacitor of about 263 aF centres the pedestal spread (about 900 µV wide at
+  this W/C) and keeps every binding row at all nine extracted corners: attempt 2, bw worst
+  **122.03 MHz** at ss 3.0 V 125 °C with |ped| worst 452.1 µV and a 40-sample Monte Carlo worst
+  of 487.5 µV. The margins are thin: 1.7 % on bandwidth, 9.6 % on the nominal pedestal, 2.5 %
+  over the Monte Carlo; the pedestal window (W_u 6.45–6.7 µm) is about 4 % wide, and the
+  offset's size (a stub length) depends on the extraction's coupling figures.
+- So the row is **met** by attempt 2 (recorded in `spec/attempts.tcl`), which is not adopted:
+  the committed sizing and layout are unchanged. Adopting it would move every pedestal figure
+  of `docs/tah-figures.md` (sign changes at most levels) and would need the full `make all`
+  with its Monte Carlo at the corners `spec/mc.tcl` picks.

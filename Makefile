@@ -39,7 +39,7 @@ B        := build
 G        := $(B)/gates
 GATES    := magic-drc klayout-drc lvs port-order ring primitives mim figures
 # the stages of make all, in order (each runs whatever the one before it left)
-STAGES   := layout drc lvs ring primitives extract benches mc seq noise judge
+STAGES   := layout drc lvs ring primitives extract benches mc seq cond noise judge
 # The Monte Carlo of the pedestal (spec/mc.tcl): samples and seed. MC_SAMPLES may be
 # given on the command line for a short form with the same seed (the figure table
 # then says how many samples it judged); the main job runs spec/mc.tcl's count.
@@ -50,7 +50,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/$(PDK).magicr
 LAYOUT_SRC := tech/rules.tcl $(wildcard primitives/*.tcl) cells/tah_layout.tcl cells/tah_params.tcl flow/layout.tcl flow/kit.tcl
 CORNERS    := $(shell tclsh flow/corners.tcl)
 
-.PHONY: all layout drc drc-magic drc-klayout lvs ring extract figures benches mc seq noise judge report gates hand test clean
+.PHONY: all layout drc drc-magic drc-klayout lvs ring extract figures benches mc seq cond noise judge report gates hand test clean
 
 # Each step runs whatever the one before it said (a failed step is printed, then the
 # next one runs); the verdict of the run is the closing `make gates`, from the verdict
@@ -134,7 +134,7 @@ $(B)/figures/extracted/%.fig: $(B)/extract/tah_rc.spice benches/run.tcl benches/
 #   judge    the table against the specification (the Monte Carlo rows judged over
 #            every sample and level, the sequence's over every hold), the summary and
 #            the unmet list, from this run
-report: benches mc seq noise judge
+report: benches mc seq cond noise judge
 benches:
 	rm -rf $(B)/figures $(B)/report
 	rm -f $(G)/figures.verdict
@@ -157,6 +157,16 @@ seq:
 	$(MAKE) --no-print-directory -k -j$(JOBS) $$(for c in $$cs; do printf '%s ' $(B)/figures/seq/extracted/$$c.seq; done) || true
 $(B)/figures/seq/extracted/%.seq: $(B)/extract/tah_rc.spice benches/seq.tcl benches/benchlib.tcl checks/seqlib.tcl spec/seq.tcl
 	tclsh benches/seq.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
+#   cond     the conditions of use on the extracted netlist at every corner (benches/cond.tcl:
+#            pedestal against source resistance and clock fall, feedthrough, supply
+#            coupling, acquisition time, clk capacitance and energy, droop), one ngspice
+#            process a corner; characterisation, printed by the figure table
+cond:
+	rm -rf $(B)/figures/cond
+	-$(MAKE) --no-print-directory -k -j$(JOBS) $(CONDS)
+CONDS := $(foreach c,$(CORNERS),$(B)/figures/cond/extracted/$(c).cond)
+$(B)/figures/cond/extracted/%.cond: $(B)/extract/tah_rc.spice benches/cond.tcl benches/benchlib.tcl checks/condlib.tcl spec/cond.tcl
+	tclsh benches/cond.tcl -netlist $(B)/extract/tah_rc.spice -name extracted -corner $*
 #   noise    the sampled noise on the extracted netlist at every corner (benches/noise.tcl:
 #            the kit's .noise as it is, a thermal twin, and trnoise sized from it)
 noise:

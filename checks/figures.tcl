@@ -3,7 +3,8 @@
 # prints one table: row, kind, corner, netlist, value, limit, margin, verdict.
 # Usage: tclsh checks/figures.tcl ?-figdir DIR? ?-netlists {schematic extracted}?
 #                                 ?-spec FILE? ?-corners FILE? ?-met FILE? ?-out DIR?
-#                                 ?-mc FILE? ?-mc-samples N? ?-seq FILE? ?-gates DIR?
+#                                 ?-mc FILE? ?-mc-samples N? ?-seq FILE?
+#                                 ?-extracted NETLIST? ?-gates DIR?
 # The Monte Carlo of the pedestal (spec/mc.tcl; DIR/mc/<netlist>/<corner>.mc from
 # benches/mc.tcl) joins the table: its rows judged over every sample and level, at
 # the typical corner and at the corner where this run's extracted pedestal is worst
@@ -14,6 +15,11 @@
 # (spec/seq.tcl; DIR/seq/<netlist>/<corner>.seq from benches/seq.tcl) joins it: the
 # pedestal rows on every hold at tt and at the two pedestal extremes, with its check
 # agree_seq against the single-edge pedestal (deskim::fig::seq_results).
+# The conditions of use (DIR/cond/extracted/<corner>.cond from benches/cond.tcl; the
+# extracted netlist -extracted for its in-out wiring capacitance) are printed after the
+# table, each figure at tt and at its worst corner with its independent check
+# (deskim::cond::table). They carry no limit and judge no row; a check of theirs that
+# fails or cannot run (a file missing or garbled) fails the gate as an agree_* check does.
 # Deletes DIR/figures.txt and DIR/verdict.tcl of the last run first, then writes them
 # anew (the table; the results, for checks/unmet.tcl and checks/summary.tcl) only when
 # the specification, corner table and met list load and every row's limits are
@@ -35,6 +41,7 @@ set opt [dict create -figdir [file join $root build figures] \
     -met [file join $root spec met.tcl] \
     -mc [file join $root spec mc.tcl] -mc-samples "" \
     -seq [file join $root spec seq.tcl] \
+    -extracted [file join $root build extract tah_rc.spice] \
     -out [file join $root build report] \
     -gates ""]
 if {[llength $argv] % 2} {
@@ -144,21 +151,36 @@ if {[catch {
     }
     set table [deskim::fig::table $rows $results]
     set reasons [deskim::fig::gate $rows $results $met]
+    # the conditions of use, on the extracted netlist
+    set condtext ""
+    if {"extracted" in [dict get $opt -netlists]} {
+        source [file join $here condlib.tcl]
+        set cl [deskim::cond::table [file join [dict get $opt -figdir] cond extracted] \
+            [file join [dict get $opt -figdir] extracted] [dict get $opt -extracted] $root]
+        set condtext [join [concat [list "Conditions of use (extracted; characterisation: no limit of the specification, no row judged;\n  each figure at tt_3v3_27 and at its worst corner, with its independent check over the corners)"] \
+            [lmap l $cl {string cat "  " $l}]] \n]
+        foreach l $cl {
+            if {[regexp {FAIL|ERROR} $l]} { lappend reasons "conditions of use: $l" }
+        }
+    }
 } err]} {
     fail_error [list "the checker stopped: $err"]
 }
 puts "Figures against the specification ($spec_source)"
 puts $table
 if {$mcstats ne ""} { puts "\n$mcstats" }
+if {$condtext ne ""} { puts "\n$condtext" }
 file mkdir $out
 set f [open [file join $out figures.txt] w]
 puts $f $table
 if {$mcstats ne ""} { puts $f "\n$mcstats" }
+if {$condtext ne ""} { puts $f "\n$condtext" }
 close $f
 set f [open [file join $out verdict.tcl].tmp w]
 puts $f [list set results $results]
 puts $f [list set netlists [dict get $opt -netlists]]
 puts $f [list set mcstats $mcstats]
+puts $f [list set condtext $condtext]
 close $f
 file rename -force [file join $out verdict.tcl].tmp [file join $out verdict.tcl]
 
@@ -172,7 +194,7 @@ puts "figures: $npass of $n PASS"
 if {[llength $reasons] > 0} {
     puts "figures: GATE FAILED"
     foreach r $reasons { puts "  $r" }
-    write_gate [expr {$nerror > 0 ? "ERROR" : "FAIL"}] $reasons
+    write_gate [expr {$nerror > 0 || [string match *ERROR* $reasons] ? "ERROR" : "FAIL"}] $reasons
     exit 1
 }
 write_gate PASS {}

@@ -2,8 +2,14 @@
 # Prints the one list of unmet figures: every specification row not met (with the
 # worst value over the corners run, which is the best figure reached so far), every
 # corner of the table not run, and every row, block, view and fault of the Deskim
-# requirements not built yet (spec/todo.tcl).
-# Usage: tclsh checks/unmet.tcl ?-verdict build/report/verdict.tcl?
+# requirements not built yet (spec/todo.tcl). A row with recorded attempts
+# (spec/attempts.tcl: Deskim requirements, CI paragraph, "a row that analysis and three
+# recorded attempts show out of reach stays printed as unmet, with the best figure
+# reached") carries the best figure an attempt reached and, when the record's status is
+# out_of_reach, the words "out of reach after analysis and three recorded attempts".
+# The record must hold three attempts, each with its figure, and its best must be the
+# best of the attempts that kept every binding row: otherwise the list says ERROR for it.
+# Usage: tclsh checks/unmet.tcl ?-verdict build/report/verdict.tcl? ?-attempts FILE?
 # Exit 1 when the figures have not been evaluated (no verdict file): the list
 # cannot be made, and that is never an empty list.
 set here [file dirname [file normalize [info script]]]
@@ -11,12 +17,12 @@ set root [file dirname $here]
 source [file join $here figlib.tcl]
 set opt [dict create -verdict [file join $root build report verdict.tcl] \
     -spec [file join $root spec tah_spec.tcl] -corners [file join $root spec corners.tcl] \
-    -todo [file join $root spec todo.tcl]]
+    -todo [file join $root spec todo.tcl] -attempts [file join $root spec attempts.tcl]]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts stderr "unmet.tcl: unknown option $k"; exit 2 }
     dict set opt $k $v
 }
-foreach k {-verdict -spec -corners -todo} {
+foreach k {-verdict -spec -corners -todo -attempts} {
     if {![file readable [dict get $opt $k]]} {
         puts "unmet: ERROR: cannot read [dict get $opt $k]: the list of unmet figures cannot be made"
         exit 1
@@ -26,6 +32,45 @@ source [dict get $opt -spec]
 source [dict get $opt -corners]
 source [dict get $opt -todo]
 source [dict get $opt -verdict]
+if {[catch {source [dict get $opt -attempts]} err] || ![info exists attempts]} {
+    puts "unmet: ERROR: [dict get $opt -attempts] does not load: the list of unmet figures cannot be made"
+    exit 1
+}
+
+# The words for a row's recorded attempts, or "" when it has none.
+proc attempts_text {rname row attempts} {
+    if {![dict exists $attempts $rname]} { return "" }
+    set a [dict get $attempts $rname]
+    set u [dict get $row unit]
+    if {[catch {
+        set st [dict get $a status]
+        set list [dict get $a attempts]
+        if {[dict size $list] != 3} { error "[dict size $list] attempts recorded, not three" }
+        set best ""
+        set bestn ""
+        dict for {n at} $list {
+            set v [dict get $at bw_worst]
+            if {![deskim::fig::isnum $v]} { error "attempt $n: figure '$v' is not a number" }
+            if {[dict get $at binding] ni {pass fail}} { error "attempt $n: binding '[dict get $at binding]'" }
+            if {[dict get $at binding] eq "pass" && ($best eq "" || $v > $best)} { set best $v; set bestn $n }
+        }
+        if {$st ni {met out_of_reach}} { error "status '$st' is neither met nor out_of_reach" }
+        if {$best eq ""} {
+            set bt "no attempt kept every binding row"
+        } else {
+            if {$bestn != [dict get $a best_attempt] || abs($best - [dict get $a best]) > 1e-9 * abs($best)} {
+                error "best [dict get $a best] (attempt [dict get $a best_attempt]) is not the best attempt that kept every binding row ($best, attempt $bestn)"
+            }
+            set met [expr {[dict exists $row min] ? $best >= [dict get $row min] : $best <= [dict get $row max]}]
+            if {$met != ($st eq "met")} { error "status $st disagrees with the best figure $best" }
+            set bt "best figure reached [deskim::fig::eng $best $u] at [dict get $a best_corner] by attempt $bestn of 3 ([dict get $a analysis]; every binding row kept; not adopted: [dict get $a not_adopted])"
+        }
+        set txt [expr {$st eq "out_of_reach" ? "out of reach after analysis and three recorded attempts; $bt" : $bt}]
+    } err]} {
+        return "ERROR in [file tail [dict get $::opt -attempts]]: $err"
+    }
+    return $txt
+}
 
 set lines {}
 foreach {rname row} $rows {
@@ -42,7 +87,10 @@ foreach {rname row} $rows {
     if {[dict get $w verdict] eq "PASS"} continue
     set v [dict get $w value]
     set vt [expr {$v eq "" ? "no figure" : [deskim::fig::eng $v [dict get $row unit]]}]
-    lappend lines "UNMET      $label: [dict get $w verdict], worst $vt at [dict get $w corner] [dict get $w netlist] [dict get $w detail]"
+    set line [string trimright "UNMET      $label: [dict get $w verdict], worst $vt at [dict get $w corner] [dict get $w netlist] [dict get $w detail]"]
+    set at [attempts_text $rname $row $attempts]
+    if {$at ne ""} { append line "; $at" }
+    lappend lines $line
 }
 foreach {cname crow} $corners {
     if {![dict get $crow run]} {

@@ -10,6 +10,8 @@
 #   best          the best bandwidth reached by an attempt that keeps every binding row met
 #                 at all nine corners, extracted (best_attempt, best_corner)
 #   binding       pass: every binding row of spec/tah_spec.tcl met at all nine corners
+#   not_adopted   why the best attempt is not the project's sizing (printed by
+#                 checks/unmet.tcl with the best figure)
 set attempts {
     bw_stretch {
         status met
@@ -17,6 +19,7 @@ set attempts {
         best_corner ss_3v0_125
         best_attempt 2
         best_note "attempt 2 keeps every binding row met at all nine extracted corners; not adopted (cells/ unchanged)"
+        not_adopted "its 40-sample Monte Carlo pedestal reaches -487.5 uV at ss_3v6_125, 2.5 % inside the binding 500 uV row"
         analysis "docs/sizing.md, section Bandwidth stretch row: analysis and three attempts"
         attempts {
             1 {

@@ -139,4 +139,85 @@ test figures-2.10 {runner: ngspice missing from PATH fails before running, no fi
     list $rc [regexp {ngspice is not on PATH} $out] [file exists [file join $d figures nongspice tt_3v3_27.fig]]
 } -result {1 1 0}
 
+test figures-2.11 {runner: the kit's continuous/ model files alone (-kitlib continuous, the default) give the figures of the kit's whole section (-kitlib full), every record, on the schematic at tt} -body {
+    set d [case_dir figures/kitlib]
+    exec tclsh [file join $::root benches run.tcl] -netlist [file join $::root cells tah.spice] \
+        -name full -corner tt_3v3_27 -build $d -kitlib full
+    set a [lsearch -all -inline -regexp [split [slurp [file join $d figures full tt_3v3_27.fig]] \n] {^(FIG|META)}]
+    set b [lsearch -all -inline -regexp [split [slurp [file join $::build figures schematic tt_3v3_27.fig]] \n] {^(FIG|META)}]
+    list [expr {$a eq $b}] [llength $a]
+} -result {1 73}
+
+# ---- the recorded attempts at a stretch row in the unmet list (spec/attempts.tcl) ----
+proc attempts_file {d text} {
+    spit [file join $d attempts.tcl] $text
+    return [file join $d attempts.tcl]
+}
+proc attempt {n bw binding} {
+    return "$n {change c$n bw_worst $bw corner ss_3v0_125 binding $binding}"
+}
+proc attempts_rec {status best bestn list} {
+    return "set attempts {bw_stretch {status $status best $best best_corner ss_3v0_125 best_attempt $bestn analysis {docs/sizing.md, section X} not_adopted {reason R} attempts {[join $list { }]}}}"
+}
+proc unmet_line {path} {
+    set out [exec tclsh [file join $::root checks unmet.tcl] -attempts $path]
+    foreach l [split $out \n] { if {[string match "*bw_stretch*" $l]} { return [string trim $l] } }
+    return ""
+}
+test figures-3.1 {unmet list: the main job's record names the best figure reached by an attempt that kept every binding row, and three attempts} -body {
+    set l [unmet_line [file join $::root spec attempts.tcl]]
+    list [regexp {best figure reached 122 MHz at ss_3v0_125 by attempt 2 of 3} $l] [string match "*out of reach*" $l] [string match "*not adopted: *" $l]
+} -result {1 0 1}
+test figures-3.2 {unmet list: status out_of_reach prints "out of reach after analysis and three recorded attempts" with the best figure; the best is the greatest passing attempt in either order} -body {
+    set d [case_dir figures/attempts]
+    set out {}
+    foreach order {{1 2 3} {3 2 1}} {
+        set l {}
+        foreach n $order { lappend l [attempt $n [lindex {0 100e6 110e6 90e6} $n] pass] }
+        set p [attempts_file $d [attempts_rec out_of_reach 110e6 2 $l]]
+        set line [unmet_line $p]
+        lappend out [regexp {out of reach after analysis and three recorded attempts; best figure reached 110 MHz .* by attempt 2 of 3} $line]
+    }
+    set out
+} -result {1 1}
+test figures-3.3 {unmet list: a record that is wrong says ERROR for the row: two attempts; a best that is not the greatest passing one (min for max); a best from an attempt that lost a binding row; status met with the best under the limit; out_of_reach with the best over it} -body {
+    set d [case_dir figures/attempts-bad]
+    set out {}
+    foreach {name rec} [list \
+        two [attempts_rec out_of_reach 110e6 2 [list [attempt 1 100e6 pass] [attempt 2 110e6 pass]]] \
+        minmax [attempts_rec out_of_reach 90e6 3 [list [attempt 1 100e6 pass] [attempt 2 110e6 pass] [attempt 3 90e6 pass]]] \
+        lostrow [attempts_rec out_of_reach 115e6 1 [list [attempt 1 115e6 fail] [attempt 2 110e6 pass] [attempt 3 90e6 pass]]] \
+        metlow [attempts_rec met 110e6 2 [list [attempt 1 100e6 pass] [attempt 2 110e6 pass] [attempt 3 90e6 pass]]] \
+        reachhi [attempts_rec out_of_reach 121e6 2 [list [attempt 1 100e6 pass] [attempt 2 121e6 pass] [attempt 3 90e6 pass]]]] {
+        set line [unmet_line [attempts_file $d $rec]]
+        lappend out $name [string match "*ERROR in attempts.tcl*" $line]
+    }
+    set out
+} -result {two 1 minmax 1 lostrow 1 metlow 1 reachhi 1}
+test figures-3.4 {unmet list: a record file that does not load stops the list (exit 1), never an empty list} -body {
+    set d [case_dir figures/attempts-garbled]
+    set p [attempts_file $d "set attempts \{bw_stretch"]
+    list [catch {exec tclsh [file join $::root checks unmet.tcl] -attempts $p} out] [string match "*does not load*" $out]
+} -result {1 1}
+
+test figures-4.1 {the conditions of use are printed in the main job's figure table, each figure at tt and its worst corner with its check} -body {
+    set t [slurp [file join $::build report figures.txt]]
+    list [regexp {Conditions of use \(extracted} $t] [regexp -line {^\s+r_max\s+\S+ ohm\s+\S+ ohm \(\S+\)\s+r_search: PASS 9/9} $t] \
+        [regexp -line {^\s+acq\s+.*\(\S+\)\s+acq_bw: PASS 9/9} $t]
+} -result {1 1 1}
+test figures-4.2 {the figure gate says ERROR when a corner's conditions-of-use file is missing or garbled (a check that cannot run), though they judge no row} -body {
+    set out {}
+    foreach how {missing garbled} {
+        set d [case_dir figures/cond-$how]
+        file copy [file join $::build figures] [file join $d figures]
+        set f [file join $d figures cond extracted ss_3v0_125.cond]
+        if {$how eq "missing"} { file delete $f } else { spit $f "[slurp $f]COND garbled\n" }
+        set rc [catch {exec tclsh [file join $::root checks figures.tcl] -figdir [file join $d figures] \
+            -out [file join $d report] -gates [file join $d gates]} msg]
+        lappend out $how $rc [lindex [split [slurp [file join $d gates figures.verdict]] \n] 0] \
+            [regexp {conditions of use: .*ss_3v0_125} $msg]
+    }
+    set out
+} -result {missing 1 ERROR 1 garbled 1 ERROR 1}
+
 cleanupTests

@@ -17,7 +17,9 @@
 #       lines and its continuous/ model files, leaving out its legacy discrete includes
 #       (corners/, rescap/: RF, vpp caps, SONOS and SRAM models; none defines a device
 #       of the cell), which cuts ngspice's model load from about 8 s to 0.15 s
-#       (tests/46_noise.test and tests/40_figures.test compare the two). Returns a list
+#       (tests/40_figures.test, figures-2.11, compares the two on the corner benches;
+#       the Monte Carlo at tt and the noise bench were compared once, outside the tests,
+#       with identical results: docs/monte-carlo.md, docs/noise.md). Returns a list
 #       of deck lines; an error when the section is missing or holds a line not understood.
 #   deskim_bench_ngspice DIR DECK TIMEOUT
 #       Runs `ngspice -b DECK` in DIR under `timeout`, stdout to DIR/stdout.txt and

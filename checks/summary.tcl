@@ -135,6 +135,12 @@ if {[info exists mcstats] && $mcstats ne ""} {
 } else {
     lappend out "### Monte Carlo of the pedestal (spec/mc.tcl)" "" "not in this run's figure table" ""
 }
+# the conditions of use (characterisation; checks/condlib.tcl), as checks/figures.tcl made them
+if {[info exists condtext] && $condtext ne ""} {
+    lappend out "### Conditions of use (docs/conditions.md)" "" "```" {*}[split $condtext \n] "```" ""
+} else {
+    lappend out "### Conditions of use (docs/conditions.md)" "" "not in this run's figure table" ""
+}
 file mkdir [file dirname [dict get $opt -out]]
 set f [open [dict get $opt -out] w]
 fconfigure $f -encoding utf-8

@@ -98,7 +98,7 @@ test figures-2.3 {runner: a supply that disagrees with the corner table fails be
     run_bench wrongvdd -netlist [file join $::root cells tah.spice] -vdd 3.0
 } -result {1 0}
 test figures-2.4 {runner: a run stopped by its time-out fails, no figure file} -body {
-    run_bench timeout -netlist [file join $::root cells tah.spice] -timeout 2
+    run_bench timeout -netlist [file join $::root cells tah.spice] -timeout 0.5
 } -result {1 0}
 test figures-2.5 {runner: a corner missing from the table without its process, supply and temperature fails} -body {
     set rc [catch {exec tclsh [file join $::root benches run.tcl] -name nocorner -corner nokit_3v3_27 \

@@ -224,7 +224,7 @@ test mc-3.5 {runner: a netlist ngspice cannot read fails, no .mc file} -body {
     lrange [mc_run garbled -netlist [file join $::mcc garbled.spice] -corner tt_3v3_27 -samples 4 -seed 1] 0 1
 } -result {1 0}
 test mc-3.6 {runner: a run stopped by its time-out fails, no .mc file} -body {
-    lrange [mc_run timeout {*}$::short -seed 1 -timeout 2] 0 1
+    lrange [mc_run timeout {*}$::short -seed 1 -timeout 0.2] 0 1
 } -result {1 0}
 test mc-3.7 {runner: a transient stopped by "Timestep too small" fails and names it, no .mc file} -body {
     lassign [mc_run timestep -netlist [file join $::cases runner timestep.spice] -corner tt_3v3_27 -samples 2 -seed 1] rc e f out

@@ -15,8 +15,11 @@ extraction and post-layout benches at all nine corners of the specification.
                   # KLayout deck), lvs (netgen), ring (the ring check), primitives (the
                   # primitive sweep), extract (R+C extraction with the MiM counted once,
                   # gate mim), benches (the schematic and the extracted netlist at every
-                  # corner), mc (the 40-sample Monte Carlo of the pedestal), noise (the
-                  # sampled noise at every corner, extracted) and judge (the figure table,
+                  # corner), mc (the 40-sample Monte Carlo of the pedestal), seq (the
+                  # clocked sampling sequence at tt and the two pedestal extremes,
+                  # extracted), cond (the conditions of use at every corner, extracted),
+                  # noise (the sampled noise at every corner, extracted) and judge (the
+                  # figure table with the conditions of use,
                   # the post-layout summary build/report/summary.md, the list of unmet
                   # figures); prints the time of each stage, and last `make gates`: every
                   # gate's verdict; exit 1 unless all are PASS
@@ -25,7 +28,7 @@ extraction and post-layout benches at all nine corners of the specification.
 
 Each stage of `make all` runs whatever the one before it said, so every gate is printed;
 the verdict of the run is the closing step. The stages are `STAGES` of the Makefile,
-`layout drc lvs ring primitives extract benches mc noise judge`; after the last one
+`layout drc lvs ring primitives extract benches mc seq cond noise judge`; after the last one
 `make all` prints "Time per stage (s, JOBS=N)", one line per stage (from
 `build/stages.txt`). Each gate writes its verdict of this run to
 `build/gates/<gate>.verdict`; the 8 gates are `magic-drc`, `klayout-drc`, `lvs`,
@@ -35,7 +38,11 @@ the verdict of the run is the closing step. The stages are `STAGES` of the Makef
 a missing file (a gate that did not run). The figures gate judges the corner benches, the
 Monte Carlo rows (the pedestal rows over every sample and level, at tt_3v3_27 and at the
 corner where this run's extracted pedestal is worst: `spec/mc.tcl`, `docs/monte-carlo.md`)
-and the sampled-noise row with its check `agree_noise` (`docs/noise.md`). The kit is
+the sampled-noise row with its check `agree_noise` (`docs/noise.md`), and the pedestal
+rows on every hold of the clocked sampling sequence with its check `agree_seq` against the
+single-edge pedestal (`spec/seq.tcl`, `docs/sequence.md`); it prints the conditions of use
+(`docs/conditions.md`), which judge no row, and fails when one of their checks fails or
+cannot run. The kit is
 checked by name before anything runs: `PDK` (default `sky130A`, the only kit of the rule
 table) must be a kit of the project and `$PDK_ROOT/$PDK` must hold the Magic rcfile,
 netgen setup, KLayout deck and combined model library, or make stops with a message naming it and writes nothing.
@@ -53,8 +60,8 @@ still byte for byte `../shared/reference/deskim-requirements.md` (`.ci/same_refe
 a difference or a missing file is one more failure in the closing count), runs `make test` and repeats its
 closing count as its last line. Nothing else is fetched. The tests read only the committed
 copy of the requirements, so `make test` runs in a clone anywhere. Other targets:
-`make layout drc lvs ring primitives extract figures benches mc noise judge report gates`
-(`report` runs `benches mc noise judge`; `figures` the corner benches alone), and
+`make layout drc lvs ring primitives extract figures benches mc seq cond noise judge report
+gates` (`report` runs `benches mc seq cond noise judge`; `figures` the corner benches alone), and
 `make hand` (the hand relations beside the bench figures, rewriting `docs/hand-vs-sim.md`).
 
 ## The track-and-hold
@@ -116,12 +123,19 @@ ERROR, never a pass.
   on after the first three and prints figures that are not the circuit's). The corner
   benches run with `.option klu` and a 50 ps largest step on the 25 ns transient
   (`benches/tah_bench.spice`). The Monte Carlo runner (`benches/mc.tcl`) and the
-  sampled-noise bench (`benches/noise.tcl`) leave no result file from a run that did not
-  finish cleanly either.
+  sampled-noise bench (`benches/noise.tcl`), the sampling sequence (`benches/seq.tcl`) and
+  the conditions-of-use bench (`benches/cond.tcl`) leave no result file from a run that did
+  not finish cleanly either. Every runner includes the corner section's parameter lines and
+  `continuous/` model files of the kit's combined library (`deskim_bench_kitlines` in
+  `benches/benchlib.tcl`): the same figures as the whole section, with the model load in
+  0.15 s instead of 8 s (test figures-2.11 compares the two on the corner benches; the
+  Monte Carlo and the noise bench were compared once, outside the tests: identical files).
 - Figures: `checks/figures.tcl` holds every figure against `spec/tah_spec.tcl` and prints
   row, corner, netlist, value, limit, margin and PASS / FAIL / ERROR; each figure is also
   compared with a second, differently built simulation (`agree_*` rows). The Monte Carlo
-  rows (`extracted-mc40`) and the sampled-noise row with `agree_noise` join the table. It
+  rows (`extracted-mc40`), the sampled-noise row with `agree_noise` and the sequence's
+  pedestal rows with `agree_seq` (`extracted-seq`) join the table, and the conditions of use
+  follow it. It
   deletes the last run's table and results first; a specification it cannot read (a limit that is not
   a number) is an ERROR naming the row, with no table, and then `checks/summary.tcl`
   writes no summary.
@@ -161,12 +175,12 @@ report says so in a `NOTBUILT` line.
 | `tech/rules.tcl` | the one rule table; every entry names the kit's rule |
 | `primitives/` | MOSFET, unit switch with an abutting split dummy, guard ring (p-tap or n-tap), a MOS in its ring (sweep point), n-well tap, MiM capacitor and via stack |
 | `flow/` | Magic layout, Magic DRC, KLayout DRC, LVS and extraction scripts; the kit check of the Magic scripts |
-| `benches/` | the ngspice deck of all benches (`tah_bench.spice`), its runner, the Monte Carlo runner (`mc.tcl`), the sampled-noise bench (`noise.tcl`), the sizing sweep |
+| `benches/` | the ngspice deck of all benches (`tah_bench.spice`), its runner, the Monte Carlo runner (`mc.tcl`), the sampled-noise bench (`noise.tcl`), the clocked sampling sequence (`seq.tcl`), the conditions of use (`cond.tcl`), the shared runner library (`benchlib.tcl`), the sizing sweep |
 | `hand/` | the hand relations and their model-parameter bench |
 | `spec/` | specification rows, corner table, rows once met, what is not built yet, the primitive sweep, the layout targets of the couplings |
 | `checks/` | tclsh checkers: figures, sign-off report readers, the verdicts of a run, unmet list, summary |
 | `tests/` | `all.tcl` and the test files, ordered by level; `cases/` holds the project's own test inputs and the deliberate test bugs applied to copies; `fixtures/` the copy of the requirements |
-| `docs/` | conventions, sizing, hand relations against simulation, post-layout figures, extraction, Monte Carlo, sampled noise |
+| `docs/` | conventions, sizing (with the bandwidth stretch row's analysis and three attempts, patches in `docs/attempts/`), hand relations against simulation, post-layout figures, extraction, Monte Carlo, sampled noise, the sampling sequence and the inverter-delay fault, the conditions of use |
 
 Everything generated goes to `build/` (not committed: no GDS, waveforms or extraction
 output); the gate verdicts of a run to `build/gates/`.

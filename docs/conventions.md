@@ -9,7 +9,7 @@ Paths are relative to the repository root. Everything generated goes under `buil
 | rule table | `tech/rules.tcl` (one dict; each entry names the kit rule, e.g. `poly.2`) |
 | layout procs | `primitives/*.tcl`, `cells/tah_layout.tcl` |
 | physical flow | `flow/` (Magic layout, Magic DRC, KLayout DRC, netgen LVS, extraction) writing into `build/layout`, `build/drc`, `build/lvs`, `build/extract` |
-| benches | `benches/` ngspice decks and `benches/run.tcl` writing `build/figures/<netlist>/<corner>.fig`; `benches/mc.tcl` writing `build/figures/mc/<netlist>/<corner>.mc`; `benches/noise.tcl` writing `build/figures/noise/<netlist>/<corner>.noise` |
+| benches | `benches/` ngspice decks and `benches/run.tcl` writing `build/figures/<netlist>/<corner>.fig`; `benches/mc.tcl` writing `build/figures/mc/<netlist>/<corner>.mc`; `benches/noise.tcl` writing `build/figures/noise/<netlist>/<corner>.noise`; `benches/seq.tcl` writing `build/figures/seq/<netlist>/<corner>.seq`; `benches/cond.tcl` writing `build/figures/cond/<netlist>/<corner>.cond` |
 | hand relations | `hand/` |
 | specification, corners | `spec/` |
 | checkers | `checks/` (tclsh) |
@@ -78,14 +78,29 @@ the sampled level `sampled`, `sampled_mean`, `nsamples`, `trnoise_na`, `trnoise_
 `kit_integral` and `tnoimod0_integral` may carry the word `nan`. The table of records, units
 and checks: `docs/noise.md`, "File format".
 
+## Sampling-sequence files (`build/figures/seq/<netlist>/<corner>.seq`)
+Written by `benches/seq.tcl` (deleted first, written only from a clean run), read by
+`checks/seqlib.tcl` (`deskim::seq::read_file`). Records `META vdd`, `META temp` (read back),
+`META track`, `META hold`, `META edge` (s), `META order {<levels>}`, then
+`SEQ <hold> <level> <pedestal V>` and `CLKB <hold> <v(clkb)/VDD>` for each hold of the
+order, and `CLKB t50 <s>`. Every hold of the order must be there, at its level.
+`docs/sequence.md`.
+
+## Conditions-of-use files (`build/figures/cond/<netlist>/<corner>.cond`)
+Written by `benches/cond.tcl` (deleted first, written only from a clean run), read by
+`checks/condlib.tcl` (`deskim::cond::read_file`): `META` lines and
+`COND <figure> <key> <value>`, one value a line; the records, units and checks are in
+`docs/conditions.md`, "Record format".
+
 ## The stages of `make all`
 `STAGES` of the Makefile, in order: `layout drc lvs ring primitives extract benches mc
-noise judge`. Each stage runs whatever the one before it left (a failed stage is printed,
+seq cond noise judge`. Each stage runs whatever the one before it left (a failed stage is printed,
 then the next one runs); `make all` then prints "Time per stage (s, JOBS=N)" (one line
 per stage, from `build/stages.txt`) and runs `make gates`. `make report` runs
-`benches mc noise judge`. The gates' verdicts come from the stages: `drc` (`magic-drc`,
+`benches mc seq cond noise judge`. The gates' verdicts come from the stages: `drc` (`magic-drc`,
 `klayout-drc`), `lvs` (`lvs`, `port-order`), `ring`, `primitives`, `extract` (`mim`) and
-`judge` (`figures`, which holds the figures of `benches`, `mc` and `noise`).
+`judge` (`figures`, which holds the figures of `benches`, `mc`, `seq` and `noise`, and the
+checks of `cond`).
 
 ## Gate verdict files (`build/gates/<gate>.verdict`)
 The 8 gates (`GATES` of the Makefile): `magic-drc`, `klayout-drc`, `lvs`, `port-order`, `ring`, `primitives` (written by

@@ -328,3 +328,13 @@ garbled), its Monte Carlo does not run and the figure gate says ERROR.
 - Why the simulated sigma of the current sizing is 17 to 23 % over the hand estimate was
   not analysed.
 - No Monte Carlo of the sampled noise or of the other rows.
+
+## Kit models: the section's continuous/ files
+
+Since commit fd49272 `benches/mc.tcl` includes the `<process>_mm` section's parameter
+lines and its `continuous/` model files only (`-kitlib continuous`, the default;
+`deskim_bench_kitlines` in `benches/benchlib.tcl`), as the corner benches and the noise
+bench do; `-kitlib full` loads the section as it is. The 40-sample run at tt_3v3_27 on
+the extracted netlist gave the same file both ways, every MC and META line (58.6 s and
+65.5 s of ngspice, run side by side on two cores; 2026-12-17, outside the tests), and the
+same file as the main job's earlier run with the whole section.

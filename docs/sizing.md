@@ -532,3 +532,12 @@ recommended. `make drc`: magic-drc PASS, klayout-drc PASS; LVS PASS.
   the committed sizing and layout are unchanged. Adopting it would move every pedestal figure
   of `docs/tah-figures.md` (sign changes at most levels) and would need the full `make all`
   with its Monte Carlo at the corners `spec/mc.tcl` picks.
+- **Why it is not adopted.** The pedestal rows are binding, and a binding row once met fails
+  CI when it is missed; a stretch row gates nothing. Attempt 2 keeps the binding pedestal row
+  by 12.5 µV (2.5 %) over its 40-sample Monte Carlo. That is less than what ordinary layout
+  changes move: the 18.4 aF between the clk–`out` and clkb–`out` couplings of the committed
+  layout alone is 18.4 aF × 3.3 V / 2.15 pF = 28 µV of pedestal. The stretch row therefore
+  stays in the list of unmet figures with the committed sizing's 69.2 MHz and, beside it, the
+  best figure an attempt reached (`checks/unmet.tcl` reads `spec/attempts.tcl`). Milestone 3's
+  pedestal trim would centre the pedestal at each corner and sample, which is when this
+  sizing can be weighed again.

@@ -1,8 +1,87 @@
 # Track-and-hold: figures after extraction, every corner
 
 The figures of the current sizing (W_u 3.79 µm; C_H two cap_mim_m3_1 units of
-22.9 × 22.9 µm in parallel) from one run, then, marked as such, those of an older run on the
-earlier sizing.
+22.9 × 22.9 µm in parallel): the latest run first, then the run of commit 2c0a972 whose
+tables it repeats, then, marked as such, an older run on the earlier sizing.
+
+## Run of commit 73689e4 (current sizing; clocked sequence and conditions of use)
+
+Run: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of commit
+73689e4 beside a copy of `shared/`, 2026-12-17, two cores (`make test JOBS=2`). Every gate
+PASS; figure table 219 of 229 results PASS, the 10 others `bw_stretch` (FAIL, a stretch
+row: it gates nothing). `make test` took 554 s. It closed `372 passed, 1 failed`: the
+failed test, mc-3.6, asked a run to stop at a 2 s time-out, and the Monte Carlo short form
+now finishes inside 2 s; the test now uses 0.2 s. Time per stage (whole seconds): layout 0,
+drc 7, lvs 1, ring 0, primitives 40, extract 1, benches 109, mc 36, seq 4, cond 53, noise
+58, judge 0 (309 s in all). The benches and the Monte Carlo load only the kit's
+`continuous/` model files since commit fd49272, with the same figures.
+
+Sizing and layout are those of commit 2c0a972. The per-corner tables of this run's
+`build/report/summary.md` (both netlists), its Monte Carlo tables and its sampled noise at
+every corner equal those of the 2c0a972 run below, line for line. So the worst of each row,
+the Monte Carlo, the noise and the hold-node sections below stand for this run too. New in
+this run:
+
+### Clocked sampling sequence (extracted; `spec/seq.tcl`, `docs/sequence.md`)
+
+Track 32 ns, hold 4 ns, 100 ps edges; levels 0.2, 0, 0.4, 0.0667, 0.3333, 0.1333, 0.2667,
+0.2 of VDD, one per hold. It runs at tt and at this run's pedestal extremes: ff_3v6_m40 has
+the greatest pedestal, +237.4 µV at level 0, and ss_3v6_125 the least, −23.08 µV at 0.4.
+Pedestal at the end of each hold, from `build/figures/seq/extracted/*.seq`:
+
+| corner | ped_worst (≤ 500 µV) | ped_mid (±500 µV), both holds | agree_seq: largest difference from the single-edge pedestal |
+| --- | --- | --- | --- |
+| tt_3v3_27 | 136.1 µV PASS (72.8 %) | +24.39, +24.40 µV PASS | 0.59 µV (hold 6, level 0.1333: +53.17 against +52.58 µV) |
+| ff_3v6_m40 | 238.3 µV PASS (52.3 %) | +63.35, +64.30 µV PASS | 1.74 µV (hold 6, level 0.1333: +110.98 against +109.24 µV) |
+| ss_3v6_125 | 116.2 µV PASS (76.8 %) | +17.68, +17.50 µV PASS | 0.67 µV (hold 2, level 0: +116.21 against +116.89 µV) |
+
+### Conditions of use (extracted, every corner; `docs/conditions.md`)
+
+Characterisation: they carry no limit of the specification and judge no row. Each figure is
+shown at tt and at its worst corner, with its independent check over the nine corners, as
+`checks/figures.tcl` printed it in this run (`build/report/figures.txt`). The names:
+- `ped_r<R>`: the pedestal of the level of greatest magnitude behind a source resistance
+  of R Ω (`ped_rc`: 1 kΩ with 2 pF at `in`);
+- `r_max`: the largest source resistance for which both pedestal rows hold;
+- `ped_tf<ps>`: the same pedestal at that clock fall time;
+- `tf_max`: the slowest fall for which both pedestal rows hold;
+- `feedthrough`: Δv(out)/Δv(in) in hold;
+- `psr`: Δv(out)/Δv(vdd) in hold;
+- `acq`: acquisition time to 12 bits;
+- `cclk`: the clk input capacitance;
+- `e_*`: clock energy per cycle of the bench's 20 ns cycle: `e_cycle` = `e_vdd` (from the
+  cell's vdd: the inverter) + `e_drv` (what a CMOS driver at VDD draws to charge the clk
+  input); `e_src` is the net energy from the ideal clk source (`docs/conditions.md`);
+- `droop`: held-value drift in hold.
+
+```
+Conditions of use (extracted; characterisation: no limit of the specification, no row judged;
+  each figure at tt_3v3_27 and at its worst corner, with its independent check over the corners)
+  figure       tt_3v3_27      worst (corner)             check over the corners
+  ped_r0       136.6 uV       237.4 uV (ff_3v6_m40)      ped_fig: PASS 9/9
+  ped_r30      -280.6 uV      -406.3 uV (ff_3v6_m40)     ped_fig: PASS 9/9
+  ped_r100     -1.074 mV      -1.565 mV (ff_3v6_m40)     ped_fig: PASS 9/9
+  ped_r300     -2.529 mV      -3.495 mV (ff_3v6_m40)     ped_fig: PASS 9/9
+  ped_r1000    -4.539 mV      -5.827 mV (ff_3v6_m40)     ped_fig: PASS 9/9
+  ped_rc       -66.8 uV       -99.28 uV (ff_3v6_m40)     ped_fig: PASS 9/9
+  r_max        47 ohm         34 ohm (ff_3v6_m40)        r_search: PASS 9/9
+  ped_tf50     45.29 uV       89.6 uV (ff_3v6_m40)       ped_fig: PASS 9/9
+  ped_tf100    136.6 uV       237.4 uV (ff_3v6_m40)      ped_fig: PASS 9/9
+  ped_tf200    311.7 uV       516.4 uV (ff_3v6_m40)      ped_fig: PASS 9/9
+  ped_tf300    476.2 uV       772.4 uV (ff_3v6_m40)      ped_fig: PASS 9/9
+  ped_tf500    778.1 uV       1.223 mV (ff_3v6_m40)      ped_fig: PASS 9/9
+  ped_tf1000   1.4 mV         2.067 mV (ff_3v6_m40)      ped_fig: PASS 9/9
+  tf_max       312 ps         193 ps (ff_3v6_m40)        tf_search: PASS 9/9
+  feedthrough  0.0003962      0.0004052 (ff_3v6_125)     ft_ac: PASS 9/9; ft_wire: PASS 9/9
+  psr          0.003193       0.003255 (ff_3v6_m40)      psr_ac: PASS 9/9
+  acq          11.9 ns        20 ns (ss_3v0_125)         acq_bw: PASS 9/9
+  cclk         24.19 fF       24.88 fF (ff_3v6_125)      cclk_ac: PASS 9/9
+  e_cycle      422.4 fJ       516.3 fJ (ff_3v6_125)      cclk_ac: PASS 9/9; count: PASS 9/9
+  e_vdd        158.9 fJ       193.9 fJ (ff_3v6_125)      count: PASS 9/9
+  e_drv        263.5 fJ       322.4 fJ (ff_3v6_125)      cclk_ac: PASS 9/9
+  e_src        24.69 fJ       30.44 fJ (ff_3v6_125)      count: PASS 9/9
+  droop        -3.65 uV/us    -1.17e+03 uV/us (ff_3v6_125) droop: PASS 9/9
+```
 
 ## Run of commit 2c0a972 (current sizing)
 

@@ -183,4 +183,31 @@ test spec-5.1 {Monte Carlo: sample count as the requirements say, a fixed seed, 
         [expr {"tt_3v3_27" in [dict get $mc corners]}] [expr {"worst" in [dict get $mc corners]}] $missing
 } -result {1 1 1 1 {}}
 
+test spec-6.1 {every planted fault of the requirements (section Planted faults) is either a patch in tests/cases/faults/ that names it, or an entry of spec/todo.tcl; and no patch names a fault the requirements do not list} -body {
+    set req [slurp $::reqfile]
+    set faults {}
+    set in 0
+    foreach line [split $req \n] {
+        if {[string match "Planted faults*" $line]} { set in 1; continue }
+        if {$in && [regexp {^- (.*) \([^)]*\)$} $line -> f]} { lappend faults $f; continue }
+        if {$in && $line ne "" && ![string match "- *" $line]} { break }
+    }
+    source [file join $::root spec todo.tcl]
+    set named {}
+    foreach p [glob [file join $::root tests cases faults *.tcl]] {
+        set head [string map {"\n# " " "} [join [lrange [split [slurp $p] \n] 0 3] \n]]
+        if {[regexp {planted fault "([^"]+)"} $head -> f]} { lappend named $f }
+    }
+    set missing {}
+    foreach f $faults {
+        set built [expr {$f in $named}]
+        set todo_has 0
+        foreach item $todo { if {[lindex $item 0] eq "fault" && [string match "$f*" [lindex $item 1]]} { set todo_has 1 } }
+        if {!$built && !$todo_has} { lappend missing $f }
+    }
+    set stray {}
+    foreach f [lsort -unique $named] { if {$f ni $faults} { lappend stray $f } }
+    list [llength $faults] $missing $stray
+} -result {5 {} {}}
+
 cleanupTests

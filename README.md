@@ -48,10 +48,12 @@ table) must be a kit of the project and `$PDK_ROOT/$PDK` must hold the Magic rcf
 netgen setup, KLayout deck and combined model library, or make stops with a message naming it and writes nothing.
 
 In the run of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of
-commit 2c0a972 (2026-12-17, two cores, `JOBS=2`) the stages took layout 0 s, drc 8 s,
-lvs 1 s, ring 0 s, primitives 38 s, extract 0 s, benches 192 s, mc 70 s, noise 68 s and
-judge 0 s (377 s in all; 0 s is under a second: the times are whole seconds); all 8 gates
-PASS; `make test` took 682 s and closed `315 passed, 0 failed`.
+commit 73689e4 (2026-12-17, two cores, `JOBS=2`) the stages took layout 0 s, drc 7 s,
+lvs 1 s, ring 0 s, primitives 40 s, extract 1 s, benches 109 s, mc 36 s, seq 4 s, cond 53 s,
+noise 58 s and judge 0 s (309 s in all; 0 s is under a second: the times are whole
+seconds); all 8 gates PASS; `make test` took 554 s and closed `372 passed, 1 failed` (a
+time-out test whose run had become too quick to be stopped at 2 s; fixed since, in the
+commit that follows: `docs/tah-figures.md`).
 
 `.ci/run` installs the Debian packages the project calls (tcl8.6, tcllib, make), checks
 that the image's tools are there (magic, netgen, klayout, ngspice, timeout, unshare, the
@@ -72,16 +74,20 @@ gates` (`report` runs `benches mc seq cond noise judge`; `figures` the corner be
 | sizing | `cells/tah_params.tcl`; the sweep and the reasons in `docs/sizing.md` |
 | hand relations | `hand/relations.tcl` (model parameters from the bench `hand/model.spice`); `docs/hand-vs-sim.md` |
 | layout | `cells/tah_layout.tcl` from the project's own procs in `primitives/` and the rule table `tech/rules.tcl`: the split-dummy switch in its p-tap ring, MI1 in a p-tap ring, MI2 in an n-tap ring in its nwell, the two MiM units to the left (one metal3 bottom plate, top plates bridged on metal4); 55.1 × 23.2 µm (bounding box printed by `make layout`); extracted wiring couplings clk-out and clkb-out and in-out printed with the figures against the layout targets of `spec/tah_targets.tcl` |
-| figures after extraction | `docs/tah-figures.md`: the run of `.ci/run` on commit 2c0a972 (2026-12-17; every corner, both netlists, worst of each row, the Monte Carlo table, the sampled noise per corner, couplings, hold node), with older runs marked as such; `docs/sizing.md`, "Hold capacitor of two MiM units" (the current sizing beside the earlier one); `docs/monte-carlo.md`, `docs/noise.md`, `docs/extraction.md` |
+| figures after extraction | `docs/tah-figures.md`: the run of `.ci/run` on commit 73689e4 (2026-12-17; the clocked sampling sequence at three corners, the conditions of use at every corner) and that of commit 2c0a972, whose per-corner, Monte Carlo and noise tables it repeats line for line (every corner, both netlists, worst of each row, the Monte Carlo table, the sampled noise per corner, couplings, hold node), with older runs marked as such; `docs/sequence.md` (the sequence and the inverter-delay fault), `docs/conditions.md` (the conditions of use); `docs/sizing.md`, "Hold capacitor of two MiM units" (the current sizing beside the earlier one); `docs/monte-carlo.md`, `docs/noise.md`, `docs/extraction.md` |
 
-In the run of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on commit 2c0a972
-(2026-12-17, two cores; figures in `docs/tah-figures.md`) every binding row of the
+In the runs of `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on commits 2c0a972
+and 73689e4 (2026-12-17, two cores; figures in `docs/tah-figures.md`) every binding row of the
 specification (Deskim requirements, Milestone 2) is met at all nine corners on the
 schematic and on the extracted netlist; these rows are recorded in `spec/met.tcl`, so CI
 fails when one of them misses. The pedestal rows are also met over every sample and level
 of the 40-sample Monte Carlo (worst 268.1 µV, extracted, ff, 3.6 V, −40 °C). The stretch
 row "bandwidth ≥ 120 MHz" is not met: it fails at 6 of 9 corners extracted and 4 of 9 on
-the schematic, worst 69.2 MHz, extracted, at ss, 3.0 V, 125 °C. The stretch row "sampled
+the schematic, worst 69.2 MHz, extracted, at ss, 3.0 V, 125 °C; of three recorded attempts
+(`docs/sizing.md`, `spec/attempts.tcl`) the second reaches 122.03 MHz with every binding row
+kept, but by 2.5 % over its Monte Carlo pedestal, and is not adopted. The pedestal rows also
+hold on every hold of the clocked sampling sequence at tt and at the two pedestal extremes
+(extracted), which agrees with the single-edge pedestal within 1.74 µV. The stretch row "sampled
 noise ≤ 51.7 µV" (judged on the extracted netlist) is met at all nine corners, worst
 49.03 µV at ss, 3.0 V, 125 °C (5.2 % margin; sqrt(kT/C_H) there 50.58 µV). Stretch rows
 gate nothing, but an ERROR in them, or a failed `agree_noise`, fails the figures gate.

@@ -2,6 +2,15 @@
 # the corner row, the tools, the kit's model library and the .spiceinit of a run.
 # Each proc raises an error with a message; the runner prints it and exits 1.
 #
+#   deskim_bench_options DEFAULTS ARGV
+#       The runner's options: the shared ones (-netlist -name -corner -vdd -temp
+#       -process -gmin 1e-15 -build -kitlib continuous) merged with the runner's own
+#       DEFAULTS, then ARGV over them. An error for an odd list, an unknown option, a
+#       missing -netlist, -name or -corner, a -name or -corner with other characters
+#       than letters, digits and _.-, and a -kitlib other than continuous or full.
+#       Returns the option dict.
+#   deskim_bench_build ROOT BUILD
+#       The build folder: BUILD normalised, or ROOT/build when BUILD is "".
 #   deskim_bench_corner ROOT CORNER PROCESS VDD TEMP
 #       The corner's process, vdd and temp from ROOT/spec/corners.tcl (a safe
 #       interpreter reads it). PROCESS/VDD/TEMP given ("" when not) must agree with the
@@ -25,16 +34,66 @@
 #       Runs `ngspice -b DECK` in DIR under `timeout`, stdout to DIR/stdout.txt and
 #       stderr to DIR/stderr.txt. Returns a dict: rc (0 when ngspice exited 0), status
 #       (words), secs, out and err (the two texts, "" when missing).
-#   deskim_bench_trouble TEXT
+#   deskim_bench_trouble TEXT ?ERRORS?
 #       ngspice 45's words for an analysis that did not converge cleanly, in TEXT: one
 #       line per kind found ("ngspice: singular matrix (N lines, first: ...)"):
-#       singular matrix, gmin stepping failed, source stepping failed, timestep too small.
+#       singular matrix, gmin stepping failed, source stepping failed, timestep too small;
+#       with ERRORS 1 also a line that starts with the word error (a deck ngspice could
+#       not read or a control line it refused).
 #       After the first three ngspice goes on and prints figures that are not figures of
 #       the circuit as drawn; a run that shows any of them has failed.
+#   deskim_bench_failed WHO NAME CORNER STATUS PROBLEMS SIMDIR LOG
+#       The end of a failed run: STATUS and every problem to the run's log channel LOG
+#       (closed), then to stderr "WHO: NAME CORNER: FAILED (STATUS); see SIMDIR" and the
+#       first ten problems; exit 1.
+#   deskim_bench_write PATH HEADER LINES
+#       PATH written through PATH.tmp (renamed when whole): the comment lines HEADER
+#       ("# " before each), then LINES.
 #   deskim_bench_spiceinit DIR WHO
 #       DIR/.spiceinit, read by ngspice from the working folder before the deck: the
 #       kit's spinit settings (BSIM compatibility for nf vs W, no model check) and
 #       one thread; WHO names the runner in its comment line.
+
+proc deskim_bench_options {defaults argv} {
+    set opt [dict merge {-netlist {} -name {} -corner {} -vdd {} -temp {} -process {}
+        -gmin 1e-15 -build {} -kitlib continuous} $defaults]
+    if {[llength $argv] % 2} { error "odd argument list: $argv" }
+    foreach {k v} $argv {
+        if {![dict exists $opt $k]} { error "unknown option $k" }
+        dict set opt $k $v
+    }
+    foreach k {-netlist -name -corner} {
+        if {[dict get $opt $k] eq ""} { error "$k is required" }
+    }
+    foreach k {-name -corner} {
+        if {![regexp {^[A-Za-z0-9_.-]+$} [dict get $opt $k]]} { error "bad $k '[dict get $opt $k]'" }
+    }
+    if {[dict get $opt -kitlib] ni {continuous full}} {
+        error "bad -kitlib '[dict get $opt -kitlib]' (continuous or full)"
+    }
+    return $opt
+}
+
+proc deskim_bench_build {root build} {
+    return [expr {$build eq "" ? [file join $root build] : [file normalize $build]}]
+}
+
+proc deskim_bench_failed {who name corner status problems simdir log} {
+    puts $log "FAILED: $status"
+    foreach p $problems { puts $log "  $p" }
+    close $log
+    puts stderr "$who: $name $corner: FAILED ($status); see $simdir"
+    foreach p [lrange $problems 0 9] { puts stderr "  $p" }
+    exit 1
+}
+
+proc deskim_bench_write {path header lines} {
+    set f [open $path.tmp w]
+    foreach h $header { puts $f "# $h" }
+    foreach l $lines { puts $f $l }
+    close $f
+    file rename -force $path.tmp $path
+}
 
 proc deskim_bench_corner {root corner process vdd temp} {
     set row {}
@@ -161,14 +220,16 @@ proc deskim_bench_ngspice {dir deck timeout} {
     return [dict create rc $rc status $status secs $secs out [lindex $texts 0] err [lindex $texts 1]]
 }
 
-proc deskim_bench_trouble {text} {
+proc deskim_bench_trouble {text {errors 0}} {
     set stuck {}
-    foreach {what re} {
+    set kinds {
         {singular matrix}          {singular matrix}
         {gmin stepping failed}     {gmin stepping failed}
         {source stepping failed}   {source stepping failed}
         {timestep too small}       {timestep too small}
-    } {
+    }
+    if {$errors} { lappend kinds {an error} {^\s*error} }
+    foreach {what re} $kinds {
         set hits {}
         foreach line [split $text \n] {
             if {[regexp -nocase -- $re $line]} { lappend hits [string trim $line] }

@@ -53,25 +53,14 @@ proc die {msg} {
     exit 1
 }
 
-# ---- arguments ----
-array set opt {-netlist {} -name {} -corner {} -vdd {} -temp {} -process {} -timeout 300
-    -gmin 1e-15 -build {} -kitlib continuous}
-if {[llength $argv] % 2} { die "odd argument list: $argv" }
-foreach {k v} $argv {
-    if {![info exists opt($k)]} { die "unknown option $k" }
-    set opt($k) $v
-}
-foreach k {-netlist -name -corner} {
-    if {$opt($k) eq ""} { die "$k is required" }
-}
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-name)]} { die "bad -name '$opt(-name)'" }
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-corner)]} { die "bad -corner '$opt(-corner)'" }
-set build [expr {$opt(-build) eq "" ? [file join $root build] : [file normalize $opt(-build)]}]
+# ---- arguments (benches/benchlib.tcl) ----
+if {[catch {deskim_bench_options {-timeout 300} $argv} o]} { die $o }
+array set opt $o
+set build [deskim_bench_build $root $opt(-build)]
 set figdir [file join $build figures cond $opt(-name)]
 set outf [file join $figdir $opt(-corner).cond]
 file delete -force $outf
 if {![string is double -strict $opt(-timeout)] || $opt(-timeout) <= 0} { die "bad -timeout '$opt(-timeout)'" }
-if {$opt(-kitlib) ni {continuous full}} { die "bad -kitlib '$opt(-kitlib)' (continuous or full)" }
 
 set netlist [file normalize $opt(-netlist)]
 if {![file readable $netlist]} { die "netlist $netlist not readable" }
@@ -353,17 +342,14 @@ logp "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
 set r [deskim_bench_ngspice $simdir main.spice $opt(-timeout)]
 set secs [dict get $r secs]
 logp "ngspice [format %.1f $secs] s: [dict get $r status]"
-set problems [deskim_bench_trouble "[dict get $r out]\n[dict get $r err]"]
-foreach line [split [dict get $r err] \n] {
-    if {[regexp -nocase {^\s*error} $line]} { lappend problems "ngspice: [string trim $line]" }
-}
+# convergence messages and error lines, on stdout or stderr (benches/benchlib.tcl)
+set problems [deskim_bench_trouble "[dict get $r out]\n[dict get $r err]" 1]
 set lines {}
 set done 0
 foreach line [split [dict get $r out] \n] {
     set line [string trim $line]
     if {$line eq "BENCH done"} { set done 1; continue }
     if {[regexp {^(COND|META) } $line]} { lappend lines $line }
-    if {[regexp -nocase {^\s*error} $line]} { lappend problems "ngspice: $line" }
 }
 if {!$done} { lappend problems "the deck did not reach its end (no 'BENCH done')" }
 set parsed [deskim::cond::parse [join $lines \n]]
@@ -372,21 +358,11 @@ foreach e [deskim::cond::require $parsed $sw] { lappend problems $e }
 set cm [deskim::cond::check_conditions $parsed $crow]
 if {$cm ne ""} { lappend problems $cm }
 if {[dict get $r rc] || [llength $problems]} {
-    logp "FAILED: [dict get $r status]"
-    foreach p $problems { logp "  $p" }
-    close $log
-    puts stderr "cond.tcl: $opt(-name) $opt(-corner): FAILED ([dict get $r status]); see $simdir"
-    foreach p [lrange $problems 0 11] { puts stderr "  $p" }
-    exit 1
+    deskim_bench_failed cond.tcl $opt(-name) $opt(-corner) [dict get $r status] $problems $simdir $log
 }
-set tmp $outf.tmp
-set f [open $tmp w]
-puts $f "# Deskim conditions of use: netlist $opt(-name) ($netlist)"
-puts $f "# corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S; kit models $opt(-kitlib)"
-puts $f "# benches/cond.tcl; ngspice [format %.1f $secs] s; run folder $simdir"
-foreach line $lines { puts $f $line }
-close $f
-file rename -force $tmp $outf
+deskim_bench_write $outf [list "Deskim conditions of use: netlist $opt(-name) ($netlist)" \
+    "corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S; kit models $opt(-kitlib)" \
+    "benches/cond.tcl; ngspice [format %.1f $secs] s; run folder $simdir"] $lines
 logp "wrote $outf"
 close $log
 puts "cond.tcl: $opt(-name) $opt(-corner): [llength $lines] records in [format %.1f $secs] s -> $outf"

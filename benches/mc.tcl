@@ -50,20 +50,13 @@ proc die {msg} {
     exit 1
 }
 
-# ---- arguments ----
-array set opt {-netlist {} -name {} -corner {} -samples {} -seed {} -vdd {} -temp {} -process {}
-    -section {} -timeout 900 -gmin 1e-15 -build {}
-    -tfall 2e-9 -tmeas 10e-9 -tstop 12e-9 -tstep 10e-12 -tmax none -klu 1 -kitlib continuous}
-if {[llength $argv] % 2} { die "odd argument list: $argv" }
-foreach {k v} $argv {
-    if {![info exists opt($k)]} { die "unknown option $k" }
-    set opt($k) $v
-}
-foreach k {-netlist -name -corner -samples -seed} {
+# ---- arguments (benches/benchlib.tcl) ----
+if {[catch {deskim_bench_options {-samples {} -seed {} -section {} -timeout 900
+        -tfall 2e-9 -tmeas 10e-9 -tstop 12e-9 -tstep 10e-12 -tmax none -klu 1} $argv} o]} { die $o }
+array set opt $o
+foreach k {-samples -seed} {
     if {$opt($k) eq ""} { die "$k is required" }
 }
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-name)]} { die "bad -name '$opt(-name)'" }
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-corner)]} { die "bad -corner '$opt(-corner)'" }
 if {![string is integer -strict $opt(-samples)] || $opt(-samples) < 2} {
     die "bad -samples '$opt(-samples)' (an integer, at least 2: sigma needs two samples)"
 }
@@ -77,7 +70,6 @@ if {$opt(-tmax) ne "none" && (![string is double -strict $opt(-tmax)] || $opt(-t
     die "bad -tmax '$opt(-tmax)' (seconds, or none for ngspice's default)"
 }
 if {$opt(-klu) ni {0 1}} { die "bad -klu '$opt(-klu)' (0 or 1)" }
-if {$opt(-kitlib) ni {continuous full}} { die "bad -kitlib '$opt(-kitlib)' (continuous or full)" }
 # the clock must have fallen (100 ps edge) before the measurement, which is inside the run
 if {!($opt(-tfall) + 100e-12 < $opt(-tmeas) && $opt(-tmeas) <= $opt(-tstop))} {
     die "need -tfall + 100 ps < -tmeas <= -tstop (got $opt(-tfall), $opt(-tmeas), $opt(-tstop))"
@@ -112,7 +104,7 @@ if {[string match *_mm $section]} {
 if {[catch {deskim_bench_kitlines $lib $section $opt(-kitlib)} models]} { die $models }
 
 # ---- the run folder ----
-set build [expr {$opt(-build) eq "" ? [file join $root build] : [file normalize $opt(-build)]}]
+set build [deskim_bench_build $root $opt(-build)]
 set simdir [file join $build sim mc_$opt(-name) $opt(-corner)]
 set mcdir [file join $build figures mc $opt(-name)]
 set result [file join $mcdir $opt(-corner).mc]
@@ -168,32 +160,14 @@ logp "transient: clock falls at $opt(-tfall) s, measured at $opt(-tmeas) s, '$tr
 logp "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
 
 # ---- run ngspice (overall time-out on the process) ----
-set t0 [clock milliseconds]
-set cwd [pwd]
-cd $simdir
-set rc [catch {
-    exec timeout -k 10 $opt(-timeout) ngspice -b mc_control.spice >stdout.txt 2>stderr.txt
-} err opts]
-cd $cwd
-set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+set run [deskim_bench_ngspice $simdir mc_control.spice $opt(-timeout)]
+set secs [dict get $run secs]
+set status [dict get $run status]
+set rc [dict get $run rc]
 logp "ngspice [format %.1f $secs] s"
-set status "ngspice ran"
-if {$rc} {
-    set ec [lindex [dict get $opts -errorcode] end]
-    if {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} {
-        if {$ec == 124 || $ec == 137} {
-            set status "time-out after $opt(-timeout) s"
-        } else {
-            set status "ngspice exit status $ec"
-        }
-    } else {
-        set status "ngspice failed: $err"
-    }
-}
 
 # ---- collect and check the lines ----
-set f [open [file join $simdir stdout.txt] r]; set out [read $f]; close $f
-set f [open [file join $simdir stderr.txt] r]; set err_text [read $f]; close $f
+set out [dict get $run out]
 set problems {}
 set done 0
 set seen [dict create]
@@ -220,22 +194,7 @@ foreach line [split $out \n] {
     dict set seen "$s $lev" $value
 }
 if {!$done} { lappend problems "the deck did not reach its end (no 'BENCH done')" }
-set trouble {
-    {singular matrix}          {singular matrix}
-    {gmin stepping failed}     {gmin stepping failed}
-    {source stepping failed}   {source stepping failed}
-    {timestep too small}       {timestep too small}
-}
-set stuck {}
-foreach {what re} $trouble {
-    set hits {}
-    foreach line [split "$out\n$err_text" \n] {
-        if {[regexp -nocase -- $re $line]} { lappend hits [string trim $line] }
-    }
-    if {[llength $hits] > 0} {
-        lappend stuck "ngspice: $what ([llength $hits] lines, first: [lindex $hits 0])"
-    }
-}
+set stuck [deskim_bench_trouble "$out\n[dict get $run err]"]
 set problems [concat $stuck $problems]
 set nmiss 0
 for {set i 1} {$i <= $N} {incr i} {
@@ -252,12 +211,7 @@ lappend problems {*}[deskim::mc::check_meta [dict create meta $meta] $vdd $temp]
 
 proc fail {} {
     global log problems status opt simdir
-    logp "FAILED: $status"
-    foreach p $problems { logp "  $p" }
-    close $log
-    puts stderr "mc.tcl: $opt(-name) $opt(-corner): FAILED ($status); see $simdir"
-    foreach p [lrange $problems 0 9] { puts stderr "  $p" }
-    exit 1
+    deskim_bench_failed mc.tcl $opt(-name) $opt(-corner) $status $problems $simdir $log
 }
 if {$rc || [llength $problems]} { fail }
 

@@ -39,7 +39,7 @@
 # section's legacy discrete includes (corners/, rescap/: RF, vpp caps, SONOS, SRAM
 # models; none defines the three devices of the cell) are left out, which cuts the
 # model load from about 8 s to 0.15 s. -kitlib full uses `.lib <lib> <process>`
-# as it is (tests/46_noise.test compares the two).
+# as it is (compared once outside the tests, with identical records: docs/noise.md).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -51,22 +51,12 @@ proc die {msg} {
     exit 1
 }
 
-# ---- arguments ----
-array set opt {-netlist {} -name {} -corner {} -vdd {} -temp {} -process {}
-    -timeout 600 -gmin 1e-15 -build {} -samples 250 -ninst 50 -seed 17 -slevels 0.2
-    -tsfrac 0.1 -trackfrac 4 -kitlib continuous}
-if {[llength $argv] % 2} { die "odd argument list: $argv" }
-foreach {k v} $argv {
-    if {![info exists opt($k)]} { die "unknown option $k" }
-    set opt($k) $v
-}
-foreach k {-netlist -name -corner} {
-    if {$opt($k) eq ""} { die "$k is required" }
-}
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-name)]} { die "bad -name '$opt(-name)'" }
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-corner)]} { die "bad -corner '$opt(-corner)'" }
+# ---- arguments (benches/benchlib.tcl) ----
+if {[catch {deskim_bench_options {-timeout 600 -samples 250 -ninst 50 -seed 17 -slevels 0.2
+        -tsfrac 0.1 -trackfrac 4} $argv} o]} { die $o }
+array set opt $o
 # the output of this run: deleted first, before anything can fail
-set build [expr {$opt(-build) eq "" ? [file join $root build] : [file normalize $opt(-build)]}]
+set build [deskim_bench_build $root $opt(-build)]
 set figdir [file join $build figures noise $opt(-name)]
 set out [file join $figdir $opt(-corner).noise]
 file delete -force $out
@@ -79,7 +69,6 @@ if {$opt(-samples) < $opt(-ninst)} { die "-samples $opt(-samples) is less than -
 foreach k {-tsfrac -trackfrac -timeout} {
     if {![string is double -strict $opt($k)] || $opt($k) <= 0} { die "bad $k '$opt($k)'" }
 }
-if {$opt(-kitlib) ni {continuous full}} { die "bad -kitlib '$opt(-kitlib)'" }
 set slevels {}
 foreach l $opt(-slevels) {
     set hit {}
@@ -237,12 +226,7 @@ set problems {}
 proc fail {why} {
     global problems log opt simdir
     set problems [concat $why $problems]
-    logp "FAILED"
-    foreach p $problems { logp "  $p" }
-    close $log
-    puts stderr "noise.tcl: $opt(-name) $opt(-corner): FAILED; see $simdir"
-    foreach p [lrange $problems 0 11] { puts stderr "  $p" }
-    exit 1
+    deskim_bench_failed noise.tcl $opt(-name) $opt(-corner) "[llength $problems] problems" $problems $simdir $log
 }
 
 set header [concat [list "* Deskim noise benches (benches/noise.tcl)"] $models [list \
@@ -296,19 +280,8 @@ proc ngrun {tag deck {ns 0}} {
     if {[file readable [file join $simdir $tag.err]]} {
         set f [open [file join $simdir $tag.err] r]; set etext [read $f]; close $f
     }
-    foreach {what re} {
-        {singular matrix} {singular matrix}
-        {gmin stepping failed} {gmin stepping failed}
-        {source stepping failed} {source stepping failed}
-        {timestep too small} {timestep too small}
-        {an error} {^\s*error}
-    } {
-        set hits {}
-        foreach line [split "$text\n$etext" \n] {
-            if {[regexp -nocase -- $re $line]} { lappend hits [string trim $line] }
-        }
-        if {[llength $hits]} { lappend why "$tag: ngspice: $what ([llength $hits] lines, first: [lindex $hits 0])" }
-    }
+    # convergence messages and error lines (benches/benchlib.tcl)
+    foreach w [deskim_bench_trouble "$text\n$etext" 1] { lappend why "$tag: $w" }
     if {![regexp -line {^BENCH done$} $text]} { lappend why "$tag: the deck did not reach its end (no 'BENCH done')" }
     if {$ns} {
         set pf [file join $simdir $tag.pid]

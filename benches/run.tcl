@@ -36,18 +36,9 @@ proc die {msg} {
     exit 1
 }
 
-# ---- arguments ----
-array set opt {-netlist {} -name {} -corner {} -vdd {} -temp {} -process {} -timeout 900 -gmin 1e-15 -build {} -kitlib continuous}
-if {[llength $argv] % 2} { die "odd argument list: $argv" }
-foreach {k v} $argv {
-    if {![info exists opt($k)]} { die "unknown option $k" }
-    set opt($k) $v
-}
-foreach k {-netlist -name -corner} {
-    if {$opt($k) eq ""} { die "$k is required" }
-}
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-name)]} { die "bad -name '$opt(-name)'" }
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-corner)]} { die "bad -corner '$opt(-corner)'" }
+# ---- arguments (benches/benchlib.tcl) ----
+if {[catch {deskim_bench_options {-timeout 900} $argv} o]} { die $o }
+array set opt $o
 
 set netlist [file normalize $opt(-netlist)]
 if {![file readable $netlist]} { die "netlist $netlist not readable" }
@@ -57,12 +48,11 @@ if {[catch {deskim_bench_corner $root $opt(-corner) $opt(-process) $opt(-vdd) $o
 dict with crow {}
 
 if {[catch {deskim_bench_tools {ngspice timeout}; deskim_bench_kitlib} lib]} { die $lib }
-if {$opt(-kitlib) ni {continuous full}} { die "bad -kitlib '$opt(-kitlib)' (continuous or full)" }
 if {[catch {deskim_bench_kitlines $lib $process $opt(-kitlib)} models]} { die $models }
 
 # ---- the run folder ----
 # -build: another build folder (sizing sweeps keep their runs out of build/)
-set build [expr {$opt(-build) eq "" ? [file join $root build] : [file normalize $opt(-build)]}]
+set build [deskim_bench_build $root $opt(-build)]
 set simdir [file join $build sim $opt(-name) $opt(-corner)]
 set figdir [file join $build figures $opt(-name)]
 set fig [file join $figdir $opt(-corner).fig]
@@ -86,31 +76,14 @@ logp "name $opt(-name) corner $opt(-corner) process $process vdd $vdd temp $temp
 logp "start [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
 
 # ---- run ngspice (overall time-out on the process) ----
-set t0 [clock milliseconds]
-set cwd [pwd]
-cd $simdir
-set rc [catch {
-    exec timeout -k 10 $opt(-timeout) ngspice -b bench.spice >stdout.txt 2>stderr.txt
-} err opts]
-cd $cwd
-set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+set run [deskim_bench_ngspice $simdir bench.spice $opt(-timeout)]
+set secs [dict get $run secs]
+set status [dict get $run status]
+set rc [dict get $run rc]
 logp "ngspice [format %.1f $secs] s"
-set status "ngspice ran"
-if {$rc} {
-    set ec [lindex [dict get $opts -errorcode] end]
-    if {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} {
-        if {$ec == 124 || $ec == 137} {
-            set status "time-out after $opt(-timeout) s"
-        } else {
-            set status "ngspice exit status $ec"
-        }
-    } else {
-        set status "ngspice failed: $err"
-    }
-}
 
 # ---- collect and check the figure lines ----
-set f [open [file join $simdir stdout.txt] r]; set out [read $f]; close $f
+set out [dict get $run out]
 set lines {}
 set seen [dict create]
 set problems {}
@@ -140,23 +113,7 @@ foreach line [split $out \n] {
 if {!$done} { lappend problems "the deck did not reach its end (no 'BENCH done')" }
 
 # Convergence trouble reported by ngspice, on stdout or stderr.
-set f [open [file join $simdir stderr.txt] r]; set err_text [read $f]; close $f
-set trouble {
-    {singular matrix}          {singular matrix}
-    {gmin stepping failed}     {gmin stepping failed}
-    {source stepping failed}   {source stepping failed}
-    {timestep too small}       {timestep too small}
-}
-set stuck {}
-foreach {what re} $trouble {
-    set hits {}
-    foreach line [split "$out\n$err_text" \n] {
-        if {[regexp -nocase -- $re $line]} { lappend hits [string trim $line] }
-    }
-    if {[llength $hits] > 0} {
-        lappend stuck "ngspice: $what ([llength $hits] lines, first: [lindex $hits 0])"
-    }
-}
+set stuck [deskim_bench_trouble "$out\n[dict get $run err]"]
 # printed first: they say why figures are missing or cannot be trusted
 set problems [concat $stuck $problems]
 
@@ -180,22 +137,12 @@ if {[dict exists $seen "META temp"] && abs([dict get $seen "META temp"] - $temp)
 }
 
 if {$rc || [llength $problems]} {
-    logp "FAILED: $status"
-    foreach p $problems { logp "  $p" }
-    close $log
-    puts stderr "run.tcl: $opt(-name) $opt(-corner): FAILED ($status); see $simdir"
-    foreach p [lrange $problems 0 9] { puts stderr "  $p" }
-    exit 1
+    deskim_bench_failed run.tcl $opt(-name) $opt(-corner) $status $problems $simdir $log
 }
 
-set tmp $fig.tmp
-set f [open $tmp w]
-puts $f "# Deskim track-and-hold figures: netlist $opt(-name) ($netlist)"
-puts $f "# corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S; kit models $opt(-kitlib)"
-puts $f "# benches/tah_bench.spice via benches/run.tcl; ngspice [format %.1f $secs] s; run folder $simdir"
-foreach line $lines { puts $f $line }
-close $f
-file rename -force $tmp $fig
+deskim_bench_write $fig [list "Deskim track-and-hold figures: netlist $opt(-name) ($netlist)" \
+    "corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S; kit models $opt(-kitlib)" \
+    "benches/tah_bench.spice via benches/run.tcl; ngspice [format %.1f $secs] s; run folder $simdir"] $lines
 logp "wrote $fig"
 close $log
 puts "run.tcl: $opt(-name) $opt(-corner): [llength $lines] figure lines in [format %.1f $secs] s -> $fig"

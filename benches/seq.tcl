@@ -37,23 +37,12 @@ proc die {msg} {
     exit 1
 }
 
-array set opt [list -netlist {} -name {} -corner {} -vdd {} -temp {} -process {} \
-    -spec [file join $root spec seq.tcl] -timeout 600 -gmin 1e-15 -build {} -kitlib continuous]
-if {[llength $argv] % 2} { die "odd argument list: $argv" }
-foreach {k v} $argv {
-    if {![info exists opt($k)]} { die "unknown option $k" }
-    set opt($k) $v
-}
-foreach k {-netlist -name -corner} {
-    if {$opt($k) eq ""} { die "$k is required" }
-}
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-name)]} { die "bad -name '$opt(-name)'" }
-if {![regexp {^[A-Za-z0-9_.-]+$} $opt(-corner)]} { die "bad -corner '$opt(-corner)'" }
+if {[catch {deskim_bench_options [list -spec [file join $root spec seq.tcl] -timeout 600] $argv} o]} { die $o }
+array set opt $o
 # the last run's file goes first: a failed run leaves none
-set build [expr {$opt(-build) eq "" ? [file join $root build] : [file normalize $opt(-build)]}]
+set build [deskim_bench_build $root $opt(-build)]
 set result [file join $build figures seq $opt(-name) $opt(-corner).seq]
 file delete -force $result $result.tmp
-if {$opt(-kitlib) ni {continuous full}} { die "bad -kitlib '$opt(-kitlib)' (continuous or full)" }
 set netlist [file normalize $opt(-netlist)]
 if {![file readable $netlist]} { die "netlist $netlist not readable" }
 
@@ -153,20 +142,12 @@ if {[llength [dict get $data errors]] == 0} {
     lappend problems {*}[deskim::seq::check_meta $data $vdd $temp $seq]
 }
 if {[dict get $run rc] || [llength $problems]} {
-    logp "FAILED: [dict get $run status]"
-    foreach p $problems { logp "  $p" }
-    close $log
-    puts stderr "seq.tcl: $opt(-name) $opt(-corner): FAILED ([dict get $run status]); see $simdir"
-    foreach p [lrange $problems 0 9] { puts stderr "  $p" }
-    exit 1
+    deskim_bench_failed seq.tcl $opt(-name) $opt(-corner) [dict get $run status] $problems $simdir $log
 }
-set f [open $result.tmp w]
-puts $f "# Deskim track-and-hold, clocked sampling sequence: netlist $opt(-name) ($netlist)"
-puts $f "# corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S; kit models $opt(-kitlib)"
-puts $f "# benches/seq.tcl with $opt(-spec); ngspice [format %.1f [dict get $run secs]] s; run folder $simdir"
-puts -nonewline $f $text
-close $f
-file rename -force $result.tmp $result
+deskim_bench_write $result [list "Deskim track-and-hold, clocked sampling sequence: netlist $opt(-name) ($netlist)" \
+    "corner $opt(-corner): process $process, vdd $vdd V, temp $temp degC; gmin $opt(-gmin) S; kit models $opt(-kitlib)" \
+    "benches/seq.tcl with $opt(-spec); ngspice [format %.1f [dict get $run secs]] s; run folder $simdir"] \
+    [split [string trimright $text \n] \n]
 logp "wrote $result"
 close $log
 puts "seq.tcl: $opt(-name) $opt(-corner): $n holds in [format %.1f [dict get $run secs]] s -> $result"

@@ -136,13 +136,10 @@ proc deskim::cond::parse {text} {
     variable word_ok
     set recs [dict create]
     set meta [dict create]
-    set errors {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[catch {llength $line} len]} { lappend errors "line $n: unparsed: $line"; continue }
+    # the record lines, numbered, and the unparsed ones (deskim::fig::records)
+    lassign [deskim::fig::records $text] records errors
+    foreach rec $records {
+        lassign $rec n line len
         set kind [lindex $line 0]
         if {$kind eq "COND" && $len == 4} {
             lassign $line - fig key value
@@ -432,24 +429,8 @@ proc deskim::cond::checks {p fig lim sw cio} {
             if {[llength $bad]} { return [list FAIL [join $bad {; }]] }
             return [list PASS "0 ohm / 100 ps equals the single-edge ped at all 7 levels"]
         }
-        r_search {
-            set e [edge [points $p ped_r r] [dict get $sw rs_res] $lim]
-            set claim [value $p r_max -]
-            if {$claim ne [dict get $e value] || ([dict exists $e next] && [value $p r_next -] != [dict get $e next])} {
-                return [list FAIL "the deck says $claim, the points say [dict get $e value]"]
-            }
-            if {[dict exists $e next]} { return [list PASS "[dict get $e value] ohm passes, [dict get $e next] ohm fails"] }
-            return [list PASS "[dict get $e value]"]
-        }
-        tf_search {
-            set e [edge [points $p ped_tf tf] [dict get $sw tf_res_ps] $lim]
-            set claim [value $p tf_max -]
-            if {$claim ne [dict get $e value] || ([dict exists $e next] && [value $p tf_next -] != [dict get $e next])} {
-                return [list FAIL "the deck says $claim, the points say [dict get $e value]"]
-            }
-            if {[dict exists $e next]} { return [list PASS "[dict get $e value] ps passes, [dict get $e next] ps fails"] }
-            return [list PASS "[dict get $e value]"]
-        }
+        r_search { return [search_check $p [dict get $sw rs_res] $lim ped_r r r_max r_next ohm] }
+        tf_search { return [search_check $p [dict get $sw tf_res_ps] $lim ped_tf tf tf_max tf_next ps] }
         ft_ac {
             set ft [expr {[value $p ft_dout -] / [value $p ft_din -]}]
             set s 0.0
@@ -554,6 +535,19 @@ proc deskim::cond::checks {p fig lim sw cio} {
         }
     }
     return $out
+}
+
+# The check of one search (r_search, tf_search): the largest passing point and the next
+# simulated one, found again from the deck's own points (fig/prefix, resolution res),
+# against the deck's claim (records maxrec and nextrec). Returns {verdict message}.
+proc deskim::cond::search_check {p res lim fig prefix maxrec nextrec unit} {
+    set e [edge [points $p $fig $prefix] $res $lim]
+    set claim [value $p $maxrec -]
+    if {$claim ne [dict get $e value] || ([dict exists $e next] && [value $p $nextrec -] != [dict get $e next])} {
+        return [list FAIL "the deck says $claim, the points say [dict get $e value]"]
+    }
+    if {[dict exists $e next]} { return [list PASS "[dict get $e value] $unit passes, [dict get $e next] $unit fails"] }
+    return [list PASS "[dict get $e value]"]
 }
 
 # Which check stands behind each figure.

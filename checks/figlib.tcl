@@ -35,15 +35,12 @@ proc deskim::fig::isnum {s} {
                   && ![string match -nocase *inf* $s]}]
 }
 
-# Parse the text of one figure file. Returns a dict:
-#   figs   {name {level value level value ...}}   (value may be the word nocross for bw)
-#   meta   {name value}
-#   errors {message ...}
-proc deskim::fig::parse {text} {
-    variable figure_names
-    variable meta_names
-    set figs [dict create]
-    set meta [dict create]
+# The record lines of a result file's text, shared by every reader (figure, Monte Carlo,
+# noise, sequence and conditions-of-use files): blank lines and lines that start with #
+# are passed over; a line that is not a Tcl list is an error "line N: unparsed: LINE".
+# Returns {records errors}, each record {N LINE LENGTH} (N counts from 1 over all lines).
+proc deskim::fig::records {text} {
+    set records {}
     set errors {}
     set n 0
     foreach line [split $text \n] {
@@ -54,6 +51,24 @@ proc deskim::fig::parse {text} {
             lappend errors "line $n: unparsed: $line"
             continue
         }
+        lappend records [list $n $line $len]
+    }
+    return [list $records $errors]
+}
+
+# Parse the text of one figure file. Returns a dict:
+#   figs   {name {level value level value ...}}   (value may be the word nocross for bw)
+#   meta   {name value}
+#   errors {message ...}
+proc deskim::fig::parse {text} {
+    variable figure_names
+    variable meta_names
+    set figs [dict create]
+    set meta [dict create]
+    # the record lines, numbered, and the unparsed ones (deskim::fig::records)
+    lassign [deskim::fig::records $text] records errors
+    foreach rec $records {
+        lassign $rec n line len
         set kind [lindex $line 0]
         if {$kind eq "FIG" && $len == 4} {
             lassign $line - name level value

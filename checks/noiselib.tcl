@@ -70,16 +70,10 @@ proc deskim::noise::parse {text} {
     variable meta_names
     set recs [dict create]
     set meta [dict create]
-    set errors {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[catch {llength $line} len]} {
-            lappend errors "line $n: unparsed: $line"
-            continue
-        }
+    # the record lines, numbered, and the unparsed ones (deskim::fig::records)
+    lassign [deskim::fig::records $text] records errors
+    foreach rec $records {
+        lassign $rec n line len
         set kind [lindex $line 0]
         if {$kind eq "NOISE" && $len == 4} {
             lassign $line - name level value

@@ -74,13 +74,10 @@ proc deskim::seq::parse {text} {
     set clkb [dict create]
     set t50 ""
     set meta [dict create]
-    set errors {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[catch {llength $line} len]} { lappend errors "line $n: unparsed: $line"; continue }
+    # the record lines, numbered, and the unparsed ones (deskim::fig::records)
+    lassign [deskim::fig::records $text] records errors
+    foreach rec $records {
+        lassign $rec n line len
         lassign $line kind a b c
         if {$kind eq "META" && $len == 3} {
             if {$a ni {vdd temp track hold edge order}} { lappend errors "line $n: unparsed: $line"; continue }

@@ -5,10 +5,10 @@
 # requirements not built yet (spec/todo.tcl). A row with recorded attempts
 # (spec/attempts.tcl: Deskim requirements, CI paragraph, "a row that analysis and three
 # recorded attempts show out of reach stays printed as unmet, with the best figure
-# reached") carries the best figure an attempt reached and, when the record's status is
-# out_of_reach, the words "out of reach after analysis and three recorded attempts".
-# The record must hold three attempts, each with its figure, and its best must be the
-# best of the attempts that kept every binding row: otherwise the list says ERROR for it.
+# reached") carries the best figure an attempt reached and, when no attempt meets the
+# row's limit with every binding row kept, the words "out of reach after analysis and three recorded attempts".
+# The record must hold three attempts, each with its figure and its binding verdict:
+# otherwise the list says ERROR for it.
 # Usage: tclsh checks/unmet.tcl ?-verdict build/report/verdict.tcl? ?-attempts FILE?
 # Exit 1 when the figures have not been evaluated (no verdict file): the list
 # cannot be made, and that is never an empty list.
@@ -37,13 +37,15 @@ if {[catch {source [dict get $opt -attempts]} err] || ![info exists attempts]} {
     exit 1
 }
 
-# The words for a row's recorded attempts, or "" when it has none.
+# The words for a row's recorded attempts, or "" when it has none. The best figure is
+# the greatest of the attempts that kept every binding row (binding pass), at that
+# attempt's corner; the row is out of reach when that figure does not meet the row's
+# limit, or when no attempt kept every binding row.
 proc attempts_text {rname row attempts} {
     if {![dict exists $attempts $rname]} { return "" }
     set a [dict get $attempts $rname]
     set u [dict get $row unit]
     if {[catch {
-        set st [dict get $a status]
         set list [dict get $a attempts]
         if {[dict size $list] != 3} { error "[dict size $list] attempts recorded, not three" }
         set best ""
@@ -51,21 +53,20 @@ proc attempts_text {rname row attempts} {
         dict for {n at} $list {
             set v [dict get $at bw_worst]
             if {![deskim::fig::isnum $v]} { error "attempt $n: figure '$v' is not a number" }
-            if {[dict get $at binding] ni {pass fail}} { error "attempt $n: binding '[dict get $at binding]'" }
+            if {[dict get $at binding] ni {pass fail}} { error "attempt $n: binding '[dict get $at binding]' is neither pass nor fail" }
             if {[dict get $at binding] eq "pass" && ($best eq "" || $v > $best)} { set best $v; set bestn $n }
         }
-        if {$st ni {met out_of_reach}} { error "status '$st' is neither met nor out_of_reach" }
         if {$best eq ""} {
-            set bt "no attempt kept every binding row"
+            set txt "out of reach after analysis and three recorded attempts; no attempt kept every binding row ([dict get $a analysis])"
         } else {
-            if {$bestn != [dict get $a best_attempt] || abs($best - [dict get $a best]) > 1e-9 * abs($best)} {
-                error "best [dict get $a best] (attempt [dict get $a best_attempt]) is not the best attempt that kept every binding row ($best, attempt $bestn)"
+            set met [lindex [deskim::fig::judge $row $best] 0]
+            set bt "best figure reached [deskim::fig::eng $best $u] at [dict get $list $bestn corner] by attempt $bestn of 3 ([dict get $a analysis]; every binding row kept"
+            if {$met eq "PASS"} {
+                set txt "$bt; not adopted: [dict get $a not_adopted])"
+            } else {
+                set txt "out of reach after analysis and three recorded attempts; $bt)"
             }
-            set met [expr {[dict exists $row min] ? $best >= [dict get $row min] : $best <= [dict get $row max]}]
-            if {$met != ($st eq "met")} { error "status $st disagrees with the best figure $best" }
-            set bt "best figure reached [deskim::fig::eng $best $u] at [dict get $a best_corner] by attempt $bestn of 3 ([dict get $a analysis]; every binding row kept; not adopted: [dict get $a not_adopted])"
         }
-        set txt [expr {$st eq "out_of_reach" ? "out of reach after analysis and three recorded attempts; $bt" : $bt}]
     } err]} {
         return "ERROR in [file tail [dict get $::opt -attempts]]: $err"
     }

@@ -5,20 +5,14 @@
 # docs/attempts/, run in the worktree of branch bw on 2026-12-17 (commands in docs/sizing.md,
 # section "Bandwidth stretch row: analysis and three attempts"). None is adopted: cells/
 # holds the committed sizing, whose own figure stays 69.2 MHz (docs/tah-figures.md).
-#   status        met: an attempt meets the row with every binding row met at all nine
-#                 corners, extracted; out_of_reach: none of the three does
-#   best          the best bandwidth reached by an attempt that keeps every binding row met
-#                 at all nine corners, extracted (best_attempt, best_corner)
+# What follows from the attempts is not written here: checks/unmet.tcl finds the best
+# figure (the greatest bw_worst of an attempt with binding pass) and whether it meets the
+# row; when none of the three does, the row is printed as out of reach.
 #   binding       pass: every binding row of spec/tah_spec.tcl met at all nine corners
 #   not_adopted   why the best attempt is not the project's sizing (printed by
 #                 checks/unmet.tcl with the best figure)
 set attempts {
     bw_stretch {
-        status met
-        best 122.03e6
-        best_corner ss_3v0_125
-        best_attempt 2
-        best_note "attempt 2 keeps every binding row met at all nine extracted corners; not adopted (cells/ unchanged)"
         not_adopted "its 40-sample Monte Carlo pedestal reaches -487.5 uV at ss_3v6_125, 2.5 % inside the binding 500 uV row"
         analysis "docs/sizing.md, section Bandwidth stretch row: analysis and three attempts"
         attempts {

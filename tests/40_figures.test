@@ -156,8 +156,8 @@ proc attempts_file {d text} {
 proc attempt {n bw binding} {
     return "$n {change c$n bw_worst $bw corner ss_3v0_125 binding $binding}"
 }
-proc attempts_rec {status best bestn list} {
-    return "set attempts {bw_stretch {status $status best $best best_corner ss_3v0_125 best_attempt $bestn analysis {docs/sizing.md, section X} not_adopted {reason R} attempts {[join $list { }]}}}"
+proc attempts_rec {list} {
+    return "set attempts {bw_stretch {analysis {docs/sizing.md, section X} not_adopted {reason R} attempts {[join $list { }]}}}"
 }
 proc unmet_line {path} {
     set out [exec tclsh [file join $::root checks unmet.tcl] -attempts $path]
@@ -168,32 +168,32 @@ test figures-3.1 {unmet list: the main job's record names the best figure reache
     set l [unmet_line [file join $::root spec attempts.tcl]]
     list [regexp {best figure reached 122 MHz at ss_3v0_125 by attempt 2 of 3} $l] [string match "*out of reach*" $l] [string match "*not adopted: *" $l]
 } -result {1 0 1}
-test figures-3.2 {unmet list: status out_of_reach prints "out of reach after analysis and three recorded attempts" with the best figure; the best is the greatest passing attempt in either order} -body {
+test figures-3.2 {unmet list: no attempt at the limit prints "out of reach after analysis and three recorded attempts" with the best figure, the greatest passing attempt in either order; an attempt that lost a binding row is not the best, however fast} -body {
     set d [case_dir figures/attempts]
     set out {}
     foreach order {{1 2 3} {3 2 1}} {
         set l {}
-        foreach n $order { lappend l [attempt $n [lindex {0 100e6 110e6 90e6} $n] pass] }
-        set p [attempts_file $d [attempts_rec out_of_reach 110e6 2 $l]]
-        set line [unmet_line $p]
+        foreach n $order { lappend l [attempt $n [lindex {0 125e6 110e6 90e6} $n] [lindex {- fail pass pass} $n]] }
+        set line [unmet_line [attempts_file $d [attempts_rec $l]]]
         lappend out [regexp {out of reach after analysis and three recorded attempts; best figure reached 110 MHz .* by attempt 2 of 3} $line]
     }
     set out
 } -result {1 1}
-test figures-3.3 {unmet list: a record that is wrong says ERROR for the row: two attempts; a best that is not the greatest passing one (min for max); a best from an attempt that lost a binding row; status met with the best under the limit; out_of_reach with the best over it} -body {
+test figures-3.3 {unmet list: an attempt just over the limit is met (no "out of reach", the reason it is not adopted), just under it out of reach; a record that is wrong says ERROR: two attempts, a figure that is not a number, a binding verdict that is neither pass nor fail; none passing is out of reach} -body {
     set d [case_dir figures/attempts-bad]
     set out {}
     foreach {name rec} [list \
-        two [attempts_rec out_of_reach 110e6 2 [list [attempt 1 100e6 pass] [attempt 2 110e6 pass]]] \
-        minmax [attempts_rec out_of_reach 90e6 3 [list [attempt 1 100e6 pass] [attempt 2 110e6 pass] [attempt 3 90e6 pass]]] \
-        lostrow [attempts_rec out_of_reach 115e6 1 [list [attempt 1 115e6 fail] [attempt 2 110e6 pass] [attempt 3 90e6 pass]]] \
-        metlow [attempts_rec met 110e6 2 [list [attempt 1 100e6 pass] [attempt 2 110e6 pass] [attempt 3 90e6 pass]]] \
-        reachhi [attempts_rec out_of_reach 121e6 2 [list [attempt 1 100e6 pass] [attempt 2 121e6 pass] [attempt 3 90e6 pass]]]] {
+        over [attempts_rec [list [attempt 1 100e6 pass] [attempt 2 120.1e6 pass] [attempt 3 90e6 pass]]] \
+        under [attempts_rec [list [attempt 1 100e6 pass] [attempt 2 119.9e6 pass] [attempt 3 90e6 pass]]] \
+        two [attempts_rec [list [attempt 1 100e6 pass] [attempt 2 110e6 pass]]] \
+        nan [attempts_rec [list [attempt 1 100e6 pass] [attempt 2 nan pass] [attempt 3 90e6 pass]]] \
+        word [attempts_rec [list [attempt 1 100e6 pass] [attempt 2 110e6 maybe] [attempt 3 90e6 pass]]] \
+        nonepass [attempts_rec [list [attempt 1 130e6 fail] [attempt 2 125e6 fail] [attempt 3 121e6 fail]]]] {
         set line [unmet_line [attempts_file $d $rec]]
-        lappend out $name [string match "*ERROR in attempts.tcl*" $line]
+        lappend out $name [string match "*ERROR in attempts.tcl*" $line] [string match "*out of reach*" $line] [string match "*not adopted: reason R*" $line]
     }
     set out
-} -result {two 1 minmax 1 lostrow 1 metlow 1 reachhi 1}
+} -result {over 0 0 1 under 0 1 0 two 1 0 0 nan 1 0 0 word 1 0 0 nonepass 0 1 0}
 test figures-3.4 {unmet list: a record file that does not load stops the list (exit 1), never an empty list} -body {
     set d [case_dir figures/attempts-garbled]
     set p [attempts_file $d "set attempts \{bw_stretch"]

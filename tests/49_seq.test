@@ -150,20 +150,16 @@ test seq-3.1 {extremes: least and greatest over the two holds at 0.2, in both or
     lmap x [list [dict get $ea least 0.2] [dict get $ea greatest 0.2] [dict get $eb least 0.2] [dict get $eb greatest 0.2]] {format %.3g $x}
 } -result {1e-05 3e-05 1e-05 3e-05}
 
-test seq-3.2 {the pedestal extremes of the corner run: greatest and least corner, with the two corners swapped; a corner's file missing is an error} -body {
-    set out {}
-    foreach {hi lo} {ff_3v6_m40 ss_3v6_125 ss_3v6_125 ff_3v6_m40} {
-        set d [case_dir seq/ext_$hi]
-        figfiles $d $hi $lo
-        set ex [deskim::seq::ped_extremes $::corners [file join $d extracted]]
-        lappend out [dict get $ex ped_greatest] [dict get $ex ped_least]
-    }
+test seq-3.2 {the pedestal extremes: a corner's single-edge file missing is an error of ped_extremes, and checks/seq_corners.tcl exits 1 naming the extreme it cannot find} -body {
+    set d [case_dir seq/ext_missing]
+    figfiles $d ff_3v6_m40 ss_3v6_125
     file delete [file join $d extracted tt_3v3_27.fig]
-    lappend out [expr {[dict get [deskim::seq::ped_extremes $::corners [file join $d extracted]] error] ne ""}]
-    set e [exec tclsh [file join $::root checks seq_corners.tcl] -figdir $d]
-} -returnCodes error -match glob -result {*no ped_greatest corner*}
+    set err [expr {[dict get [deskim::seq::ped_extremes $::corners [file join $d extracted]] error] ne ""}]
+    set rc [catch {exec tclsh [file join $::root checks seq_corners.tcl] -figdir $d} msg]
+    list $err $rc [string match "*no ped_greatest corner*" $msg]
+} -result {1 1 1}
 
-test seq-3.3 {the pedestal extremes, both orders (the result list of seq-3.2 without its last step)} -body {
+test seq-3.3 {the pedestal extremes: greatest and least corner, with the two corners swapped; checks/seq_corners.tcl prints tt and the two} -body {
     set out {}
     foreach {hi lo} {ff_3v6_m40 ss_3v6_125 ss_3v6_125 ff_3v6_m40} {
         set d [case_dir seq/ext2_$hi]
